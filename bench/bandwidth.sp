@@ -1,0 +1,36 @@
+* bandwidth: -3 dB differential bandwidth of shoal_analog with 2 pF on each Z output (the
+* specification, Binding rows, bandwidth). AC, inputs driven +-0.5 about vcm, CAL = 0, LCLK = 0,
+* code 100000, gain_res placed, IBIAS 10 uA from VDD. f3db_mhz is where the gain falls 3 dB
+* below its value at 1 kHz.
+.include $ROOT/spice/shoal_analog.spice
+.param vcm=0.9
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VEN en 0 {vdd}
+VCAL cal 0 0
+VLCLK lclk 0 0
+VD5 d5 0 {vdd}
+VD4 d4 0 0
+VD3 d3 0 0
+VD2 d2 0 0
+VD1 d1 0 0
+VD0 d0 0 0
+VIP inp 0 dc {vcm} ac 0.5
+VIN inn 0 dc {vcm} ac 0.5 180
+xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xr xp xn zp zn 0 gain_res
+CZP zp 0 2p
+CZN zn 0 2p
+.control
+set num_threads=1
+ac dec 40 1k 1g
+let g = vdb(zp,zn)
+meas ac g0 find g at=1e3
+let gm3 = g0 - 3
+meas ac f3 when g=$&gm3 fall=1
+let f3db_mhz = f3/1e6
+let gain_lf_db = g0
+echo "f3db_mhz = $&f3db_mhz"
+echo "gain_lf_db = $&gain_lf_db"
+.endc
+.end

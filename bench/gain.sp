@@ -1,0 +1,52 @@
+* gain: differential gain of shoal_analog at 100 Hz, 1 kHz, 10 kHz and 100 kHz (the specification,
+* Binding rows, gain): 20 mV peak differential sine about the common mode vcm, CAL = 0, LCLK = 0,
+* code 100000, gain_res on XP/XN and ZP/ZN, 2 pF on each Z output, IBIAS 10 uA from VDD.
+* gain_db is the fundamental of V(ZP) - V(ZN) over the input's, from two whole periods after
+* one period of settling (sine and cosine projections of the linearised waveform).
+.include $ROOT/spice/shoal_analog.spice
+.param vcm=0.9 fsig=1k
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VEN en 0 {vdd}
+VCAL cal 0 0
+VLCLK lclk 0 0
+VD5 d5 0 {vdd}
+VD4 d4 0 0
+VD3 d3 0 0
+VD2 d2 0 0
+VD1 d1 0 0
+VD0 d0 0 0
+VIP inp 0 dc {vcm} sin({vcm} 10m {fsig})
+VIN inn 0 dc {vcm} sin({vcm} -10m {fsig})
+xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xr xp xn zp zn 0 gain_res
+CZP zp 0 2p
+CZN zn 0 2p
+.control
+set num_threads=1
+foreach f 100 1e3 1e4 1e5
+  alterparam fsig=$f
+  reset
+  let per = 1/$f
+  let tstop = 3*per
+  let tmax = per/400
+  tran $&tmax $&tstop 0 $&tmax
+  let vo = v(zp) - v(zn)
+  let vi = v(inp) - v(inn)
+  let w = 2*pi*$f
+  let so = vo*sin(w*time)
+  let co = vo*cos(w*time)
+  let si = vi*sin(w*time)
+  let ci = vi*cos(w*time)
+  meas tran aso integ so from=$&per to=$&tstop
+  meas tran aco integ co from=$&per to=$&tstop
+  meas tran asi integ si from=$&per to=$&tstop
+  meas tran aci integ ci from=$&per to=$&tstop
+  let gain = sqrt(aso^2 + aco^2)/sqrt(asi^2 + aci^2)
+  let gain_db = 20*log10(gain)
+  echo "gain_db = $&gain_db"
+  echo "gain_at_{$f}hz_db = $&gain_db"
+  destroy all
+end
+.endc
+.end

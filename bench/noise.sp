@@ -1,0 +1,34 @@
+* noise: input-referred noise density of shoal_analog at 10 kHz, from .noise (the
+* specification, Stretch rows, noise; the architecture, Budgets, noise stretch). CAL = 0,
+* LCLK = 0, code 100000, gain_res placed (its poly resistors make noise), 2 pF on each Z output.
+* The input source is VIP with VIN held: V(ZP) - V(ZN) over VIP is the differential gain, so
+* inoise is the differential input noise. No KLU here: it breaks .noise.
+.include $ROOT/spice/shoal_analog.spice
+.param vcm=0.9
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VEN en 0 {vdd}
+VCAL cal 0 0
+VLCLK lclk 0 0
+VD5 d5 0 {vdd}
+VD4 d4 0 0
+VD3 d3 0 0
+VD2 d2 0 0
+VD1 d1 0 0
+VD0 d0 0 0
+VIP inp 0 dc {vcm} ac 1
+VIN inn 0 dc {vcm}
+xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xr xp xn zp zn 0 gain_res
+CZP zp 0 2p
+CZN zn 0 2p
+.control
+set num_threads=1
+noise v(zp,zn) VIP lin 1 10k 10k
+setplot noise1
+let vn_nv = inoise_spectrum*1e9
+let vout_nv = onoise_spectrum*1e9
+echo "vn_nv = $&vn_nv"
+echo "vout_nv = $&vout_nv"
+.endc
+.end

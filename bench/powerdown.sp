@@ -1,0 +1,54 @@
+* powerdown: the IP with EN low and with a stopped clock (the architecture, Interfaces;
+* design review R4 and R5). shoal_trim with gain_res and 2 pF loads; IBIAS's 10 uA comes from
+* its own 0 V-referenced source VIB at the supply voltage, so VDD's current is the IP's alone.
+*   0 .. 20 us   VDD ramps 0 -> vdd over 10 us with EN low, CLK running from 12 us
+*   idd_off_ua   VDD current averaged over 16..20 us (EN low, clock running)
+*   ibias_off_v  IBIAS pin voltage at 20 us (shunted to VSS with the bench's 10 uA forced)
+*   done_off_v   the highest DONE over 0..20 us (must stay low)
+*   20 .. 30 us  CLK stopped low from 20 us; EN high from 21 us to 26 us
+*   done_stopped_v  the highest DONE over 21..30 us (a stopped clock leaves DONE low)
+*   idd_after_ua VDD current averaged over 28..30 us, EN low again
+.include $ROOT/build/logic/sar_trim.spice
+.include $ROOT/spice/shoal_analog.spice
+.include $ROOT/spice/shoal_trim.spice
+.param vcm=0.9
+VDD vdd 0 pwl(0 0 10u {vdd})
+VIB vib 0 pwl(0 0 10u {vdd})
+IBIAS vib ibias 10u
+VCLK clk 0 pwl(0 0 12u 0 12.002u {vdd} 12.25u {vdd} 12.252u 0 12.5u 0 12.502u {vdd} 12.75u {vdd} 12.752u 0
++ 13u 0 13.002u {vdd} 13.25u {vdd} 13.252u 0 13.5u 0 13.502u {vdd} 13.75u {vdd} 13.752u 0
++ 14u 0 14.002u {vdd} 14.25u {vdd} 14.252u 0 14.5u 0 14.502u {vdd} 14.75u {vdd} 14.752u 0
++ 15u 0 15.002u {vdd} 15.25u {vdd} 15.252u 0 15.5u 0 15.502u {vdd} 15.75u {vdd} 15.752u 0
++ 16u 0 16.002u {vdd} 16.25u {vdd} 16.252u 0 16.5u 0 16.502u {vdd} 16.75u {vdd} 16.752u 0
++ 17u 0 17.002u {vdd} 17.25u {vdd} 17.252u 0 17.5u 0 17.502u {vdd} 17.75u {vdd} 17.752u 0
++ 18u 0 18.002u {vdd} 18.25u {vdd} 18.252u 0 18.5u 0 18.502u {vdd} 18.75u {vdd} 18.752u 0
++ 19u 0 19.002u {vdd} 19.25u {vdd} 19.252u 0 19.5u 0 19.502u {vdd} 19.75u {vdd} 19.752u 0)
+VEN en 0 pwl(0 0 21u 0 21.002u {vdd} 26u {vdd} 26.002u 0)
+VIP inp 0 pwl(0 0 10u {vcm})
+VIN inn 0 pwl(0 0 10u {vcm})
+xdut vdd 0 inp inn xp xn zp zn ibias clk en done trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
+xr xp xn zp zn 0 gain_res
+CZP zp 0 2p
+CZN zn 0 2p
+.control
+set num_threads=1
+save v(vdd) v(done) v(ibias) i(VDD)
+tran 5n 30u 0 20n
+let ivdd = -i(VDD)
+meas tran ioff avg ivdd from=16u to=20u
+let idd_off_ua = ioff*1e6
+echo "idd_off_ua = $&idd_off_ua"
+meas tran vib20 find v(ibias) at=20u
+let ibias_off_v = vib20
+echo "ibias_off_v = $&ibias_off_v"
+meas tran doff max v(done) from=0 to=20u
+let done_off_v = doff
+echo "done_off_v = $&done_off_v"
+meas tran dstop max v(done) from=21u to=30u
+let done_stopped_v = dstop
+echo "done_stopped_v = $&done_stopped_v"
+meas tran iaft avg ivdd from=28u to=30u
+let idd_after_ua = iaft*1e6
+echo "idd_after_ua = $&idd_after_ua"
+.endc
+.end
