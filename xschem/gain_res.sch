@@ -5,19 +5,52 @@ V {}
 S {}
 E {}
 T {gain_res: Rx = 2.0 kOhm between XP and XN, Rz = 20.0 kOhm between ZP and ZN.
-One res_high_po unit, w 5.73 um (wide for ratio matching: 0.3 % at 3 sigma),
-L 34 um gives 2.0 kOhm with its heads at tt; Rz is ten such units in series,
-interleaved with Rx in layout (RZ1..RZ5, RX, RZ6..RZ10), so gain = Rz/Rx = 10
-tracks over corners.} -400 -300 0 0 0.3 0.3 {}
+One res_high_po unit, w 5.73 um, L 34 um: 2.0 kOhm with its heads at tt.
+Rz is ten units in series; Rx is nine units, three strings of three in parallel,
+because one unit alone gave Rz/Rx 0.62 % at 3 sigma over 20 samples (limit 0.3 %):
+nine units cut Rx's share by three. All 19 units alike and interleaved in layout,
+so gain = Rz/Rx = 10 tracks over corners and temperature.} -400 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -120 0 0 {name=p1 lab=XP}
 C {iopin.sym} -380 -100 0 0 {name=p2 lab=XN}
 C {iopin.sym} -380 -80 0 0 {name=p3 lab=ZP}
 C {iopin.sym} -380 -60 0 0 {name=p4 lab=ZN}
 C {iopin.sym} -380 -40 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=RX L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=XP}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=XN}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -200 200 0 0 {name=RX00 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -200 170 0 0 {name=lx00a lab=XP}
+C {lab_pin.sym} -200 230 0 0 {name=lx00b lab=x0a}
+C {lab_pin.sym} -220 200 0 0 {name=lx00s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -140 200 0 0 {name=RX01 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -140 170 0 0 {name=lx01a lab=x0a}
+C {lab_pin.sym} -140 230 0 0 {name=lx01b lab=x0b}
+C {lab_pin.sym} -160 200 0 0 {name=lx01s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -80 200 0 0 {name=RX02 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -80 170 0 0 {name=lx02a lab=x0b}
+C {lab_pin.sym} -80 230 0 0 {name=lx02b lab=XN}
+C {lab_pin.sym} -100 200 0 0 {name=lx02s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -200 300 0 0 {name=RX10 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -200 270 0 0 {name=lx10a lab=XP}
+C {lab_pin.sym} -200 330 0 0 {name=lx10b lab=x1a}
+C {lab_pin.sym} -220 300 0 0 {name=lx10s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -140 300 0 0 {name=RX11 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -140 270 0 0 {name=lx11a lab=x1a}
+C {lab_pin.sym} -140 330 0 0 {name=lx11b lab=x1b}
+C {lab_pin.sym} -160 300 0 0 {name=lx11s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -80 300 0 0 {name=RX12 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -80 270 0 0 {name=lx12a lab=x1b}
+C {lab_pin.sym} -80 330 0 0 {name=lx12b lab=XN}
+C {lab_pin.sym} -100 300 0 0 {name=lx12s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -200 400 0 0 {name=RX20 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -200 370 0 0 {name=lx20a lab=XP}
+C {lab_pin.sym} -200 430 0 0 {name=lx20b lab=x2a}
+C {lab_pin.sym} -220 400 0 0 {name=lx20s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -140 400 0 0 {name=RX21 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -140 370 0 0 {name=lx21a lab=x2a}
+C {lab_pin.sym} -140 430 0 0 {name=lx21b lab=x2b}
+C {lab_pin.sym} -160 400 0 0 {name=lx21s lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -80 400 0 0 {name=RX22 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -80 370 0 0 {name=lx22a lab=x2b}
+C {lab_pin.sym} -80 430 0 0 {name=lx22b lab=XN}
+C {lab_pin.sym} -100 400 0 0 {name=lx22s lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 100 0 0 0 {name=RZ1 L=34.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 0 {name=lz0a lab=ZP}
 C {lab_pin.sym} 100 30 0 0 {name=lz0b lab=z1}

@@ -1,4 +1,4 @@
-* resistor: gain_res values (Rx, Rz and their ratio)
+* gain_res: Rx, Rz and their ratio (the architecture, Budgets, gain: ratio <= 0.3 % at 3 sigma)
 VDD vdd 0 {vdd}
 xr xp xn zp zn 0 gain_res
 vx xp 0 1
@@ -10,8 +10,10 @@ op
 let rx = 1/(-i(vx))
 let rz = 1/(-i(vz))
 let ratio = rz/rx
+let ratio_err_pct = 100*(ratio/10 - 1)
 echo "rx_ohm = $&rx"
 echo "rz_ohm = $&rz"
 echo "ratio = $&ratio"
+echo "ratio_err_pct = $&ratio_err_pct"
 .endc
 .end
