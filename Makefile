@@ -16,7 +16,6 @@ LEAVES     := gain_res fdccii_follower z_mirror cmfb_amp trim_dac strongarm_latc
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower follower_loop \
               z_mirror trim_dac latch cmfb_amp bias_gen powerdown logic_tran logic
-LOGIC_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -35,13 +34,14 @@ build/xschem/%.spice: xschem/%.sch
 
 logic: build/logic/sar_trim.spice
 
-build/logic/sar_trim.v: rtl/sar_trim.sv scripts/synth.ys
+# Yosys's abc hangs where TMPDIR is long: give it /tmp.
+build/logic/sar_trim.v: rtl/sar_trim.sv scripts/synth.tcl
 	@mkdir -p build/logic
-	@TMPDIR=/tmp LIBERTY=$(LOGIC_LIB) yosys -q -l build/logic/synth.log -s scripts/synth.ys \
+	@PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl >/dev/null \
 	  || { echo "yosys failed (see build/logic/synth.log)"; exit 1; }
 
 build/logic/sar_trim.spice: build/logic/sar_trim.v scripts/v2spice.tcl
-	@tclsh scripts/v2spice.tcl build/logic/sar_trim.v $(LOGIC_SPI) build/logic/sar_trim.spice
+	@tclsh scripts/v2spice.tcl build/logic/sar_trim.v build/logic/sar_trim.spice -kit $(LOGIC_SPI)
 
 check-corner:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER must be tt, ss or ff (got '$(CORNER)')"; exit 2;; esac
@@ -60,7 +60,7 @@ cal: check-seed netlist logic
 	@tclsh scripts/cal_summary.tcl build/signoff/cal-$(SEED)
 
 tcl-tests:
-	@tclsh tests/all.tcl
+	@TMPDIR=/tmp tclsh tests/all.tcl
 
 logic-bench: build/logic/sar_trim.v
 	@tclsh scripts/logic_bench.tcl $(CELLS_V)

@@ -15,9 +15,12 @@
 *   power_mw          VDD times the supply current averaged over the 5 us after DONE, clock
 *                     running, IBIAS's 10 uA included (the specification, Binding rows, power)
 .include $ROOT/build/logic/sar_trim.spice
+.include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
 .param vcm=0.9
+* the sky130 flip-flops miss captures at the default tolerances (seen in logic_tran at ff)
+.option reltol=1e-4 vntol=1e-7
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VCLK clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
@@ -61,7 +64,7 @@ meas tran b3 find v(trim3) at=$&t1
 meas tran b2 find v(trim2) at=$&t1
 meas tran b1 find v(trim1) at=$&t1
 meas tran b0 find v(trim0) at=$&t1
-let trim_code = 32*(b5 > half) + 16*(b4 > half) + 8*(b3 > half) + 4*(b2 > half) + 2*(b1 > half) + (b0 > half)
+let trim_code = 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 echo "trim_code = $&trim_code"
 let ivdd = -i(VDD)
 meas tran iavg avg ivdd from=$&tdone to=$&t2

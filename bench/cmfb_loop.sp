@@ -6,6 +6,7 @@
 * z_mirror's control gates (high impedance), so the DC point stays as in the product.
 * T(f) = -V(vctl side) / V(z_mirror side); pm_deg = 180 + phase(T) where |T| = 1.
 * zcm_err_mv: Z common mode against VDD/2 at the DC point.
+.include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9
 VDD vdd 0 {vdd}

@@ -6,6 +6,7 @@
 * offset_pretrim_mv: input-referred offset at 0.9 V, code 100000 (V(ZP) - V(ZN) over Adm).
 * |Acm| is floored at 1e-12 (240 dB at a gain of 10) so that an exact zero still prints.
 * CAL = 0, LCLK = 0, gain_res placed, 2 pF on each Z output, IBIAS 10 uA from VDD.
+.include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 vdm=0
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14

@@ -3,6 +3,7 @@
 * code 100000, gain_res on XP/XN and ZP/ZN, 2 pF on each Z output, IBIAS 10 uA from VDD.
 * gain_db is the fundamental of V(ZP) - V(ZN) over the input's, from two whole periods after
 * one period of settling (sine and cosine projections of the linearised waveform).
+.include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9 fsig=1k
 VDD vdd 0 {vdd}

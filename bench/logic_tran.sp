@@ -1,0 +1,66 @@
+* logic_tran: sar_trim's cell netlist at transistor level, one known calibration vector
+* CLK 2 MHz (rising edges at 0.25 us + k 0.5 us), EN rising at 1 us, so the first edge after
+* EN is at 1.25 us and cycle n starts at 1.25 + (n - 1) 0.5 us. COMP is a PWL that the
+* latch would give, changed just after each LCLK rise (cycles 11-16): 1 0 1 1 0 0 for bits
+* 5..0. The search keeps a bit on COMP = 0, so TRIM must end at 010011 (19), DONE at the
+* 18th rising edge after EN.
+.include $ROOT/build/logic/sar_trim.spice
+.param tclk=0.5u
+* tighter than the default tolerances: at ff the default let the solver step past clock
+* edges inside the flip-flops (missed captures, one flip-flop late)
+.option reltol=1e-4 vntol=1e-7
+VDD vdd 0 {vdd}
+* half-supply reference for the measures
+BVH vh 0 V=v(vdd)/2
+VCLK clk 0 PULSE(0 {vdd} 0.25u 1n 1n {tclk/2-1n} {tclk})
+VEN en 0 PWL(0 0 1u 0 1.001u {vdd})
+* COMP after each LCLK rise at 6.5, 7.0, 7.5, 8.0, 8.5, 9.0 us (+20 ns): 1 0 1 1 0 0
+VCOMP comp 0 PWL(0 0 6.52u 0 6.521u {vdd} 7.02u {vdd} 7.021u 0 7.52u 0 7.521u {vdd} 8.52u {vdd} 8.521u 0)
+xlogic vdd 0 clk en comp t5 t4 t3 t2 t1 t0 cal lclk done sar_trim
+C5 t5 0 5f
+C4 t4 0 5f
+C3 t3 0 5f
+C2 t2 0 5f
+C1 t1 0 5f
+C0 t0 0 5f
+CCAL cal 0 5f
+CL lclk 0 5f
+CD done 0 5f
+.control
+set num_threads=1
+save v(vdd) v(vh) v(clk) v(en) v(comp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal) v(lclk) v(done) i(vdd)
+tran 2n 12u
+let tclk = 0.5e-6
+meas tran t_en when v(en)=v(vh) rise=1
+meas tran t_first when v(clk)=v(vh) rise=1 td=1.001u
+meas tran t_done when v(done)=v(vh) rise=1
+meas tran t_calfall when v(cal)=v(vh) fall=1 td=1.001u
+meas tran t_lclk when v(lclk)=v(vh) rise=1 td=1.001u
+meas tran t_lclk6 when v(lclk)=v(vh) rise=6 td=1.001u
+meas tran b5 find v(t5) at=11.5u
+meas tran b4 find v(t4) at=11.5u
+meas tran b3 find v(t3) at=11.5u
+meas tran b2 find v(t2) at=11.5u
+meas tran b1 find v(t1) at=11.5u
+meas tran b0 find v(t0) at=11.5u
+meas tran i_off avg i(vdd) from=0.1u to=0.9u
+meas tran i_done avg i(vdd) from=10.5u to=11.5u
+let done_cycles = floor((t_done - t_first)/tclk + 1e-3) + 1
+let cal_off_cycle = floor((t_calfall - t_first)/tclk + 1e-3) + 1
+let lclk_first_cycle = floor((t_lclk - t_first)/tclk + 1e-3) + 1
+let lclk_last_cycle = floor((t_lclk6 - t_first)/tclk + 1e-3) + 1
+let vh = v(vh)[0]
+let trim_code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
+let vector_ok = (trim_code eq 19) and (done_cycles eq 18) and (cal_off_cycle eq 17) and (lclk_first_cycle eq 11) and (lclk_last_cycle eq 16)
+let idd_en_low_ua = -i_off*1e6
+let idd_after_done_ua = -i_done*1e6
+echo "done_cycles = $&done_cycles"
+echo "cal_off_cycle = $&cal_off_cycle"
+echo "lclk_first_cycle = $&lclk_first_cycle"
+echo "lclk_last_cycle = $&lclk_last_cycle"
+echo "trim_code = $&trim_code"
+echo "vector_ok = $&vector_ok"
+echo "idd_en_low_ua = $&idd_en_low_ua"
+echo "idd_after_done_ua = $&idd_after_done_ua"
+.endc
+.end

@@ -3,6 +3,7 @@
 * LCLK = 0, code 100000, gain_res placed (its poly resistors make noise), 2 pF on each Z output.
 * The input source is VIP with VIN held: V(ZP) - V(ZN) over VIP is the differential gain, so
 * inoise is the differential input noise. No KLU here: it breaks .noise.
+.include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9
 VDD vdd 0 {vdd}

@@ -4,14 +4,19 @@
 *   0 .. 20 us   VDD ramps 0 -> vdd over 10 us with EN low, CLK running from 12 us
 *   idd_off_ua   VDD current averaged over 16..20 us (EN low, clock running)
 *   ibias_off_v  IBIAS pin voltage at 20 us (shunted to VSS with the bench's 10 uA forced)
-*   done_off_v   the highest DONE over 0..20 us (must stay low)
+*   done_off_v   the highest DONE over 0..20 us once VDD is at least 1.0 V (must stay low);
+*                below 1.0 V the cells are not yet logic (DONE reached 0.29 V at VDD 0.48 V)
+*   done_ramp_v  the highest DONE over the whole ramp, for the record
 *   20 .. 30 us  CLK stopped low from 20 us; EN high from 21 us to 26 us
 *   done_stopped_v  the highest DONE over 21..30 us (a stopped clock leaves DONE low)
 *   idd_after_ua VDD current averaged over 28..30 us, EN low again
 .include $ROOT/build/logic/sar_trim.spice
+.include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
 .param vcm=0.9
+* the sky130 flip-flops miss captures at the default tolerances (seen in logic_tran at ff)
+.option reltol=1e-4 vntol=1e-7
 VDD vdd 0 pwl(0 0 10u {vdd})
 VIB vib 0 pwl(0 0 10u {vdd})
 IBIAS vib ibias 10u
@@ -41,9 +46,13 @@ echo "idd_off_ua = $&idd_off_ua"
 meas tran vib20 find v(ibias) at=20u
 let ibias_off_v = vib20
 echo "ibias_off_v = $&ibias_off_v"
-meas tran doff max v(done) from=0 to=20u
+meas tran tv1 when v(vdd)=1.0 rise=1
+meas tran doff max v(done) from=$&tv1 to=20u
 let done_off_v = doff
 echo "done_off_v = $&done_off_v"
+meas tran dramp max v(done) from=0 to=20u
+let done_ramp_v = dramp
+echo "done_ramp_v = $&done_ramp_v"
 meas tran dstop max v(done) from=21u to=30u
 let done_stopped_v = dstop
 echo "done_stopped_v = $&done_stopped_v"

@@ -100,6 +100,8 @@ reset
 op
 let tmp = -i(vxp) - i(vxn) - i(vdd)
 set s_ioff = "$&tmp"
+let tmp = -i(vdd)
+set s_ioffvdd = "$&tmp"
 let rx = $s_rx
 let ifs_p = $s_ifs_p
 let ileak_n = $s_ileak_n
@@ -129,6 +131,8 @@ let dnl_lsb = (ip32 - ip31)/unit - 1
 let fs_mismatch_pct = 100*(ifs_n - ifs_p)/ifs_p
 let full_scale_ua = ifs_p*1e6
 let off_na = ioff*1e9
+let ioffvdd = $s_ioffvdd
+let off_vdd_na = ioffvdd*1e9
 let rx_ohm = rx
 echo "rx_ohm = $&rx_ohm"
 echo "unit_ua = $&unit_ua"
@@ -144,5 +148,6 @@ echo "rout_mohm = $&rout_mohm"
 echo "dnl_lsb = $&dnl_lsb"
 echo "fs_side_mismatch_pct = $&fs_mismatch_pct"
 echo "off_na = $&off_na"
+echo "off_vdd_na = $&off_vdd_na"
 .endc
 .end

@@ -1,0 +1,64 @@
+* bias_gen: bias voltages, IREFD, power-down state and start-up settling
+* EN is low for the first 2 us with the 10 uA still forced into IBIAS, then rises.
+.param vdd=1.8
+.param ten=2u
+VDD vdd 0 {vdd}
+* the leaf's own supply, through an ammeter; the bench's IBIAS source is outside it
+VAM vdd vddl 0
+IB vdd ibias 10u
+VEN en 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
+X1 vddl 0 ibias en enb vbn vbnc vbpc irefd bias_gen
+* ideal loads standing in for the blocks: about 30 W=4 L=2 gates on VBN, fewer on the cascode gates
+CLN vbn 0 1p
+CLNC vbnc 0 0.5p
+CLPC vbpc 0 0.5p
+CLE enb 0 0.1p
+* IREFD ends in the trim_dac's NMOS reference: a diode stand-in, behind an ammeter
+VIR irefd ird 0
+XMD ird ird 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* the interface's own definitions, for comparison: W=1 L=2 nfet and W=2 L=2 pfet diodes at 10 uA
+IRN vdd rnc 10u
+XRN rnc rnc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+IRP rpc 0 10u
+XRP rpc rpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+.control
+save v(vdd) v(ibias) v(vbn) v(vbnc) v(vbpc) v(enb) v(rnc) v(rpc) i(vam) i(vir)
+tran 1n 8u
+meas tran vdv find v(vdd) at=7.9u
+meas tran vpin find v(ibias) at=1.9u
+meas tran ioff avg i(vam) from=1.5u to=1.9u
+meas tran vbnf find v(vbn) at=7.9u
+meas tran vbncf find v(vbnc) at=7.9u
+meas tran vbpcf find v(vbpc) at=7.9u
+meas tran vrn find v(rnc) at=7.9u
+meas tran vrp find v(rpc) at=7.9u
+meas tran iref avg i(vir) from=7u to=7.9u
+meas tran ion avg i(vam) from=7u to=7.9u
+* settling: last sample outside +-1 % of the final value, less the EN edge
+let outn = abs(v(vbn) - vbnf) gt 0.01*vbnf
+let tsn = vecmax(time*outn) - 2u
+let outc = abs(v(vbnc) - vbncf) gt 0.01*vbncf
+let tsc = vecmax(time*outc) - 2u
+let outp = abs(v(vbpc) - vbpcf) gt 0.01*(vdv - vbpcf)
+let tsp = vecmax(time*outp) - 2u
+let ts_all = max(tsn, max(tsc, tsp))
+let irefd_ua = iref*1e6
+let idd_off_ua = ioff*1e6
+let itot_ua = ion*1e6 + 10
+let vbnc_err_mv = (vbncf - vrn)*1e3
+let vbpc_err_mv = (vbpcf - vrp)*1e3
+let t_settle_us = tsn*1e6
+let t_settle_all_us = ts_all*1e6
+echo "vbn_v = $&vbnf"
+echo "vbnc_v = $&vbncf"
+echo "vbpc_v = $&vbpcf"
+echo "irefd_ua = $&irefd_ua"
+echo "ibias_pin_off_v = $&vpin"
+echo "idd_off_ua = $&idd_off_ua"
+echo "t_settle_us = $&t_settle_us"
+echo "t_settle_all_us = $&t_settle_all_us"
+echo "vbnc_err_mv = $&vbnc_err_mv"
+echo "vbpc_err_mv = $&vbpc_err_mv"
+echo "itot_ua = $&itot_ua"
+.endc
+.end

@@ -1,0 +1,43 @@
+# logic_bench.tcl CELLS_VERILOG_DIR: the logic bench (tests/sar_trim_tb.sv) on the RTL and on the
+# Yosys gate netlist build/logic/sar_trim.v with the kit's cell models. Prints each run's
+# failures and logic_failures = their sum, for the signoff bench "logic". A run that does not
+# compile, does not finish, or prints no failure count makes this exit non-zero: a bench that
+# can't run is a failure, never a zero.
+source [file join [file dirname [info script]] figures.tcl]
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh scripts/logic_bench.tcl CELLS_VERILOG_DIR"
+    exit 2
+}
+set cells [lindex $argv 0]
+file mkdir build/logic
+set runs [list \
+    rtl  [list tests/sar_trim_tb.sv rtl/sar_trim.sv] {} \
+    gate [list tests/sar_trim_tb.sv build/logic/sar_trim.v $cells/primitives.v $cells/sky130_fd_sc_hd.v] \
+         [list -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE] \
+]
+set total 0
+foreach {name files defs} $runs {
+    foreach f $files {
+        if {![file readable $f]} { puts stderr "logic_bench: missing $f"; exit 1 }
+    }
+    set vvp build/logic/tb_$name.vvp
+    if {[catch {exec iverilog -g2012 -o $vvp {*}$defs {*}$files 2>@1} out]} {
+        puts stderr "logic_bench: $name does not compile:\n$out"
+        exit 1
+    }
+    if {[catch {exec timeout 600 vvp -n $vvp 2>@1} out]} {
+        puts stderr "logic_bench: $name did not finish:\n[string range $out end-2000 end]"
+        exit 1
+    }
+    set f [open build/logic/tb_$name.log w]; puts $f $out; close $f
+    set figs [figures::parse_log $out]
+    if {![dict exists $figs logic_failures]} {
+        puts stderr "logic_bench: $name printed no logic_failures (see build/logic/tb_$name.log)"
+        exit 1
+    }
+    set n [dict get $figs logic_failures]
+    puts "logic_failures_$name = $n"
+    incr total $n
+}
+puts "logic_failures = $total"

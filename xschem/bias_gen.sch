@@ -1,0 +1,146 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+V {}
+S {}
+E {}
+T {bias_gen: mirrors the bench IBIAS (10 uA) into VBN, VBNC, VBPC and IREFD as the bias interface defines them;
+EN low shunts IBIAS to VSS, clamps VBN and VBNC to VSS and VBPC to VDD, and stops IREFD: no DC path from VDD.
+Supply budget 20 uA with IBIAS: the VBNC and VBPC diodes run at 2.5 and 1.25 uA in longer devices of the same W,
+lengths set by simulation to the gate voltage of W=1 L=2 and W=2 L=2 at 10 uA; IREFD and the VBNC feed
+come from a separate low-overdrive PMOS diode, since the VBPC diode needs 1.6 V of 1.62 V at ss. 18.75 uA in all.} -600 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -560 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -560 -470 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -560 -440 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -560 -410 0 0 {name=p4 lab=EN}
+C {opin.sym} -560 -380 0 0 {name=p5 lab=ENB}
+C {opin.sym} -560 -350 0 0 {name=p6 lab=VBN}
+C {opin.sym} -560 -320 0 0 {name=p7 lab=VBNC}
+C {opin.sym} -560 -290 0 0 {name=p8 lab=VBPC}
+C {opin.sym} -560 -260 0 0 {name=p9 lab=IREFD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -300 0 0 {name=MREF L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} -180 -330 0 0 {name=l1 lab=IBIAS}
+C {lab_pin.sym} -220 -300 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} -180 -270 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} -180 -300 0 0 {name=l4 lab=VSS}
+T {VBN reference of the interface: W=4 L=2 diode at the 10 uA of IBIAS} -260 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MTN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 -330 0 0 {name=l5 lab=IBIAS}
+C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=EN}
+C {lab_pin.sym} 120 -270 0 0 {name=l7 lab=VBN}
+C {lab_pin.sym} 120 -300 0 0 {name=l8 lab=VSS}
+T {TG IBIAS to VBN, on while EN = 1; VBN carries no DC, so VBN = IBIAS at DC} 40 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MTP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 -270 0 0 {name=l9 lab=IBIAS}
+C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=ENB}
+C {lab_pin.sym} 420 -330 0 0 {name=l11 lab=VBN}
+C {lab_pin.sym} 420 -300 0 0 {name=l12 lab=VDD}
+T {TG p side: W=4 keeps the TG on near 0.7 V at ss, 1.62 V} 340 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -40 0 0 {name=MNM L=4.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} -180 -70 0 0 {name=l13 lab=PM}
+C {lab_pin.sym} -220 -40 0 0 {name=l14 lab=VBN}
+C {lab_pin.sym} -180 -10 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} -180 -40 0 0 {name=l16 lab=VSS}
+T {2.5 uA sink: W=2 L=4.15 gives 2.51 uA at tt ss ff; W=1 L=2 gives 1.85 to 2.41 uA (model width bins)} -260 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -40 0 0 {name=MPM L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 -10 0 0 {name=l17 lab=PM}
+C {lab_pin.sym} 80 -40 0 0 {name=l18 lab=PM}
+C {lab_pin.sym} 120 -70 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 120 -40 0 0 {name=l20 lab=VDD}
+T {PMOS mirror diode at 2.5 uA, W/L=1: leaves the sink 0.4 V at ss} 40 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -40 0 0 {name=MPC L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 -10 0 0 {name=l21 lab=VBNC}
+C {lab_pin.sym} 380 -40 0 0 {name=l22 lab=PM}
+C {lab_pin.sym} 420 -70 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 420 -40 0 0 {name=l24 lab=VDD}
+T {2.5 uA copy of MPM feeds the VBNC diode} 340 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MND L=8.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 -70 0 0 {name=l25 lab=VBNC}
+C {lab_pin.sym} 680 -40 0 0 {name=l26 lab=VBNC}
+C {lab_pin.sym} 720 -10 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 720 -40 0 0 {name=l28 lab=VSS}
+T {VBNC diode: W=1 L=8.3 at 2.5 uA is within 13 mV of W=1 L=2 at 10 uA (tt ss ff)} 640 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MPI L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -10 0 0 {name=l29 lab=IREFD}
+C {lab_pin.sym} 980 -40 0 0 {name=l30 lab=PM}
+C {lab_pin.sym} 1020 -70 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 1020 -40 0 0 {name=l32 lab=VDD}
+T {IREFD: 2.5 uA copy of MPM, L=4 for output resistance} 940 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=MNP L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -70 0 0 {name=l33 lab=VBPC}
+C {lab_pin.sym} 1280 -40 0 0 {name=l34 lab=VBN}
+C {lab_pin.sym} 1320 -10 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 1320 -40 0 0 {name=l36 lab=VSS}
+T {1.25 uA sink from VBN (W=2 L=8.9); in triode at ss, VBPC 0.09 V there} 1240 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -40 0 0 {name=MPD L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -10 0 0 {name=l37 lab=VBPC}
+C {lab_pin.sym} 1580 -40 0 0 {name=l38 lab=VBPC}
+C {lab_pin.sym} 1620 -70 0 0 {name=l39 lab=VDD}
+C {lab_pin.sym} 1620 -40 0 0 {name=l40 lab=VDD}
+T {VBPC diode: W=2 L=15 at 1.25 uA is within 4 mV of W=2 L=2 at 10 uA at tt and ff; at ss that diode needs 1.60 of the 1.62 V and MNP runs out of room} 1540 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=MSH L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} -180 190 0 0 {name=l41 lab=IBIAS}
+C {lab_pin.sym} -220 220 0 0 {name=l42 lab=ENB}
+C {lab_pin.sym} -180 250 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} -180 220 0 0 {name=l44 lab=VSS}
+T {EN low: shunts the forced 10 uA to VSS, pin about 10 mV; L=0.5 for low leakage} -260 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 220 0 0 {name=MCN L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 190 0 0 {name=l45 lab=VBN}
+C {lab_pin.sym} 80 220 0 0 {name=l46 lab=ENB}
+C {lab_pin.sym} 120 250 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 120 220 0 0 {name=l48 lab=VSS}
+T {EN low: clamps VBN to VSS} 40 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MCC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 190 0 0 {name=l49 lab=VBNC}
+C {lab_pin.sym} 380 220 0 0 {name=l50 lab=ENB}
+C {lab_pin.sym} 420 250 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 420 220 0 0 {name=l52 lab=VSS}
+T {EN low: clamps VBNC to VSS} 340 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 220 0 0 {name=MCP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 250 0 0 {name=l53 lab=VBPC}
+C {lab_pin.sym} 680 220 0 0 {name=l54 lab=EN}
+C {lab_pin.sym} 720 190 0 0 {name=l55 lab=VDD}
+C {lab_pin.sym} 720 220 0 0 {name=l56 lab=VDD}
+T {EN low: clamps VBPC to VDD} 640 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 220 0 0 {name=MCM L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 250 0 0 {name=l57 lab=PM}
+C {lab_pin.sym} 980 220 0 0 {name=l58 lab=EN}
+C {lab_pin.sym} 1020 190 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1020 220 0 0 {name=l60 lab=VDD}
+T {EN low: clamps PM to VDD, so MPC and MPI are off} 940 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 480 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} -180 510 0 0 {name=l61 lab=ENB}
+C {lab_pin.sym} -220 480 0 0 {name=l62 lab=EN}
+C {lab_pin.sym} -180 450 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} -180 480 0 0 {name=l64 lab=VDD}
+T {ENB inverter, p twice n for equal edges} -260 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 480 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 120 450 0 0 {name=l65 lab=ENB}
+C {lab_pin.sym} 80 480 0 0 {name=l66 lab=EN}
+C {lab_pin.sym} 120 510 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 120 480 0 0 {name=l68 lab=VSS}
+T {ENB inverter n} 40 525 0 0 0.2 0.2 {}
+C {capa.sym} -200 740 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} -200 710 0 0 {name=l69 lab=IBIAS}
+C {lab_pin.sym} -200 770 0 0 {name=l70 lab=VSS}
+T {wire load on IBIAS} -260 785 0 0 0.2 0.2 {}
+C {capa.sym} 100 740 0 0 {name=CW2 m=1 value=20f}
+C {lab_pin.sym} 100 710 0 0 {name=l71 lab=VBN}
+C {lab_pin.sym} 100 770 0 0 {name=l72 lab=VSS}
+T {wire load on VBN} 40 785 0 0 0.2 0.2 {}
+C {capa.sym} 400 740 0 0 {name=CW3 m=1 value=20f}
+C {lab_pin.sym} 400 710 0 0 {name=l73 lab=VBNC}
+C {lab_pin.sym} 400 770 0 0 {name=l74 lab=VSS}
+T {wire load on VBNC} 340 785 0 0 0.2 0.2 {}
+C {capa.sym} 700 740 0 0 {name=CW4 m=1 value=20f}
+C {lab_pin.sym} 700 710 0 0 {name=l75 lab=VBPC}
+C {lab_pin.sym} 700 770 0 0 {name=l76 lab=VSS}
+T {wire load on VBPC} 640 785 0 0 0.2 0.2 {}
+C {capa.sym} 1000 740 0 0 {name=CW5 m=1 value=20f}
+C {lab_pin.sym} 1000 710 0 0 {name=l77 lab=IREFD}
+C {lab_pin.sym} 1000 770 0 0 {name=l78 lab=VSS}
+T {wire load on IREFD} 940 785 0 0 0.2 0.2 {}
+C {capa.sym} 1300 740 0 0 {name=CW6 m=1 value=20f}
+C {lab_pin.sym} 1300 710 0 0 {name=l79 lab=ENB}
+C {lab_pin.sym} 1300 770 0 0 {name=l80 lab=VSS}
+T {wire load on ENB} 1240 785 0 0 0.2 0.2 {}
