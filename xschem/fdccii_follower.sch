@@ -60,206 +60,326 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=INP}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VDD}
 T {MTP3: lvt, body at VDD; twice the n width for the weaker hole mobility} 1340 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M1 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 130 0 0 {name=l25 lab=GXP}
+C {lab_pin.sym} 20 130 0 0 {name=l25 lab=DYP}
 C {lab_pin.sym} -20 160 0 0 {name=l26 lab=YP}
 C {lab_pin.sym} 20 190 0 0 {name=l27 lab=TY}
 C {lab_pin.sym} 20 160 0 0 {name=l28 lab=VSS}
-T {M1: Y pair. lvt pair at 5 uA a side, weak inversion for gm/I; large W*L for offset and flicker noise} 40 200 0 0 0.15 0.15 {}
+T {M1: Y pair. lvt pair at 4.5 uA a side, weak inversion for gm/I; large W*L for offset and flicker noise} 40 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 160 0 0 {name=M2 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 130 0 0 {name=l29 lab=GXN}
+C {lab_pin.sym} 280 130 0 0 {name=l29 lab=DYN}
 C {lab_pin.sym} 240 160 0 0 {name=l30 lab=YN}
 C {lab_pin.sym} 280 190 0 0 {name=l31 lab=TY}
 C {lab_pin.sym} 280 160 0 0 {name=l32 lab=VSS}
 T {M2: Y pair, matched to M1} 300 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 160 0 0 {name=M3 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 130 0 0 {name=l33 lab=GXN}
-C {lab_pin.sym} 500 160 0 0 {name=l34 lab=XP}
+C {lab_pin.sym} 540 130 0 0 {name=l33 lab=DXN}
+C {lab_pin.sym} 500 160 0 0 {name=l34 lab=XPS}
 C {lab_pin.sym} 540 190 0 0 {name=l35 lab=TX}
 C {lab_pin.sym} 540 160 0 0 {name=l36 lab=VSS}
 T {M3: X pair, as M1: Vx > Vy pulls GXN down, the negative feedback} 560 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 160 0 0 {name=M4 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 130 0 0 {name=l37 lab=GXP}
-C {lab_pin.sym} 760 160 0 0 {name=l38 lab=XN}
+C {lab_pin.sym} 800 130 0 0 {name=l37 lab=DXP}
+C {lab_pin.sym} 760 160 0 0 {name=l38 lab=XNS}
 C {lab_pin.sym} 800 190 0 0 {name=l39 lab=TX}
 C {lab_pin.sym} 800 160 0 0 {name=l40 lab=VSS}
 T {M4: X pair, matched to M3} 820 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=MT1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 130 0 0 {name=l41 lab=TY}
-C {lab_pin.sym} 1020 160 0 0 {name=l42 lab=VBN}
-C {lab_pin.sym} 1060 190 0 0 {name=l43 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 160 0 0 {name=MK1 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 130 0 0 {name=l41 lab=GXP}
+C {lab_pin.sym} 1020 160 0 0 {name=l42 lab=VCY}
+C {lab_pin.sym} 1060 190 0 0 {name=l43 lab=DYP}
 C {lab_pin.sym} 1060 160 0 0 {name=l44 lab=VSS}
-T {MT1: Y tail 10 uA: the VBN reference size} 1080 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=MT2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 130 0 0 {name=l45 lab=TX}
-C {lab_pin.sym} 1280 160 0 0 {name=l46 lab=VBN}
-C {lab_pin.sym} 1320 190 0 0 {name=l47 lab=VSS}
+T {MK1: lvt cascode at VCY/VCX: the two pair drains on each GX node would halve its resistance; weak inversion, short L for a pole far above 30 MHz} 1080 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 160 0 0 {name=MK2 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 130 0 0 {name=l45 lab=GXN}
+C {lab_pin.sym} 1280 160 0 0 {name=l46 lab=VCY}
+C {lab_pin.sym} 1320 190 0 0 {name=l47 lab=DYN}
 C {lab_pin.sym} 1320 160 0 0 {name=l48 lab=VSS}
-T {MT2: X tail 10 uA, as MT1} 1340 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MC1 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 290 0 0 {name=l49 lab=PL}
-C {lab_pin.sym} -20 320 0 0 {name=l50 lab=XP}
-C {lab_pin.sym} 20 350 0 0 {name=l51 lab=TA}
-C {lab_pin.sym} 20 320 0 0 {name=l52 lab=VSS}
-T {MC1: CMFF pair, 5 uA a side, as the main pairs so the CM loop has the DM loop gm: X side into the loads diode} 40 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 320 0 0 {name=MC2 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 290 0 0 {name=l53 lab=PY}
-C {lab_pin.sym} 240 320 0 0 {name=l54 lab=YP}
-C {lab_pin.sym} 280 350 0 0 {name=l55 lab=TA}
-C {lab_pin.sym} 280 320 0 0 {name=l56 lab=VSS}
-T {MC2: Y side into the dummy diode MD2} 300 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 320 0 0 {name=MC3 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 290 0 0 {name=l57 lab=PL}
-C {lab_pin.sym} 500 320 0 0 {name=l58 lab=XN}
-C {lab_pin.sym} 540 350 0 0 {name=l59 lab=TB}
-C {lab_pin.sym} 540 320 0 0 {name=l60 lab=VSS}
-T {MC3: as MC1 for XN} 560 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 320 0 0 {name=MC4 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 290 0 0 {name=l61 lab=PY}
-C {lab_pin.sym} 760 320 0 0 {name=l62 lab=YN}
-C {lab_pin.sym} 800 350 0 0 {name=l63 lab=TB}
-C {lab_pin.sym} 800 320 0 0 {name=l64 lab=VSS}
-T {MC4: as MC2 for YN} 820 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=MT3 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 290 0 0 {name=l65 lab=TA}
-C {lab_pin.sym} 1020 320 0 0 {name=l66 lab=VBN}
-C {lab_pin.sym} 1060 350 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 1060 320 0 0 {name=l68 lab=VSS}
-T {MT3: CMFF tail 10 uA} 1080 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 320 0 0 {name=MT4 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 290 0 0 {name=l69 lab=TB}
-C {lab_pin.sym} 1280 320 0 0 {name=l70 lab=VBN}
-C {lab_pin.sym} 1320 350 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1320 320 0 0 {name=l72 lab=VSS}
-T {MT4: CMFF tail 10 uA} 1340 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MD1 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 510 0 0 {name=l73 lab=PL}
-C {lab_pin.sym} -20 480 0 0 {name=l74 lab=PL}
-C {lab_pin.sym} 20 450 0 0 {name=l75 lab=VDD}
-C {lab_pin.sym} 20 480 0 0 {name=l76 lab=VDD}
-T {MD1: loads diode: carries MC1+MC3 = 10 uA. lvt PMOS (std |Vt| near 1 V leaves no headroom at 1.62 V), L=2 for output resistance; 10 uA} 40 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 480 0 0 {name=MD2 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 510 0 0 {name=l77 lab=PY}
-C {lab_pin.sym} 240 480 0 0 {name=l78 lab=PY}
-C {lab_pin.sym} 280 450 0 0 {name=l79 lab=VDD}
-C {lab_pin.sym} 280 480 0 0 {name=l80 lab=VDD}
-T {MD2: dummy diode: the Y-side drains see the X-side Vds} 300 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 480 0 0 {name=ML1 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 510 0 0 {name=l81 lab=GXP}
-C {lab_pin.sym} 500 480 0 0 {name=l82 lab=PL}
-C {lab_pin.sym} 540 450 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 540 480 0 0 {name=l84 lab=VDD}
-T {ML1: GXP load 10 uA = M1+M4 at balance, 1:1 with MD1} 560 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 480 0 0 {name=ML2 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 510 0 0 {name=l85 lab=GXN}
-C {lab_pin.sym} 760 480 0 0 {name=l86 lab=PL}
-C {lab_pin.sym} 800 450 0 0 {name=l87 lab=VDD}
-C {lab_pin.sym} 800 480 0 0 {name=l88 lab=VDD}
-T {ML2: GXN load, as ML1} 820 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MPU1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 510 0 0 {name=l89 lab=GXP}
-C {lab_pin.sym} 1020 480 0 0 {name=l90 lab=EN}
-C {lab_pin.sym} 1060 450 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 1060 480 0 0 {name=l92 lab=VDD}
-T {MPU1: EN low: GXP to VDD, X and Z PMOS off; minimum size, off when EN high} 1080 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=MPU2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1320 510 0 0 {name=l93 lab=GXN}
-C {lab_pin.sym} 1280 480 0 0 {name=l94 lab=EN}
-C {lab_pin.sym} 1320 450 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 1320 480 0 0 {name=l96 lab=VDD}
-T {MPU2: as MPU1 for GXN} 1340 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MXP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 670 0 0 {name=l97 lab=SXP}
-C {lab_pin.sym} -20 640 0 0 {name=l98 lab=GXP}
-C {lab_pin.sym} 20 610 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 20 640 0 0 {name=l100 lab=VDD}
-T {MXP: X-stage PMOS, lvt for headroom, 40 uA + DAC 0..18.3 uA + signal; wide for gm (rx) at the least branch current; z_mirror copies it} 40 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=MXPC L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 670 0 0 {name=l101 lab=XP}
-C {lab_pin.sym} 240 640 0 0 {name=l102 lab=VBPC}
-C {lab_pin.sym} 280 610 0 0 {name=l103 lab=SXP}
-C {lab_pin.sym} 280 640 0 0 {name=l104 lab=VDD}
-T {MXPC: std-Vt cascode at VBPC (VBPC is near VSS at ss): its Vsg keeps both it and the main device saturated with X at 0.8-1.0 V} 300 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=MSP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 610 0 0 {name=l105 lab=NXP}
-C {lab_pin.sym} 500 640 0 0 {name=l106 lab=VBN}
-C {lab_pin.sym} 540 670 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 540 640 0 0 {name=l108 lab=VSS}
-T {MSP1: 40 uA sink, 0.4 um per uA at VBN in two W=8 instances} 560 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 640 0 0 {name=MSP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 610 0 0 {name=l109 lab=NXP}
-C {lab_pin.sym} 760 640 0 0 {name=l110 lab=VBN}
-C {lab_pin.sym} 800 670 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 800 640 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MSPC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 610 0 0 {name=l113 lab=XP}
-C {lab_pin.sym} 1020 640 0 0 {name=l114 lab=VBNC}
-C {lab_pin.sym} 1060 670 0 0 {name=l115 lab=NXP}
-C {lab_pin.sym} 1060 640 0 0 {name=l116 lab=VSS}
-T {MSPC: cascode at VBNC, W/L so the sinks keep about 0.2 V of Vds} 1080 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MXN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 830 0 0 {name=l117 lab=SXN}
-C {lab_pin.sym} -20 800 0 0 {name=l118 lab=GXN}
-C {lab_pin.sym} 20 770 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 20 800 0 0 {name=l120 lab=VDD}
-T {MXN: as MXP} 40 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MXNC L=0.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 830 0 0 {name=l121 lab=XN}
-C {lab_pin.sym} 240 800 0 0 {name=l122 lab=VBPC}
-C {lab_pin.sym} 280 770 0 0 {name=l123 lab=SXN}
-C {lab_pin.sym} 280 800 0 0 {name=l124 lab=VDD}
-T {MXNC: as MXPC} 300 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MSN1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 770 0 0 {name=l125 lab=NXN}
-C {lab_pin.sym} 500 800 0 0 {name=l126 lab=VBN}
-C {lab_pin.sym} 540 830 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 540 800 0 0 {name=l128 lab=VSS}
-T {MSN1: as MSP1} 560 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MSN2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 770 0 0 {name=l129 lab=NXN}
-C {lab_pin.sym} 760 800 0 0 {name=l130 lab=VBN}
-C {lab_pin.sym} 800 830 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 800 800 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MSNC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 770 0 0 {name=l133 lab=XN}
-C {lab_pin.sym} 1020 800 0 0 {name=l134 lab=VBNC}
-C {lab_pin.sym} 1060 830 0 0 {name=l135 lab=NXN}
-C {lab_pin.sym} 1060 800 0 0 {name=l136 lab=VSS}
-T {MSNC: as MSPC} 1080 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=CC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l137 lab=GXP}
-C {lab_pin.sym} 0 990 0 0 {name=l138 lab=RCP}
-T {CC1: Miller capacitor GX->X: sets the DM and CM loops unity gain; MIM 14x14 um} 40 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 960 0 0 {name=RC1 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 930 0 0 {name=l139 lab=RCP}
-C {lab_pin.sym} 260 990 0 0 {name=l140 lab=XP}
-C {lab_pin.sym} 240 960 0 0 {name=l141 lab=VSS}
-T {RC1: nulling resistor, about 1/gm of the X stage: moves the Miller zero into the left half plane} 300 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 960 0 0 {name=CC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 930 0 0 {name=l142 lab=GXN}
-C {lab_pin.sym} 520 990 0 0 {name=l143 lab=RCN}
-T {CC2: as CC1} 560 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 780 960 0 0 {name=RC2 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 780 930 0 0 {name=l144 lab=RCN}
-C {lab_pin.sym} 780 990 0 0 {name=l145 lab=XN}
-C {lab_pin.sym} 760 960 0 0 {name=l146 lab=VSS}
-T {RC2: as RC1} 820 1000 0 0 0.15 0.15 {}
-C {capa.sym} 0 1120 0 0 {name=CWGXP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1090 0 0 {name=l147 lab=GXP}
-C {lab_pin.sym} 0 1150 0 0 {name=l148 lab=VSS}
-T {CWGXP: wire load, leaves when drawn (route to the z_mirror)} 40 1160 0 0 0.15 0.15 {}
-C {capa.sym} 260 1120 0 0 {name=CWGXN m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 260 1090 0 0 {name=l149 lab=GXN}
-C {lab_pin.sym} 260 1150 0 0 {name=l150 lab=VSS}
-T {CWGXN: wire load, leaves when drawn (route to the z_mirror)} 300 1160 0 0 0.15 0.15 {}
-C {capa.sym} 520 1120 0 0 {name=CWPL m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 1090 0 0 {name=l151 lab=PL}
-C {lab_pin.sym} 520 1150 0 0 {name=l152 lab=VSS}
-T {CWPL: wire load, leaves when drawn} 560 1160 0 0 0.15 0.15 {}
-C {capa.sym} 780 1120 0 0 {name=CWYP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 780 1090 0 0 {name=l153 lab=YP}
-C {lab_pin.sym} 780 1150 0 0 {name=l154 lab=VSS}
-T {CWYP: wire load, leaves when drawn} 820 1160 0 0 0.15 0.15 {}
-C {capa.sym} 1040 1120 0 0 {name=CWYN m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1090 0 0 {name=l155 lab=YN}
-C {lab_pin.sym} 1040 1150 0 0 {name=l156 lab=VSS}
-T {CWYN: wire load, leaves when drawn} 1080 1160 0 0 0.15 0.15 {}
+T {MK2: as MK1} 1340 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 160 0 0 {name=MK3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 130 0 0 {name=l49 lab=GXN}
+C {lab_pin.sym} 1540 160 0 0 {name=l50 lab=VCX}
+C {lab_pin.sym} 1580 190 0 0 {name=l51 lab=DXN}
+C {lab_pin.sym} 1580 160 0 0 {name=l52 lab=VSS}
+T {MK3: as MK1} 1600 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 160 0 0 {name=MK4 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 130 0 0 {name=l53 lab=GXP}
+C {lab_pin.sym} 1800 160 0 0 {name=l54 lab=VCX}
+C {lab_pin.sym} 1840 190 0 0 {name=l55 lab=DXP}
+C {lab_pin.sym} 1840 160 0 0 {name=l56 lab=VSS}
+T {MK4: as MK1} 1860 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MB1 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 290 0 0 {name=l57 lab=VCY}
+C {lab_pin.sym} -20 320 0 0 {name=l58 lab=VCY}
+C {lab_pin.sym} 20 350 0 0 {name=l59 lab=TY}
+C {lab_pin.sym} 20 320 0 0 {name=l60 lab=VSS}
+T {MB1: cascode bias riding on the tail: narrow long lvt diode at 1 uA, its Vgs above the wide cascode Vgs leaves the pair about 0.2 V of Vds at every input CM; its 1 uA is part of the 10 uA tail} 40 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 320 0 0 {name=MB2 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 290 0 0 {name=l61 lab=VCX}
+C {lab_pin.sym} 240 320 0 0 {name=l62 lab=VCX}
+C {lab_pin.sym} 280 350 0 0 {name=l63 lab=TX}
+C {lab_pin.sym} 280 320 0 0 {name=l64 lab=VSS}
+T {MB2: as MB1 for the X pair} 300 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MT1A L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 450 0 0 {name=l65 lab=TY}
+C {lab_pin.sym} -20 480 0 0 {name=l66 lab=VBN}
+C {lab_pin.sym} 20 510 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 20 480 0 0 {name=l68 lab=VSS}
+T {MT1A: Y tail 10 uA in two W=2 units, the CMFF tail unit: the narrow-width effect of W=2 then scales the tails and the CMFF supply alike, which holds the X common mode on Y} 40 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 480 0 0 {name=MT1B L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 450 0 0 {name=l69 lab=TY}
+C {lab_pin.sym} 240 480 0 0 {name=l70 lab=VBN}
+C {lab_pin.sym} 280 510 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 280 480 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 480 0 0 {name=MT2A L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 450 0 0 {name=l73 lab=TX}
+C {lab_pin.sym} 500 480 0 0 {name=l74 lab=VBN}
+C {lab_pin.sym} 540 510 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 540 480 0 0 {name=l76 lab=VSS}
+T {MT2A: X tail 10 uA, as MT1A} 560 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=MT2B L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 450 0 0 {name=l77 lab=TX}
+C {lab_pin.sym} 760 480 0 0 {name=l78 lab=VBN}
+C {lab_pin.sym} 800 510 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 800 480 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MC1 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 610 0 0 {name=l81 lab=PL}
+C {lab_pin.sym} -20 640 0 0 {name=l82 lab=XPS}
+C {lab_pin.sym} 20 670 0 0 {name=l83 lab=TA1}
+C {lab_pin.sym} 20 640 0 0 {name=l84 lab=VSS}
+T {MC1: CMFF pair, 5 uA a side, weak inversion for a low Vgs (tail headroom); RDA sets its gm: X side into the loads diode} 40 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 640 0 0 {name=MC2 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 610 0 0 {name=l85 lab=PC}
+C {lab_pin.sym} 240 640 0 0 {name=l86 lab=YP}
+C {lab_pin.sym} 280 670 0 0 {name=l87 lab=TA2}
+C {lab_pin.sym} 280 640 0 0 {name=l88 lab=VSS}
+T {MC2: Y side: its 5 uA biases the load cascodes (MPC)} 300 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 640 0 0 {name=MC3 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 610 0 0 {name=l89 lab=PL}
+C {lab_pin.sym} 500 640 0 0 {name=l90 lab=XNS}
+C {lab_pin.sym} 540 670 0 0 {name=l91 lab=TB1}
+C {lab_pin.sym} 540 640 0 0 {name=l92 lab=VSS}
+T {MC3: as MC1 for XN} 560 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 640 0 0 {name=MC4 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 610 0 0 {name=l93 lab=PC}
+C {lab_pin.sym} 760 640 0 0 {name=l94 lab=YN}
+C {lab_pin.sym} 800 670 0 0 {name=l95 lab=TB2}
+C {lab_pin.sym} 800 640 0 0 {name=l96 lab=VSS}
+T {MC4: as MC2 for YN} 820 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MT3 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 610 0 0 {name=l97 lab=TA1}
+C {lab_pin.sym} 1020 640 0 0 {name=l98 lab=VBN}
+C {lab_pin.sym} 1060 670 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1060 640 0 0 {name=l100 lab=VSS}
+T {MT3: CMFF tail, split 5+5 uA around the degeneration RDA} 1080 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MT5 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 610 0 0 {name=l101 lab=TA2}
+C {lab_pin.sym} 1280 640 0 0 {name=l102 lab=VBN}
+C {lab_pin.sym} 1320 670 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1320 640 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MT4 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 610 0 0 {name=l105 lab=TB1}
+C {lab_pin.sym} 1540 640 0 0 {name=l106 lab=VBN}
+C {lab_pin.sym} 1580 670 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 1580 640 0 0 {name=l108 lab=VSS}
+T {MT4: as MT3} 1600 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 640 0 0 {name=MT6 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 610 0 0 {name=l109 lab=TB2}
+C {lab_pin.sym} 1800 640 0 0 {name=l110 lab=VBN}
+C {lab_pin.sym} 1840 670 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1840 640 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=RDA L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 0 {name=l113 lab=TA1}
+C {lab_pin.sym} 0 830 0 0 {name=l114 lab=TA2}
+C {lab_pin.sym} -20 800 0 0 {name=l115 lab=VSS}
+T {RDA: degeneration, about 170 kOhm: the CM loop gm, and so its unity gain (3 to 5 MHz), drops well below the X-node CM pole with 1 pF of wiring; carries no DC} 40 840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 800 0 0 {name=RDB L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 770 0 0 {name=l116 lab=TB1}
+C {lab_pin.sym} 260 830 0 0 {name=l117 lab=TB2}
+C {lab_pin.sym} 240 800 0 0 {name=l118 lab=VSS}
+T {RDB: as RDA} 300 840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MD1 L=1 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 990 0 0 {name=l119 lab=DD1}
+C {lab_pin.sym} -20 960 0 0 {name=l120 lab=PL}
+C {lab_pin.sym} 20 930 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 20 960 0 0 {name=l122 lab=VDD}
+T {MD1: loads diode: MC1+MC3 = 10 uA in 10 fingers of W=4 (vdsat about 0.13 V at ff, so the loads need little Vds), small W*L so that PL stays a fast node. lvt PMOS (std |Vt| near 1 V leaves no headroom at 1.62 V)} 40 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 960 0 0 {name=MDC1 L=2 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 990 0 0 {name=l123 lab=PL}
+C {lab_pin.sym} 240 960 0 0 {name=l124 lab=PC}
+C {lab_pin.sym} 280 930 0 0 {name=l125 lab=DD1}
+C {lab_pin.sym} 280 960 0 0 {name=l126 lab=VDD}
+T {MDC1: cascode as MLC1: MD1 sees the loads Vds (gate PL at the cascode drain)} 300 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 960 0 0 {name=ML1 L=1 W=36 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 990 0 0 {name=l127 lab=DL1}
+C {lab_pin.sym} 500 960 0 0 {name=l128 lab=PL}
+C {lab_pin.sym} 540 930 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 540 960 0 0 {name=l130 lab=VDD}
+T {ML1: GXP load: 9 fingers of MD1, 9 uA = M1+M4 (each tail gives 1 uA to its cascode bias)} 560 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 960 0 0 {name=MLC1 L=2 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 990 0 0 {name=l131 lab=GXP}
+C {lab_pin.sym} 760 960 0 0 {name=l132 lab=PC}
+C {lab_pin.sym} 800 930 0 0 {name=l133 lab=DL1}
+C {lab_pin.sym} 800 960 0 0 {name=l134 lab=VDD}
+T {MLC1: load cascode: wide lvt in weak inversion at PC; L=2 keeps its gain at the 0.2 V of Vds left on the weak branch at ff (X-stage Vsg 0.41 V at 23 uA), which holds rx <= 15 Ohm there} 820 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 960 0 0 {name=ML2 L=1 W=36 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 990 0 0 {name=l135 lab=DL2}
+C {lab_pin.sym} 1020 960 0 0 {name=l136 lab=PL}
+C {lab_pin.sym} 1060 930 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 1060 960 0 0 {name=l138 lab=VDD}
+T {ML2: GXN load, as ML1} 1080 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 960 0 0 {name=MLC2 L=2 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 990 0 0 {name=l139 lab=GXN}
+C {lab_pin.sym} 1280 960 0 0 {name=l140 lab=PC}
+C {lab_pin.sym} 1320 930 0 0 {name=l141 lab=DL2}
+C {lab_pin.sym} 1320 960 0 0 {name=l142 lab=VDD}
+T {MLC2: as MLC1} 1340 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 960 0 0 {name=MPB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 990 0 0 {name=l143 lab=DB1}
+C {lab_pin.sym} 1540 960 0 0 {name=l144 lab=PL}
+C {lab_pin.sym} 1580 930 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 1580 960 0 0 {name=l146 lab=VDD}
+T {MPB1: one finger of MD1: 1 uA into the cascode bias diode MB1} 1600 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 960 0 0 {name=MPBC1 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 990 0 0 {name=l147 lab=VCY}
+C {lab_pin.sym} 1800 960 0 0 {name=l148 lab=PC}
+C {lab_pin.sym} 1840 930 0 0 {name=l149 lab=DB1}
+C {lab_pin.sym} 1840 960 0 0 {name=l150 lab=VDD}
+T {MPBC1: cascode at PC (one finger of MLC1 per uA): MPB1 sees the loads Vds, so its 1 uA matches the loads and the X common mode sits on Y} 1860 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1150 0 0 {name=l151 lab=DB2}
+C {lab_pin.sym} -20 1120 0 0 {name=l152 lab=PL}
+C {lab_pin.sym} 20 1090 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 20 1120 0 0 {name=l154 lab=VDD}
+T {MPB2: as MPB1 for MB2} 40 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1120 0 0 {name=MPBC2 L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1150 0 0 {name=l155 lab=VCX}
+C {lab_pin.sym} 240 1120 0 0 {name=l156 lab=PC}
+C {lab_pin.sym} 280 1090 0 0 {name=l157 lab=DB2}
+C {lab_pin.sym} 280 1120 0 0 {name=l158 lab=VDD}
+T {MPBC2: as MPBC1} 300 1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MPC L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1310 0 0 {name=l159 lab=PC}
+C {lab_pin.sym} -20 1280 0 0 {name=l160 lab=PC}
+C {lab_pin.sym} 20 1250 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 20 1280 0 0 {name=l162 lab=VDD}
+T {MPC: load-cascode bias: the CMFF Y-side 10 uA (MC2+MC4) in a narrow lvt diode; its Vsg less the cascode Vsg is the loads Vds, 0.2 to 0.25 V over the corners; W=4 leaves the loads cascode the most Vds at ff} 40 1320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1280 0 0 {name=MPU1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1310 0 0 {name=l163 lab=GXP}
+C {lab_pin.sym} 240 1280 0 0 {name=l164 lab=EN}
+C {lab_pin.sym} 280 1250 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 280 1280 0 0 {name=l166 lab=VDD}
+T {MPU1: EN low: GXP to VDD, X and Z PMOS off; minimum size, off when EN high} 300 1320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1280 0 0 {name=MPU2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 1310 0 0 {name=l167 lab=GXN}
+C {lab_pin.sym} 500 1280 0 0 {name=l168 lab=EN}
+C {lab_pin.sym} 540 1250 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 540 1280 0 0 {name=l170 lab=VDD}
+T {MPU2: as MPU1 for GXN} 560 1320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MXP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1470 0 0 {name=l171 lab=SXP}
+C {lab_pin.sym} -20 1440 0 0 {name=l172 lab=GXP}
+C {lab_pin.sym} 20 1410 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 20 1440 0 0 {name=l174 lab=VDD}
+T {MXP: X-stage PMOS, lvt for headroom, 40 uA + DAC 0..18.3 uA + signal (23..76 uA); W=40 L=1: vdsat 0.2 V under the 0.3-0.4 V that the std cascode leaves it (Z Rout, copy), gm for the CM second pole; L=1 keeps its Vsg at the least current (0.41 V at ff) above the GX load stack; z_mirror copies it} 40 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1440 0 0 {name=MXPC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1470 0 0 {name=l175 lab=XP}
+C {lab_pin.sym} 240 1440 0 0 {name=l176 lab=VBPC}
+C {lab_pin.sym} 280 1410 0 0 {name=l177 lab=SXP}
+C {lab_pin.sym} 280 1440 0 0 {name=l178 lab=VDD}
+T {MXPC: std-Vt cascode at VBPC (VBPC is near VSS at ss): its Vsg keeps both it and the main device saturated with X at 0.8-1.0 V; W=40 for a low Vsg, the main device Vds} 300 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1440 0 0 {name=MSP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 1410 0 0 {name=l179 lab=NXP}
+C {lab_pin.sym} 500 1440 0 0 {name=l180 lab=VBN}
+C {lab_pin.sym} 540 1470 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 540 1440 0 0 {name=l182 lab=VSS}
+T {MSP1: 40 uA sink, 0.4 um per uA at VBN in two W=8 instances} 560 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1440 0 0 {name=MSP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 1410 0 0 {name=l183 lab=NXP}
+C {lab_pin.sym} 760 1440 0 0 {name=l184 lab=VBN}
+C {lab_pin.sym} 800 1470 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 800 1440 0 0 {name=l186 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=MSPC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 1410 0 0 {name=l187 lab=XP}
+C {lab_pin.sym} 1020 1440 0 0 {name=l188 lab=VBNC}
+C {lab_pin.sym} 1060 1470 0 0 {name=l189 lab=NXP}
+C {lab_pin.sym} 1060 1440 0 0 {name=l190 lab=VSS}
+T {MSPC: cascode at VBNC, W/L so the sinks keep about 0.2 V of Vds} 1080 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MXN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1630 0 0 {name=l191 lab=SXN}
+C {lab_pin.sym} -20 1600 0 0 {name=l192 lab=GXN}
+C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 20 1600 0 0 {name=l194 lab=VDD}
+T {MXN: as MXP} 40 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=MXNC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1630 0 0 {name=l195 lab=XN}
+C {lab_pin.sym} 240 1600 0 0 {name=l196 lab=VBPC}
+C {lab_pin.sym} 280 1570 0 0 {name=l197 lab=SXN}
+C {lab_pin.sym} 280 1600 0 0 {name=l198 lab=VDD}
+T {MXNC: as MXPC} 300 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MSN1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 1570 0 0 {name=l199 lab=NXN}
+C {lab_pin.sym} 500 1600 0 0 {name=l200 lab=VBN}
+C {lab_pin.sym} 540 1630 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 540 1600 0 0 {name=l202 lab=VSS}
+T {MSN1: as MSP1} 560 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=MSN2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 1570 0 0 {name=l203 lab=NXN}
+C {lab_pin.sym} 760 1600 0 0 {name=l204 lab=VBN}
+C {lab_pin.sym} 800 1630 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 800 1600 0 0 {name=l206 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=MSNC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 1570 0 0 {name=l207 lab=XN}
+C {lab_pin.sym} 1020 1600 0 0 {name=l208 lab=VBNC}
+C {lab_pin.sym} 1060 1630 0 0 {name=l209 lab=NXN}
+C {lab_pin.sym} 1060 1600 0 0 {name=l210 lab=VSS}
+T {MSNC: as MSPC} 1080 1640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=CC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1730 0 0 {name=l211 lab=GXP}
+C {lab_pin.sym} 0 1790 0 0 {name=l212 lab=RCP}
+T {CC1: Miller capacitor GXP->XN, cross-coupled (GXN->XP for CC2), MIM 14x14 um. In common mode X and GX move apart, so it is a Miller capacitor and sets the CM loop unity gain and splits its poles; differentially XN moves with GXP (X-stage gain about 0.4 into Rx/2), so GXP sees only C(1 - A) and a left-half-plane zero: the DM loop stays fast} 40 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 260 1760 0 0 {name=RC1 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 1730 0 0 {name=l213 lab=RCP}
+C {lab_pin.sym} 260 1790 0 0 {name=l214 lab=XN}
+C {lab_pin.sym} 240 1760 0 0 {name=l215 lab=VSS}
+T {RC1: nulling resistor in series (CM loop), about 9 kOhm: its zero sits near the X-node CM pole with 1 pF of wiring} 300 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=CC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1730 0 0 {name=l216 lab=GXN}
+C {lab_pin.sym} 520 1790 0 0 {name=l217 lab=RCN}
+T {CC2: as CC1} 560 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 780 1760 0 0 {name=RC2 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 780 1730 0 0 {name=l218 lab=RCN}
+C {lab_pin.sym} 780 1790 0 0 {name=l219 lab=XP}
+C {lab_pin.sym} 760 1760 0 0 {name=l220 lab=VSS}
+T {RC2: as RC1} 820 1800 0 0 0.15 0.15 {}
+C {vsource.sym} 0 1920 0 0 {name=VXPROBEP value=0 savecurrent=false}
+C {lab_pin.sym} 0 1890 0 0 {name=l221 lab=XPS}
+C {lab_pin.sym} 0 1950 0 0 {name=l222 lab=XP}
+T {VXPROBEP: a 0 V source, a wire in the product: X to the gates that sense it (X pair, CMFF X side). Benches inject on it to break the DM and CM loops at a gate (high impedance), keeping the DC point} 40 1960 0 0 0.15 0.15 {}
+C {vsource.sym} 260 1920 0 0 {name=VXPROBEN value=0 savecurrent=false}
+C {lab_pin.sym} 260 1890 0 0 {name=l223 lab=XNS}
+C {lab_pin.sym} 260 1950 0 0 {name=l224 lab=XN}
+T {VXPROBEN: as VXPROBEP} 300 1960 0 0 0.15 0.15 {}
+C {capa.sym} 0 2080 0 0 {name=CWGXP m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 2050 0 0 {name=l225 lab=GXP}
+C {lab_pin.sym} 0 2110 0 0 {name=l226 lab=VSS}
+T {CWGXP: wire load, leaves when drawn (route to the z_mirror)} 40 2120 0 0 0.15 0.15 {}
+C {capa.sym} 260 2080 0 0 {name=CWGXN m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 2050 0 0 {name=l227 lab=GXN}
+C {lab_pin.sym} 260 2110 0 0 {name=l228 lab=VSS}
+T {CWGXN: wire load, leaves when drawn (route to the z_mirror)} 300 2120 0 0 0.15 0.15 {}
+C {capa.sym} 520 2080 0 0 {name=CWPL m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 2050 0 0 {name=l229 lab=PL}
+C {lab_pin.sym} 520 2110 0 0 {name=l230 lab=VSS}
+T {CWPL: wire load, leaves when drawn} 560 2120 0 0 0.15 0.15 {}
+C {capa.sym} 780 2080 0 0 {name=CWPC m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 780 2050 0 0 {name=l231 lab=PC}
+C {lab_pin.sym} 780 2110 0 0 {name=l232 lab=VSS}
+T {CWPC: wire load, leaves when drawn} 820 2120 0 0 0.15 0.15 {}
+C {capa.sym} 1040 2080 0 0 {name=CWYP m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 2050 0 0 {name=l233 lab=YP}
+C {lab_pin.sym} 1040 2110 0 0 {name=l234 lab=VSS}
+T {CWYP: wire load, leaves when drawn} 1080 2120 0 0 0.15 0.15 {}
+C {capa.sym} 1300 2080 0 0 {name=CWYN m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 2050 0 0 {name=l235 lab=YN}
+C {lab_pin.sym} 1300 2110 0 0 {name=l236 lab=VSS}
+T {CWYN: wire load, leaves when drawn} 1340 2120 0 0 0.15 0.15 {}

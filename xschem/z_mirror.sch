@@ -1,0 +1,108 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+V {}
+S {}
+E {}
+T {z_mirror: class-A copies of both X branches of the fdccii_follower into ZP/ZN. MZP/MZN are MXP/MXN again (same
+gate, same size) under the same std-Vt cascode at VBPC, so the copy sees the X stage Vds. The fixed sinks at VBN
+(cascoded at VBNC) remove the X-branch common mode, 40 uA + the DAC 9.15 uA less the 5 uA that VCTL sets, and a
+control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. Nothing resistive loads Z but Rz.} -600 -900 0 0 0.30 0.30 {}
+C {iopin.sym} -560 -800 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -560 -780 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} -560 -760 0 0 {name=p_GXP lab=GXP}
+C {ipin.sym} -560 -740 0 0 {name=p_GXN lab=GXN}
+C {iopin.sym} -560 -720 0 0 {name=p_ZP lab=ZP}
+C {iopin.sym} -560 -700 0 0 {name=p_ZN lab=ZN}
+C {ipin.sym} -560 -680 0 0 {name=p_VCTL lab=VCTL}
+C {ipin.sym} -560 -660 0 0 {name=p_VBN lab=VBN}
+C {ipin.sym} -560 -640 0 0 {name=p_VBNC lab=VBNC}
+C {ipin.sym} -560 -620 0 0 {name=p_VBPC lab=VBPC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MZP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=SZP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GXP}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {MZP: copy of MXP: same W/L and fingers, placed in common centroid with it} 40 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MZPC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 30 0 0 {name=l5 lab=ZP}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VBPC}
+C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=SZP}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VDD}
+T {MZPC: as MXPC: the copy main device sees the X stage Vsd; the cascode sets Rout} 300 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MRP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=NZP}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=VBN}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
+T {MRP1: fixed remover 44.15 uA = 40 + 9.15 - 5 at 0.4 um per uA: W 8+8+1.66} 560 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MRP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=NZP}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBN}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MRP3 L=2 W=1.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.4814 as=0.4814 pd=3.9 ps=3.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=NZP}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBN}
+C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MQP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=NZP}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VCTL}
+C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=VSS}
+T {MQP: control sink: the cmfb_amp diode size, so it carries the diode current (5 uA at balance)} 1340 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MRPC L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=ZP}
+C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=VBNC}
+C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=NZP}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
+T {MRPC: one cascode over the remover and the control sink (49 uA): Rout with the PMOS cascode above 2 MOhm} 1600 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MZN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 190 0 0 {name=l29 lab=SZN}
+C {lab_pin.sym} -20 160 0 0 {name=l30 lab=GXN}
+C {lab_pin.sym} 20 130 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 20 160 0 0 {name=l32 lab=VDD}
+T {MZN: as MZP} 40 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 160 0 0 {name=MZNC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 190 0 0 {name=l33 lab=ZN}
+C {lab_pin.sym} 240 160 0 0 {name=l34 lab=VBPC}
+C {lab_pin.sym} 280 130 0 0 {name=l35 lab=SZN}
+C {lab_pin.sym} 280 160 0 0 {name=l36 lab=VDD}
+T {MZNC: as MZPC} 300 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=MRN1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 130 0 0 {name=l37 lab=NZN}
+C {lab_pin.sym} 500 160 0 0 {name=l38 lab=VBN}
+C {lab_pin.sym} 540 190 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 540 160 0 0 {name=l40 lab=VSS}
+T {MRN1: as MRP1} 560 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 160 0 0 {name=MRN2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 130 0 0 {name=l41 lab=NZN}
+C {lab_pin.sym} 760 160 0 0 {name=l42 lab=VBN}
+C {lab_pin.sym} 800 190 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 800 160 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=MRN3 L=2 W=1.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.4814 as=0.4814 pd=3.9 ps=3.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 130 0 0 {name=l45 lab=NZN}
+C {lab_pin.sym} 1020 160 0 0 {name=l46 lab=VBN}
+C {lab_pin.sym} 1060 190 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1060 160 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=MQN L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 130 0 0 {name=l49 lab=NZN}
+C {lab_pin.sym} 1280 160 0 0 {name=l50 lab=VCTL}
+C {lab_pin.sym} 1320 190 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 1320 160 0 0 {name=l52 lab=VSS}
+T {MQN: as MQP} 1340 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MRNC L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 130 0 0 {name=l53 lab=ZN}
+C {lab_pin.sym} 1540 160 0 0 {name=l54 lab=VBNC}
+C {lab_pin.sym} 1580 190 0 0 {name=l55 lab=NZN}
+C {lab_pin.sym} 1580 160 0 0 {name=l56 lab=VSS}
+T {MRNC: as MRPC} 1600 200 0 0 0.15 0.15 {}
+C {capa.sym} 0 320 0 0 {name=CWZP m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 290 0 0 {name=l57 lab=ZP}
+C {lab_pin.sym} 0 350 0 0 {name=l58 lab=VSS}
+T {CWZP: wire load of ZP (the Cz budget wire term), leaves when drawn} 40 360 0 0 0.15 0.15 {}
+C {capa.sym} 260 320 0 0 {name=CWZN m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 290 0 0 {name=l59 lab=ZN}
+C {lab_pin.sym} 260 350 0 0 {name=l60 lab=VSS}
+T {CWZN: as CWZP} 300 360 0 0 0.15 0.15 {}
