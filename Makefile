@@ -3,7 +3,8 @@
 #   make logic          rtl/sar_trim.sv -> Yosys (sky130_fd_sc_hd) -> build/logic/sar_trim.v, .spice
 #   make sim CORNER=tt  every bench at one corner through `signoff sim` (schematic)
 #   make cal SEED=7     the calibration bench at one mismatch seed (typical corner)
-#   make test           what CI runs: the Tcl tests, the logic bench, then `signoff run`
+#   make test           what CI runs: the Tcl tests, then `signoff run` (the logic bench is one of its benches)
+#   make results        the README's table of results from the last `signoff run`
 #   make layout | model-check | flow   not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
@@ -19,7 +20,7 @@ BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower fol
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic sim cal test tcl-tests logic-bench layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -68,6 +69,11 @@ logic-bench: build/logic/sar_trim.v
 test: netlist logic tcl-tests
 	@signoff run $(CONFIG) | tee build/signoff-run.log; \
 	  tail -n 1 build/signoff-run.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+# The README's table of results, from the last `signoff run` (make test), with the run named.
+RUN_WORDS = From \`signoff run signoff/shoal-trim.toml\` (make test) of $(shell date -u +%Y-%m-%d), on the schematic: corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
+results:
+	@tclsh scripts/results_table.tcl build/signoff/shoal-trim/spec/table.md README.md "$(RUN_WORDS)"
 
 layout:
 	@echo "make layout: not built yet (pending: drawn-core)"; exit 1

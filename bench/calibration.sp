@@ -19,8 +19,11 @@
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
 .param vcm=0.9
-* the sky130 flip-flops miss captures at the default tolerances (seen in logic_tran at ff)
-.option reltol=1e-4 vntol=1e-7
+* The sky130 flip-flops miss captures at the default tolerances (seen in logic_tran at ff); at
+* ff with mismatch the trapezoidal rule still stepped the cycle counter by 3 from odd counts, or
+* stopped on "timestep too small" at the first clock edge, at a 1 ns and at a 0.25 ns largest
+* step; Gear integration at 1 ns counted right on the same seeds.
+.option reltol=1e-4 vntol=1e-7 method=gear
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VCLK clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
@@ -36,7 +39,7 @@ CZN zn 0 2p
 .control
 set num_threads=1
 save v(vdd) v(zp) v(zn) v(done) v(en) v(xdut.cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(VDD) v(clk)
-tran 2n 18.5u 0 5n
+tran 1n 18.5u 0 1n
 let vsup = v(vdd)[0]
 let half = vsup/2
 meas tran ten when v(en)=$&half rise=1

@@ -233,9 +233,9 @@ C {lab_pin.sym} 1280 960 0 0 {name=l140 lab=PC}
 C {lab_pin.sym} 1320 930 0 0 {name=l141 lab=DL2}
 C {lab_pin.sym} 1320 960 0 0 {name=l142 lab=VDD}
 T {MLC2: as MLC1} 1340 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 960 0 0 {name=MPB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 960 0 0 {name=MPB1 L=8 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 990 0 0 {name=l143 lab=DB1}
-C {lab_pin.sym} 1540 960 0 0 {name=l144 lab=PL}
+C {lab_pin.sym} 1540 960 0 0 {name=l144 lab=PC}
 C {lab_pin.sym} 1580 930 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 1580 960 0 0 {name=l146 lab=VDD}
 T {MPB1: one finger of MD1: 1 uA into the cascode bias diode MB1} 1600 1000 0 0 0.15 0.15 {}
@@ -245,9 +245,9 @@ C {lab_pin.sym} 1800 960 0 0 {name=l148 lab=PC}
 C {lab_pin.sym} 1840 930 0 0 {name=l149 lab=DB1}
 C {lab_pin.sym} 1840 960 0 0 {name=l150 lab=VDD}
 T {MPBC1: cascode at PC (one finger of MLC1 per uA): MPB1 sees the loads Vds, so its 1 uA matches the loads and the X common mode sits on Y} 1860 1000 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=MPB2 L=8 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1150 0 0 {name=l151 lab=DB2}
-C {lab_pin.sym} -20 1120 0 0 {name=l152 lab=PL}
+C {lab_pin.sym} -20 1120 0 0 {name=l152 lab=PC}
 C {lab_pin.sym} 20 1090 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 20 1120 0 0 {name=l154 lab=VDD}
 T {MPB2: as MPB1 for MB2} 40 1160 0 0 0.15 0.15 {}

@@ -12,3 +12,160 @@ name the run that made them (command, corner, seed or samples); all are on the s
   mismatch model; Rz's ten units average theirs down to about 0.05 %).
 - Fix: Rx as nine units, three strings of three in parallel (still 2.0 kOhm); the same run gives
   0.16 % at 3 sigma.
+
+The notes below come from block benches run with `signoff sim` on the bench named, at the
+corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked limits.
+
+## fdccii_follower: differential loop gain of about 13
+
+- Seen: bench follower, tt: Vx/Vy 0.927 with uncascoded pair drains.
+- Cause: two pair drains and a load on each GX node gave about 300 kOhm there.
+- Fix: lvt cascodes on the pairs, biased from a diode on each tail so that they follow the input
+  common mode, and cascoded loads: Vx/Vy 0.9987 at tt.
+
+## fdccii_follower: load cascodes at VBPC in triode on the weak branch
+
+- Seen: bench follower, tt and ss: rx 19 to 45 Ohm.
+- Cause: VBPC follows a standard pfet threshold (about 1 V) while GX follows the lvt X stage.
+- Fix: a local lvt bias PC for the load cascodes, from the CMFF pairs' Y-side current.
+
+## fdccii_follower: the common-mode loop unstable (second review, case 1)
+
+- Seen: bench follower_loop, tt: common-mode phase margin -6 to -14 deg once the differential
+  loop was fast; later 44 deg at ff.
+- Cause: in common mode Rx carries no current, so the X node sees only the cascoded stage's
+  output resistance, and its pole falls on top of the GX pole, as the second review predicted.
+- Fix: degenerate the CMFF pairs (about 170 kOhm between their sources), a larger Miller
+  capacitor with a nulling resistor, and the Miller capacitors cross-coupled (GXP to XN, GXN to
+  XP), which are ordinary Miller capacitors in common mode but speed the differential loop. Now
+  62.5 deg worst (ff, 85 C, 0 to 1 pF of wiring a side) with a real break at the X-pair gates.
+
+## fdccii_follower: X common-mode offset and gain error from unequal tails
+
+- Seen: bench follower, tt and ss: X 47 to 106 mV above Y, 1 - Vx/Vy 1.2 to 2 %.
+- Cause: the kit's width bins: W=4 tails and W=2 CMFF tails gave different current per um
+  (9.73 uA against 2 x 4.51 uA at tt); the degenerated CMFF turned the shortfall into offset.
+- Fix: every tail from the same W=2 L=2 unit; offset -12 to -22 mV, Vx/Vy 0.997 to 0.999.
+
+## fdccii_follower and z_mirror: X stage at the edge of saturation
+
+- Seen: bench z_mirror, ss: Z output resistance 1.95 MOhm (limit 2); bench follower, ff: rx
+  17 Ohm on the 23 uA branch.
+- Cause: the standard cascode left the main PMOS 0.27 to 0.36 V against a saturation voltage of
+  0.23 to 0.33 V; the load cascode had about 0.2 V.
+- Fix: X stage and Z copy lvt W=40 L=1 with W=40 cascodes; load cascodes W=80 L=2. Rout 3.8 to
+  4.6 MOhm, rx 11.3 Ohm at ff. An X stage at L=0.5 was tried and dropped: at ff hot its Vsg fell
+  to 0.36 V and rx rose to 141 Ohm.
+
+## bias_gen: IREFD 19 % low, and the bias collapsing at ss
+
+- Seen: bench bias_gen, tt: IREFD 2.02 uA (2.5 wanted); ss: IREFD 1.53 uA, VBNC -97 mV.
+- Cause: the kit's width bins break a W-ratio mirror away from W=4; and IREFD and the VBNC feed
+  were copies of the VBPC diode, which has no headroom at ss.
+- Fix: W=2 L=4.15 for the IREFD copy (2.51 uA at every corner); a separate low-overdrive PMOS
+  diode (W=4 L=4) for IREFD and the VBNC feed.
+
+## bias_gen: VBPC as defined cannot be built at ss
+
+- Seen: bench bias_gen, ss: VBPC 0.089 V where its definition (a pfet_01v8 W=2 L=2 diode at
+  10 uA) gives 0.021 V: Vsg 1.60 V of a 1.62 V supply, so no current source can feed it.
+- Cause: the definition, not the circuit. The core does not rest on VBPC's exact value (the
+  follower makes its own lvt cascode bias).
+- Left as it is; the row that would bind it does not exist, and the core meets its figures at ss.
+
+## cmfb_amp: inputs in triode and a skewed VCTL current
+
+- Seen: bench cmfb_amp, ss: node A at 0.40 V and the pairs in triode; differential error of the
+  VCTL current 8 to 10 % at +-0.3 V; VCTL current at balance +15 % (tt) and +30 % (ff).
+- Cause: standard-Vt PMOS loads need 1.23 V at ss; the VBN-mirrored tails went into triode with
+  ZN at 0.66 V; channel-length modulation in the x4 copy.
+- Fix: lvt loads, wider lvt inputs (W=10 L=0.5), tails from a local moderate-inversion diode, a
+  cascode on the x4 copy: 4.77 to 5.01 uA at balance, 0.5 to 0.8 % error.
+
+## trim_dac: unit 27 % low; no model above L 20; leakage with the reference off
+
+- Seen: bench trim_dac, tt: unit 0.212 uA (0.29 wanted); a reference at L 21.1: "could not find a
+  valid modelname"; ff: 366 nA with IREFD stopped.
+- Cause: one wide reference device against W=1 units (width bins); the kit has no nfet_01v8
+  model above L 20; fourteen minimum-length inverters leaking.
+- Fix: the reference as eight unit-width devices, the ratio set by length (L 18.8 against 20);
+  inverters at L 0.5 (0.11 nA off at ff).
+
+## trim_dac: the half-unit cell is half a step only at one unit
+
+- Seen: bench trim_dac, tt: a 0.145 uA cell on XN shifts the search by a quarter step.
+- Cause: a code step moves one unit from XN to XP, so it changes I(XP) - I(XN) by two units;
+  a sink on one side alone moves the difference by its own current.
+- Fix: the cell sinks one whole unit (0.29 uA) from XN while CAL = 1: half_shift_lsb 0.503 at tt.
+  The architecture's text still says 0.145 uA (on the pending list).
+
+## strongarm_latch: systematic offset and offset sigma
+
+- Seen: bench latch, tt: 3.2 mV systematic offset; then 0.89 mV sigma over 20 samples.
+- Cause: the NAND SR latch loaded the two outputs differently with its state; small
+  cross-coupled devices.
+- Fix: equal inverters on both outputs into a NOR SR latch (0.075 mV systematic); input devices
+  of 80 um2 and L 1 in the cross-coupled pair: 0.788 mV sigma (limit 0.8).
+- The latch bench runs at reltol 1e-5: at the default the solver's own error decided inputs
+  within about 1 mV.
+
+## The logic at transistor level: missed flip-flop captures at the default tolerances
+
+- Seen: bench logic_tran, ff, and bench calibration, tt: LCLK pulsed only in the first bit
+  cycle, the latch never re-evaluated, and the search ran to code 7 from an offset of 0.
+- Cause: ngspice's default reltol (1e-3) steps over the sky130 flip-flops' internal transitions.
+- Fix: reltol 1e-4, vntol 1e-7 in the benches that simulate the cells (logic_tran, calibration,
+  power, powerdown); the calibration then ends at code 32 with 0.28 mV at tt.
+- Seen again in `signoff run`: at ff, 7 of 10 seeds gave no DONE, or DONE two cycles early; a
+  debug copy of the calibration bench (ff, no mismatch) showed the cycle counter stepping from 13
+  to 16. The same copy with the largest time step at 2 ns failed the same way, and at 1 ns and
+  0.5 ns counted 17.3 cycles and ended at code 32.
+- First fix: the calibration bench's transient with a largest step of 1 ns. It held at ff
+  without mismatch, but `signoff sim signoff/shoal-trim.toml calibration --corner ff` (10 seeds)
+  still gave 13.3 or 15.3 cycles on 3 seeds: the counter stepped by 3 from counts ending in 01
+  (5 to 8, 9 to 12, 13 to 16). A clock buffer (kept: the kit's Liberty caps a clock pin's
+  transition at 1.5 ns and the bench's clock has 2 ns edges) made it no better (5 of 10 with no
+  DONE). On seed 2 at ff a largest step of 0.25 ns stopped on "timestep too small" at the first
+  clock edge; Gear integration at 1 ns counted 17.3 cycles on seeds 1 and 2. The logic alone
+  (logic_tran, ff, 10 seeds, trapezoidal) counts right, so no hold race was found in the cells.
+- Fix: Gear integration (method=gear) at a largest step of 1 ns in the calibration and powerdown
+  benches.
+
+## powerdown: DONE at 0.29 V early in the VDD ramp
+
+- Seen: bench powerdown, tt: the highest DONE over the ramp 0.29 V, at 2.7 us (VDD 0.48 V).
+- Cause: below about 1 V the cells are not logic yet; the output is undefined, not a DONE.
+- Fix: none to the circuit; the row judges DONE from VDD = 1.0 V on and the bench prints the
+  whole-ramp figure (done_ramp_v) beside it.
+
+## Benches: ngspice control-language traps
+
+- `let` vectors live in the plot of the analysis that was current, so a value is lost at the
+  next analysis or `reset`: carry values in `set` strings. `>` in a `let` is an output
+  redirection: compare with `gt`.
+
+## fdccii_follower: a start-up deadlock at ss
+
+- Seen: `signoff sim signoff/shoal-trim.toml calibration --corner ss`, every one of 10 seeds:
+  after EN rose, XP and XN fell to about 10 mV and crept up at about 30 mV/us, so the search ran
+  on a dead amplifier (codes 0 or 63, gains from -134 to 136). The DC benches at ss were fine:
+  their operating point starts from the solver, not from power-down.
+- Cause: the sinks at VBN pull X down before the follower's loop runs. With X low the X-side CMFF
+  devices are off, so the load diode PL carries nothing; the pair cascodes' bias diodes (MB1,
+  MB2) were fed from PL too, so the cascodes went off and the pairs lost their hold on GX.
+- Fix: MPB1 and MPB2 mirror PC, the Y-side CMFF diode, which carries current whenever the input
+  is there (at balance PL and PC carry the same current, so the normal operating point stays):
+  W=4 at L=8 for about 1 uA. X now reaches Y within 1 us of EN at ss (no mismatch), the Z outputs
+  within 3 us; follower at ss: Vx/Vy 0.996, rx 4.3 Ohm, X common mode 5.5 mV above Y; follower_loop
+  common-mode margin 71.6 deg worst (ff, 85 C).
+
+## Open: the cycle counter at ff, seed 9
+
+- Seen: `signoff run signoff/shoal-trim.toml` (Gear, largest step 1 ns): at ff seed 9 CAL fell
+  two cycles early and DONE came at cycle 29.3; offset_after_cal is unmet there (on the pending
+  list). The other 29 runs counted 17.3 cycles and ended within -0.17 to +0.31 mV.
+- Cause: not found yet. The misstep is the one met before (counts ending in 01 step by 3, so
+  count bit 1, the one flip-flop of the counter that resets to 1, a sky130_fd_sc_hd__dfstp_1,
+  takes its 1 late or an adjacent bit early). The logic alone at ff passes 10 seeds.
+- Next: the counter's set flip-flop alone at ff over seeds, and the counter reset to zero so that
+  it has none.
