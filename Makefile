@@ -55,9 +55,10 @@ sim: check-corner netlist logic
 	@signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim-$(CORNER)
 
 cal: check-seed netlist logic
-	@echo "make cal: calibration at tt, mismatch seed $(SEED), on the schematic"
-	@signoff sim $(CONFIG) calibration --corner tt --samples 1 --seed $(SEED) --out build/signoff/cal-$(SEED) \
-	  | tee build/cal-$(SEED).log
+# signoff sim draws at least two mismatch samples: this takes draw SEED and reports its first.
+	@echo "make cal: calibration at tt, mismatch draw $(SEED) (its first sample), on the schematic"
+	@signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/cal-$(SEED) \
+	  > build/cal-$(SEED).log || { cat build/cal-$(SEED).log; exit 1; }
 	@tclsh scripts/cal_summary.tcl build/signoff/cal-$(SEED)
 
 tcl-tests:

@@ -1,16 +1,23 @@
-# cal_summary.tcl RUNDIR: the calibration figures of one `make cal` run, read from its run.log
-# (offset before and after, code, cycles). Exits non-zero if the run or a figure is missing.
+# cal_summary.tcl RUNDIR: the calibration figures of one `make cal` run, read from the run.log of
+# its first mismatch sample (offset before and after, code, cycles). Exits non-zero if the run or
+# a figure is missing.
 source [file join [file dirname [info script]] figures.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/cal_summary.tcl RUNDIR"
     exit 2
 }
-set logs [glob -nocomplain -directory [lindex $argv 0] spec/calibration/*/run.log]
-if {[llength $logs] != 1} {
-    puts stderr "cal_summary: expected one calibration run.log under [lindex $argv 0], found [llength $logs]"
+# samples are named CORNER_sample_N; the first is the one of the least N
+set logs {}
+foreach f [glob -nocomplain -directory [lindex $argv 0] spec/calibration/*_sample_*/run.log] {
+    regexp {_sample_([0-9]+)/run.log$} $f -> n
+    lappend logs [list $n $f]
+}
+if {[llength $logs] == 0} {
+    puts stderr "cal_summary: found no calibration run.log of a mismatch sample under [lindex $argv 0]"
     exit 1
 }
+set logs [list [lindex [lsort -integer -index 0 $logs] 0 1]]
 set figs [figures::parse_log [figures::read_file [lindex $logs 0]]]
 set missing 0
 foreach {name label} {

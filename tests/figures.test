@@ -55,7 +55,21 @@ test check_table-1 {refuses a file that is not signoff's table} -body {
 test cal_summary-1 {a run folder with no log: non-zero exit and a clear word} -body {
     set d [makeDirectory emptyrun]
     set rc [catch {exec tclsh [file join $root scripts cal_summary.tcl] $d} out]
-    list $rc [string match "*expected one calibration run.log*" $out]
+    list $rc [string match "*found no calibration run.log*" $out]
 } -cleanup { removeDirectory emptyrun } -result {1 1}
+
+test cal_summary-2 {reads the first sample's figures} -setup {
+    set d [makeDirectory run2]
+    file mkdir $d/spec/calibration/tt_sample_70002 $d/spec/calibration/tt_sample_70001
+    set f [open $d/spec/calibration/tt_sample_70001/run.log w]
+    puts $f "offset_before_mv = 3.5\noffset_after_mv = 0.1\ntrim_code = 38\ncal_cycles = 17.3\ngain_run = 9.9"
+    close $f
+    set f [open $d/spec/calibration/tt_sample_70002/run.log w]
+    puts $f "offset_before_mv = 9\n"
+    close $f
+} -body {
+    set out [exec tclsh [file join $root scripts cal_summary.tcl] $d]
+    list [regexp {before calibration[^\n]*3.5} $out] [regexp {trim code +38} $out]
+} -cleanup { removeDirectory run2 } -result {1 1}
 
 cleanupTests

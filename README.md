@@ -71,9 +71,10 @@ xschem, Yosys, Icarus Verilog, the sky130A kit under PDK_ROOT and `signoff`):
     bash .ci/run          # installs the Debian packages it uses, then runs the tests: make test
     make sim CORNER=tt    # the main job: every bench at one corner, on the schematic
 
-Other targets: `make cal SEED=7` (the calibration at one mismatch seed: offset before and after,
-code, cycles), `make netlist`, `make logic`; `make layout`, `make model-check` and `make flow`
-are not built yet and say so.
+Other targets: `make cal SEED=7` (the calibration at tt on mismatch draw 7: offset before and
+after, code, cycles), `make netlist`, `make logic`, `make results` (the table above, from the
+last `signoff run`); `make layout`, `make model-check` and `make flow` are not built yet and say
+so.
 
 ## Sign-off
 
