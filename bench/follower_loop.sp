@@ -1,46 +1,39 @@
-* follower_loop: the follower's differential and common-mode loop gains (fdccii_core)
-* The loops are broken for AC only at the 0 V sources VXPROBEP/VXPROBEN inside the follower,
-* in series between each X node and the gates that sense it (the X pair and the CMFF pairs'
-* X side): a gate is a high impedance, so a series injection there reads the loop gain with
-* every device at its own DC point. T = -V(X) / V(gate side), taken with the two probes driven
-* in antiphase (differential loop) and in phase (common-mode loop).
-* Loads: Rx from gain_res between XP and XN, the trim_dac stand-in (9.15 uA and 50 fF a side),
-* the user's wiring cwire on each of XP and XN (0, 0.5 and 1 pF; the worst is printed), Rz from
-* gain_res, 2 pF on each Z output and an ideal CMFB stand-in on VCTL (diode nfet W=2 L=2 fed
-* 5 uA + 45 uS x (Z CM - VDD/2)).
-* Figures: pm_dm_deg, ugb_dm_mhz, pm_cm_deg, ugb_cm_mhz (worst phase margin over cwire, with
-* the unity-gain frequency of that case).
-.include $ROOT/spice/fdccii_core.spice
+* follower_loop: the follower's differential and common-mode loop gains, on the real blocks
+* The loops break between the follower's X-sense ports and XP/XN: 0 V sources VPRP/VPRN there
+* inject in antiphase (differential loop) or in phase (common-mode loop); a gate is a high
+* impedance, so T = -V(X) / V(sense side) with every device at its own DC point. Around the
+* core sit the IP's own bias_gen, trim_dac (code 100000, CAL = 0), cmfb_amp and latch (LCLK low),
+* gain_res, 2 pF on each Z output, the inputs through 1 kOhm a side, and the user's wiring cwire
+* on each of XP and XN (0, 0.5 and 1 pF; the worst margin is printed with its unity-gain frequency).
 .param vcm=0.9
 VDD vdd 0 {vdd}
-IBN vdd vbn 10u
-XRN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-IBNC vdd vbnc 10u
-XRNC vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-IBPC vbpc 0 10u
-XRPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
+IBIAS vdd ibias 10u
 VEN en 0 {vdd}
 VCAL cal 0 0
-VCALB calb 0 {vdd}
+VLCLK lclk 0 0
+VD5 d5 0 {vdd}
+VD4 d4 0 0
+VD3 d3 0 0
+VD2 d2 0 0
+VD1 d1 0 0
+VD0 d0 0 0
 VCM cm 0 {vcm}
-VD vd 0 0
-EIP inp 0 vol='v(cm)+v(vd)/2'
-EIN inn 0 vol='v(cm)-v(vd)/2'
-XC vdd 0 inp inn cal calb xp xn zp zn vctl vbn vbnc vbpc en fdccii_core
+RSP cm inp 1k
+RSN cm inn 1k
+xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
+xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
+XF vdd 0 inp inn cal calb xp xn xsp xsn gxp gxn vbn vbnc vbpc en fdccii_follower
+XZ vdd 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
+VPRP xsp xp 0
+VPRN xsn xn 0
+xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
+xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
+xlatch vdd 0 zp zn lclk comp strongarm_latch
 XR xp xn zp zn 0 gain_res
-IDP xp 0 9.15u
-IDN xn 0 9.15u
-CDP xp 0 50f
-CDN xn 0 50f
 CWP xp 0 1p
 CWN xn 0 1p
 CLP zp 0 2p
 CLN zn 0 2p
-VZC zc 0 {vdd/2}
-EZCM zcm 0 vol='(v(zp)+v(zn))/2'
-IQ vdd vctl 5u
-GQ vdd vctl zcm zc 45u
-XQ vctl vctl 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 .control
 set num_threads=1
 set pmdw = 999
@@ -51,16 +44,16 @@ foreach cw 0 0.5p 1p
   alter cwp $cw
   alter cwn $cw
   foreach mode 1 0
-    alter @v.xc.xf.vxprobep[acmag] = 1
-    alter @v.xc.xf.vxproben[acmag] = 1
+    alter @vprp[acmag] = 1
+    alter @vprn[acmag] = 1
     if $mode = 1
-      alter @v.xc.xf.vxproben[acphase] = 180
+      alter @vprn[acphase] = 180
       ac dec 50 1e3 3e9
-      let t = -(v(xp)-v(xn))/(v(xc.xf.xps)-v(xc.xf.xns))
+      let t = -(v(xp)-v(xn))/(v(xsp)-v(xsn))
     else
-      alter @v.xc.xf.vxproben[acphase] = 0
+      alter @vprn[acphase] = 0
       ac dec 50 1e3 3e9
-      let t = -(v(xp)+v(xn))/(v(xc.xf.xps)+v(xc.xf.xns))
+      let t = -(v(xp)+v(xn))/(v(xsp)+v(xsn))
     end
     let tm = mag(t)
     let tp = cph(t)*180/pi

@@ -6,7 +6,8 @@ S {}
 E {}
 T {fdccii_follower: the FDCCII voltage follower of shoal-trim. Vx follows Vy differentially (Y pair M1/M2 and X pair M3/M4
 cross-coupled on GXP/GXN) and in common mode (CMFF pairs MC1..MC4 compare CM(X) with CM(Y) and set the
-shared PMOS loads gate PL). GXP/GXN drive the class-A X stages and are the gates the z_mirror copies.
+shared PMOS loads gate PL). GXP/GXN drive the class-A X stages in z_mirror. XSP/XSN are the X-sense gates (X pair,
+CMFF X side), joined to XP/XN in fdccii_core; XP/XN here carry only the Miller networks.
 Input TGs: TG1 INP->YP always on; TG2 INN->YN while CAL=0; TG3 INP->YN while CAL=1 (zero input at the real CM).
 EN low: every bias is at its off rail; MPU1/MPU2 pull GXP/GXN to VDD so the X and Z PMOS carry nothing.} -600 -900 0 0 0.30 0.30 {}
 C {iopin.sym} -560 -800 0 0 {name=p_VDD lab=VDD}
@@ -17,6 +18,8 @@ C {ipin.sym} -560 -720 0 0 {name=p_CAL lab=CAL}
 C {ipin.sym} -560 -700 0 0 {name=p_CALB lab=CALB}
 C {iopin.sym} -560 -680 0 0 {name=p_XP lab=XP}
 C {iopin.sym} -560 -660 0 0 {name=p_XN lab=XN}
+C {ipin.sym} -560 -650 0 0 {name=p_XSP lab=XSP}
+C {ipin.sym} -560 -645 0 0 {name=p_XSN lab=XSN}
 C {opin.sym} -560 -640 0 0 {name=p_GXP lab=GXP}
 C {opin.sym} -560 -620 0 0 {name=p_GXN lab=GXN}
 C {ipin.sym} -560 -600 0 0 {name=p_VBN lab=VBN}
@@ -73,13 +76,13 @@ C {lab_pin.sym} 280 160 0 0 {name=l32 lab=VSS}
 T {M2: Y pair, matched to M1} 300 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 160 0 0 {name=M3 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 540 130 0 0 {name=l33 lab=DXN}
-C {lab_pin.sym} 500 160 0 0 {name=l34 lab=XPS}
+C {lab_pin.sym} 500 160 0 0 {name=l34 lab=XSP}
 C {lab_pin.sym} 540 190 0 0 {name=l35 lab=TX}
 C {lab_pin.sym} 540 160 0 0 {name=l36 lab=VSS}
 T {M3: X pair, as M1: Vx > Vy pulls GXN down, the negative feedback} 560 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 160 0 0 {name=M4 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 800 130 0 0 {name=l37 lab=DXP}
-C {lab_pin.sym} 760 160 0 0 {name=l38 lab=XNS}
+C {lab_pin.sym} 760 160 0 0 {name=l38 lab=XSN}
 C {lab_pin.sym} 800 190 0 0 {name=l39 lab=TX}
 C {lab_pin.sym} 800 160 0 0 {name=l40 lab=VSS}
 T {M4: X pair, matched to M3} 820 200 0 0 0.15 0.15 {}
@@ -119,31 +122,31 @@ C {lab_pin.sym} 240 320 0 0 {name=l62 lab=VCX}
 C {lab_pin.sym} 280 350 0 0 {name=l63 lab=TX}
 C {lab_pin.sym} 280 320 0 0 {name=l64 lab=VSS}
 T {MB2: as MB1 for the X pair} 300 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MT1A L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MT1A1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 450 0 0 {name=l65 lab=TY}
 C {lab_pin.sym} -20 480 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 20 510 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 480 0 0 {name=l68 lab=VSS}
-T {MT1A: Y tail 10 uA in two W=2 units, the CMFF tail unit: the narrow-width effect of W=2 then scales the tails and the CMFF supply alike, which holds the X common mode on Y} 40 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 480 0 0 {name=MT1B L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {MT1A1-4: one tail unit of 5 uA as four W=2 L=8 devices (MT1A1..MT1A4; the Y tail is units A and B). W=2 for every tail and CMFF tail, so the narrow-width effect scales them alike and holds X CM on Y; L=8 and four devices because the pairs run in weak inversion, where their gm follows the tail current: the Y/X tail ratio is the follower gain Vx/Vy, and W=2 L=2 units gave 2 % gain sigma} 40 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 480 0 0 {name=MT1B1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 450 0 0 {name=l69 lab=TY}
 C {lab_pin.sym} 240 480 0 0 {name=l70 lab=VBN}
 C {lab_pin.sym} 280 510 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 280 480 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 480 0 0 {name=MT2A L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 520 480 0 0 {name=MT2A1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 540 450 0 0 {name=l73 lab=TX}
 C {lab_pin.sym} 500 480 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 540 510 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 540 480 0 0 {name=l76 lab=VSS}
-T {MT2A: X tail 10 uA, as MT1A} 560 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=MT2B L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {MT2A1-4: X tail unit, as MT1A1-4} 560 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=MT2B1 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 800 450 0 0 {name=l77 lab=TX}
 C {lab_pin.sym} 760 480 0 0 {name=l78 lab=VBN}
 C {lab_pin.sym} 800 510 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 800 480 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MC1 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 610 0 0 {name=l81 lab=PL}
-C {lab_pin.sym} -20 640 0 0 {name=l82 lab=XPS}
+C {lab_pin.sym} -20 640 0 0 {name=l82 lab=XSP}
 C {lab_pin.sym} 20 670 0 0 {name=l83 lab=TA1}
 C {lab_pin.sym} 20 640 0 0 {name=l84 lab=VSS}
 T {MC1: CMFF pair, 5 uA a side, weak inversion for a low Vgs (tail headroom); RDA sets its gm: X side into the loads diode} 40 680 0 0 0.15 0.15 {}
@@ -155,7 +158,7 @@ C {lab_pin.sym} 280 640 0 0 {name=l88 lab=VSS}
 T {MC2: Y side: its 5 uA biases the load cascodes (MPC)} 300 680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 640 0 0 {name=MC3 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 540 610 0 0 {name=l89 lab=PL}
-C {lab_pin.sym} 500 640 0 0 {name=l90 lab=XNS}
+C {lab_pin.sym} 500 640 0 0 {name=l90 lab=XSN}
 C {lab_pin.sym} 540 670 0 0 {name=l91 lab=TB1}
 C {lab_pin.sym} 540 640 0 0 {name=l92 lab=VSS}
 T {MC3: as MC1 for XN} 560 680 0 0 0.15 0.15 {}
@@ -165,24 +168,24 @@ C {lab_pin.sym} 760 640 0 0 {name=l94 lab=YN}
 C {lab_pin.sym} 800 670 0 0 {name=l95 lab=TB2}
 C {lab_pin.sym} 800 640 0 0 {name=l96 lab=VSS}
 T {MC4: as MC2 for YN} 820 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MT3 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MT31 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 610 0 0 {name=l97 lab=TA1}
 C {lab_pin.sym} 1020 640 0 0 {name=l98 lab=VBN}
 C {lab_pin.sym} 1060 670 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1060 640 0 0 {name=l100 lab=VSS}
-T {MT3: CMFF tail, split 5+5 uA around the degeneration RDA} 1080 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MT5 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {MT3x: CMFF tail unit (as MT1A1-4), split 5+5 uA around the degeneration RDA} 1080 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MT51 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 610 0 0 {name=l101 lab=TA2}
 C {lab_pin.sym} 1280 640 0 0 {name=l102 lab=VBN}
 C {lab_pin.sym} 1320 670 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1320 640 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MT4 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MT41 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 610 0 0 {name=l105 lab=TB1}
 C {lab_pin.sym} 1540 640 0 0 {name=l106 lab=VBN}
 C {lab_pin.sym} 1580 670 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1580 640 0 0 {name=l108 lab=VSS}
 T {MT4: as MT3} 1600 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 640 0 0 {name=MT6 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 640 0 0 {name=MT61 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 610 0 0 {name=l109 lab=TB2}
 C {lab_pin.sym} 1800 640 0 0 {name=l110 lab=VBN}
 C {lab_pin.sym} 1840 670 0 0 {name=l111 lab=VSS}
@@ -275,74 +278,16 @@ C {lab_pin.sym} 500 1280 0 0 {name=l168 lab=EN}
 C {lab_pin.sym} 540 1250 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 540 1280 0 0 {name=l170 lab=VDD}
 T {MPU2: as MPU1 for GXN} 560 1320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MXP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1470 0 0 {name=l171 lab=SXP}
-C {lab_pin.sym} -20 1440 0 0 {name=l172 lab=GXP}
-C {lab_pin.sym} 20 1410 0 0 {name=l173 lab=VDD}
-C {lab_pin.sym} 20 1440 0 0 {name=l174 lab=VDD}
-T {MXP: X-stage PMOS, lvt for headroom, 40 uA + DAC 0..18.3 uA + signal (23..76 uA); W=40 L=1: vdsat 0.2 V under the 0.3-0.4 V that the std cascode leaves it (Z Rout, copy), gm for the CM second pole; L=1 keeps its Vsg at the least current (0.41 V at ff) above the GX load stack; z_mirror copies it} 40 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1440 0 0 {name=MXPC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 1470 0 0 {name=l175 lab=XP}
-C {lab_pin.sym} 240 1440 0 0 {name=l176 lab=VBPC}
-C {lab_pin.sym} 280 1410 0 0 {name=l177 lab=SXP}
-C {lab_pin.sym} 280 1440 0 0 {name=l178 lab=VDD}
-T {MXPC: std-Vt cascode at VBPC (VBPC is near VSS at ss): its Vsg keeps both it and the main device saturated with X at 0.8-1.0 V; W=40 for a low Vsg, the main device Vds} 300 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1440 0 0 {name=MSP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 1410 0 0 {name=l179 lab=NXP}
-C {lab_pin.sym} 500 1440 0 0 {name=l180 lab=VBN}
-C {lab_pin.sym} 540 1470 0 0 {name=l181 lab=VSS}
-C {lab_pin.sym} 540 1440 0 0 {name=l182 lab=VSS}
-T {MSP1: 40 uA sink, 0.4 um per uA at VBN in two W=8 instances} 560 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1440 0 0 {name=MSP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 1410 0 0 {name=l183 lab=NXP}
-C {lab_pin.sym} 760 1440 0 0 {name=l184 lab=VBN}
-C {lab_pin.sym} 800 1470 0 0 {name=l185 lab=VSS}
-C {lab_pin.sym} 800 1440 0 0 {name=l186 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=MSPC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 1410 0 0 {name=l187 lab=XP}
-C {lab_pin.sym} 1020 1440 0 0 {name=l188 lab=VBNC}
-C {lab_pin.sym} 1060 1470 0 0 {name=l189 lab=NXP}
-C {lab_pin.sym} 1060 1440 0 0 {name=l190 lab=VSS}
-T {MSPC: cascode at VBNC, W/L so the sinks keep about 0.2 V of Vds} 1080 1480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MXN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1630 0 0 {name=l191 lab=SXN}
-C {lab_pin.sym} -20 1600 0 0 {name=l192 lab=GXN}
-C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=VDD}
-C {lab_pin.sym} 20 1600 0 0 {name=l194 lab=VDD}
-T {MXN: as MXP} 40 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=MXNC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 1630 0 0 {name=l195 lab=XN}
-C {lab_pin.sym} 240 1600 0 0 {name=l196 lab=VBPC}
-C {lab_pin.sym} 280 1570 0 0 {name=l197 lab=SXN}
-C {lab_pin.sym} 280 1600 0 0 {name=l198 lab=VDD}
-T {MXNC: as MXPC} 300 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MSN1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 540 1570 0 0 {name=l199 lab=NXN}
-C {lab_pin.sym} 500 1600 0 0 {name=l200 lab=VBN}
-C {lab_pin.sym} 540 1630 0 0 {name=l201 lab=VSS}
-C {lab_pin.sym} 540 1600 0 0 {name=l202 lab=VSS}
-T {MSN1: as MSP1} 560 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=MSN2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 800 1570 0 0 {name=l203 lab=NXN}
-C {lab_pin.sym} 760 1600 0 0 {name=l204 lab=VBN}
-C {lab_pin.sym} 800 1630 0 0 {name=l205 lab=VSS}
-C {lab_pin.sym} 800 1600 0 0 {name=l206 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=MSNC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 1570 0 0 {name=l207 lab=XN}
-C {lab_pin.sym} 1020 1600 0 0 {name=l208 lab=VBNC}
-C {lab_pin.sym} 1060 1630 0 0 {name=l209 lab=NXN}
-C {lab_pin.sym} 1060 1600 0 0 {name=l210 lab=VSS}
-T {MSNC: as MSPC} 1080 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=CC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 0 {name=l211 lab=GXP}
 C {lab_pin.sym} 0 1790 0 0 {name=l212 lab=RCP}
-T {CC1: Miller capacitor GXP->XN, cross-coupled (GXN->XP for CC2), MIM 14x14 um. In common mode X and GX move apart, so it is a Miller capacitor and sets the CM loop unity gain and splits its poles; differentially XN moves with GXP (X-stage gain about 0.4 into Rx/2), so GXP sees only C(1 - A) and a left-half-plane zero: the DM loop stays fast} 40 1800 0 0 0.15 0.15 {}
+T {CC1: Miller capacitor GXP->XN, cross-coupled (GXN->XP for CC2), MIM 12x12 um: 14x14 left the DM loop at 89 deg and the bandwidth 5 % above its limit with 80 fF more on GX; 10x10 took the CM loop to 48 deg at ff hot. In common mode X and GX move apart, so it is a Miller capacitor and sets the CM loop unity gain and splits its poles; differentially XN moves with GXP (X-stage gain about 0.4 into Rx/2), so GXP sees only C(1 - A) and a left-half-plane zero: the DM loop stays fast} 40 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 260 1760 0 0 {name=RC1 L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1730 0 0 {name=l213 lab=RCP}
 C {lab_pin.sym} 260 1790 0 0 {name=l214 lab=XN}
 C {lab_pin.sym} 240 1760 0 0 {name=l215 lab=VSS}
 T {RC1: nulling resistor in series (CM loop), about 9 kOhm: its zero sits near the X-node CM pole with 1 pF of wiring} 300 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=CC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=CC2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 0 {name=l216 lab=GXN}
 C {lab_pin.sym} 520 1790 0 0 {name=l217 lab=RCN}
 T {CC2: as CC1} 560 1800 0 0 0.15 0.15 {}
@@ -351,14 +296,6 @@ C {lab_pin.sym} 780 1730 0 0 {name=l218 lab=RCN}
 C {lab_pin.sym} 780 1790 0 0 {name=l219 lab=XP}
 C {lab_pin.sym} 760 1760 0 0 {name=l220 lab=VSS}
 T {RC2: as RC1} 820 1800 0 0 0.15 0.15 {}
-C {vsource.sym} 0 1920 0 0 {name=VXPROBEP value=0 savecurrent=false}
-C {lab_pin.sym} 0 1890 0 0 {name=l221 lab=XPS}
-C {lab_pin.sym} 0 1950 0 0 {name=l222 lab=XP}
-T {VXPROBEP: a 0 V source, a wire in the product: X to the gates that sense it (X pair, CMFF X side). Benches inject on it to break the DM and CM loops at a gate (high impedance), keeping the DC point} 40 1960 0 0 0.15 0.15 {}
-C {vsource.sym} 260 1920 0 0 {name=VXPROBEN value=0 savecurrent=false}
-C {lab_pin.sym} 260 1890 0 0 {name=l223 lab=XNS}
-C {lab_pin.sym} 260 1950 0 0 {name=l224 lab=XN}
-T {VXPROBEN: as VXPROBEP} 300 1960 0 0 0.15 0.15 {}
 C {capa.sym} 0 2080 0 0 {name=CWGXP m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 2050 0 0 {name=l225 lab=GXP}
 C {lab_pin.sym} 0 2110 0 0 {name=l226 lab=VSS}
@@ -383,3 +320,123 @@ C {capa.sym} 1300 2080 0 0 {name=CWYN m=1 value=20f footprint=1206 device="ceram
 C {lab_pin.sym} 1300 2050 0 0 {name=l235 lab=YN}
 C {lab_pin.sym} 1300 2110 0 0 {name=l236 lab=VSS}
 T {CWYN: wire load, leaves when drawn} 1340 2120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MT1A2 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2370 0 0 {name=l65_MT1A2 lab=TY}
+C {lab_pin.sym} -20 2400 0 0 {name=l66_MT1A2 lab=VBN}
+C {lab_pin.sym} 20 2430 0 0 {name=l67_MT1A2 lab=VSS}
+C {lab_pin.sym} 20 2400 0 0 {name=l68_MT1A2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=MT1A3 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2530 0 0 {name=l65_MT1A3 lab=TY}
+C {lab_pin.sym} -20 2560 0 0 {name=l66_MT1A3 lab=VBN}
+C {lab_pin.sym} 20 2590 0 0 {name=l67_MT1A3 lab=VSS}
+C {lab_pin.sym} 20 2560 0 0 {name=l68_MT1A3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MT1A4 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2690 0 0 {name=l65_MT1A4 lab=TY}
+C {lab_pin.sym} -20 2720 0 0 {name=l66_MT1A4 lab=VBN}
+C {lab_pin.sym} 20 2750 0 0 {name=l67_MT1A4 lab=VSS}
+C {lab_pin.sym} 20 2720 0 0 {name=l68_MT1A4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2400 0 0 {name=MT1B2 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 2370 0 0 {name=l69_MT1B2 lab=TY}
+C {lab_pin.sym} 240 2400 0 0 {name=l70_MT1B2 lab=VBN}
+C {lab_pin.sym} 280 2430 0 0 {name=l71_MT1B2 lab=VSS}
+C {lab_pin.sym} 280 2400 0 0 {name=l72_MT1B2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2560 0 0 {name=MT1B3 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 2530 0 0 {name=l69_MT1B3 lab=TY}
+C {lab_pin.sym} 240 2560 0 0 {name=l70_MT1B3 lab=VBN}
+C {lab_pin.sym} 280 2590 0 0 {name=l71_MT1B3 lab=VSS}
+C {lab_pin.sym} 280 2560 0 0 {name=l72_MT1B3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2720 0 0 {name=MT1B4 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 2690 0 0 {name=l69_MT1B4 lab=TY}
+C {lab_pin.sym} 240 2720 0 0 {name=l70_MT1B4 lab=VBN}
+C {lab_pin.sym} 280 2750 0 0 {name=l71_MT1B4 lab=VSS}
+C {lab_pin.sym} 280 2720 0 0 {name=l72_MT1B4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2400 0 0 {name=MT2A2 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 2370 0 0 {name=l73_MT2A2 lab=TX}
+C {lab_pin.sym} 500 2400 0 0 {name=l74_MT2A2 lab=VBN}
+C {lab_pin.sym} 540 2430 0 0 {name=l75_MT2A2 lab=VSS}
+C {lab_pin.sym} 540 2400 0 0 {name=l76_MT2A2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2560 0 0 {name=MT2A3 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 2530 0 0 {name=l73_MT2A3 lab=TX}
+C {lab_pin.sym} 500 2560 0 0 {name=l74_MT2A3 lab=VBN}
+C {lab_pin.sym} 540 2590 0 0 {name=l75_MT2A3 lab=VSS}
+C {lab_pin.sym} 540 2560 0 0 {name=l76_MT2A3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2720 0 0 {name=MT2A4 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 2690 0 0 {name=l73_MT2A4 lab=TX}
+C {lab_pin.sym} 500 2720 0 0 {name=l74_MT2A4 lab=VBN}
+C {lab_pin.sym} 540 2750 0 0 {name=l75_MT2A4 lab=VSS}
+C {lab_pin.sym} 540 2720 0 0 {name=l76_MT2A4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2400 0 0 {name=MT2B2 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 2370 0 0 {name=l77_MT2B2 lab=TX}
+C {lab_pin.sym} 760 2400 0 0 {name=l78_MT2B2 lab=VBN}
+C {lab_pin.sym} 800 2430 0 0 {name=l79_MT2B2 lab=VSS}
+C {lab_pin.sym} 800 2400 0 0 {name=l80_MT2B2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2560 0 0 {name=MT2B3 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 2530 0 0 {name=l77_MT2B3 lab=TX}
+C {lab_pin.sym} 760 2560 0 0 {name=l78_MT2B3 lab=VBN}
+C {lab_pin.sym} 800 2590 0 0 {name=l79_MT2B3 lab=VSS}
+C {lab_pin.sym} 800 2560 0 0 {name=l80_MT2B3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2720 0 0 {name=MT2B4 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 2690 0 0 {name=l77_MT2B4 lab=TX}
+C {lab_pin.sym} 760 2720 0 0 {name=l78_MT2B4 lab=VBN}
+C {lab_pin.sym} 800 2750 0 0 {name=l79_MT2B4 lab=VSS}
+C {lab_pin.sym} 800 2720 0 0 {name=l80_MT2B4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=MT32 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 2370 0 0 {name=l97_MT32 lab=TA1}
+C {lab_pin.sym} 1020 2400 0 0 {name=l98_MT32 lab=VBN}
+C {lab_pin.sym} 1060 2430 0 0 {name=l99_MT32 lab=VSS}
+C {lab_pin.sym} 1060 2400 0 0 {name=l100_MT32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2560 0 0 {name=MT33 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 2530 0 0 {name=l97_MT33 lab=TA1}
+C {lab_pin.sym} 1020 2560 0 0 {name=l98_MT33 lab=VBN}
+C {lab_pin.sym} 1060 2590 0 0 {name=l99_MT33 lab=VSS}
+C {lab_pin.sym} 1060 2560 0 0 {name=l100_MT33 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2720 0 0 {name=MT34 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 2690 0 0 {name=l97_MT34 lab=TA1}
+C {lab_pin.sym} 1020 2720 0 0 {name=l98_MT34 lab=VBN}
+C {lab_pin.sym} 1060 2750 0 0 {name=l99_MT34 lab=VSS}
+C {lab_pin.sym} 1060 2720 0 0 {name=l100_MT34 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2400 0 0 {name=MT52 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 2370 0 0 {name=l101_MT52 lab=TA2}
+C {lab_pin.sym} 1280 2400 0 0 {name=l102_MT52 lab=VBN}
+C {lab_pin.sym} 1320 2430 0 0 {name=l103_MT52 lab=VSS}
+C {lab_pin.sym} 1320 2400 0 0 {name=l104_MT52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2560 0 0 {name=MT53 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 2530 0 0 {name=l101_MT53 lab=TA2}
+C {lab_pin.sym} 1280 2560 0 0 {name=l102_MT53 lab=VBN}
+C {lab_pin.sym} 1320 2590 0 0 {name=l103_MT53 lab=VSS}
+C {lab_pin.sym} 1320 2560 0 0 {name=l104_MT53 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2720 0 0 {name=MT54 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 2690 0 0 {name=l101_MT54 lab=TA2}
+C {lab_pin.sym} 1280 2720 0 0 {name=l102_MT54 lab=VBN}
+C {lab_pin.sym} 1320 2750 0 0 {name=l103_MT54 lab=VSS}
+C {lab_pin.sym} 1320 2720 0 0 {name=l104_MT54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2400 0 0 {name=MT42 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 2370 0 0 {name=l105_MT42 lab=TB1}
+C {lab_pin.sym} 1540 2400 0 0 {name=l106_MT42 lab=VBN}
+C {lab_pin.sym} 1580 2430 0 0 {name=l107_MT42 lab=VSS}
+C {lab_pin.sym} 1580 2400 0 0 {name=l108_MT42 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2560 0 0 {name=MT43 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 2530 0 0 {name=l105_MT43 lab=TB1}
+C {lab_pin.sym} 1540 2560 0 0 {name=l106_MT43 lab=VBN}
+C {lab_pin.sym} 1580 2590 0 0 {name=l107_MT43 lab=VSS}
+C {lab_pin.sym} 1580 2560 0 0 {name=l108_MT43 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2720 0 0 {name=MT44 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 2690 0 0 {name=l105_MT44 lab=TB1}
+C {lab_pin.sym} 1540 2720 0 0 {name=l106_MT44 lab=VBN}
+C {lab_pin.sym} 1580 2750 0 0 {name=l107_MT44 lab=VSS}
+C {lab_pin.sym} 1580 2720 0 0 {name=l108_MT44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2400 0 0 {name=MT62 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 2370 0 0 {name=l109_MT62 lab=TB2}
+C {lab_pin.sym} 1800 2400 0 0 {name=l110_MT62 lab=VBN}
+C {lab_pin.sym} 1840 2430 0 0 {name=l111_MT62 lab=VSS}
+C {lab_pin.sym} 1840 2400 0 0 {name=l112_MT62 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2560 0 0 {name=MT63 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 2530 0 0 {name=l109_MT63 lab=TB2}
+C {lab_pin.sym} 1800 2560 0 0 {name=l110_MT63 lab=VBN}
+C {lab_pin.sym} 1840 2590 0 0 {name=l111_MT63 lab=VSS}
+C {lab_pin.sym} 1840 2560 0 0 {name=l112_MT63 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2720 0 0 {name=MT64 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 2690 0 0 {name=l109_MT64 lab=TB2}
+C {lab_pin.sym} 1800 2720 0 0 {name=l110_MT64 lab=VBN}
+C {lab_pin.sym} 1840 2750 0 0 {name=l111_MT64 lab=VSS}
+C {lab_pin.sym} 1840 2720 0 0 {name=l112_MT64 lab=VSS}

@@ -4,14 +4,17 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-T {z_mirror: class-A copies of both X branches of the fdccii_follower into ZP/ZN. MZP/MZN are MXP/MXN again (same
-gate, same size) under the same std-Vt cascode at VBPC, so the copy sees the X stage Vds. The fixed sinks at VBN
+T {z_mirror: the class-A X output stages of the FDCCII and their copies into ZP/ZN, in one cell so that each
+X stage and its Z copy are drawn as a cross-quad. MXP/MXN (gates GXP/GXN from the follower) drive XP/XN; MZP/MZN are
+the same devices again under the same std-Vt cascode at VBPC, so the copy sees the X stage Vds. The fixed sinks at VBN
 (cascoded at VBNC) remove the X-branch common mode, 40 uA + the DAC 9.15 uA less the 5 uA that VCTL sets, and a
 control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. Nothing resistive loads Z but Rz.} -600 -900 0 0 0.30 0.30 {}
 C {iopin.sym} -560 -800 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -560 -780 0 0 {name=p_VSS lab=VSS}
 C {ipin.sym} -560 -760 0 0 {name=p_GXP lab=GXP}
 C {ipin.sym} -560 -740 0 0 {name=p_GXN lab=GXN}
+C {iopin.sym} -560 -735 0 0 {name=p_XP lab=XP}
+C {iopin.sym} -560 -730 0 0 {name=p_XN lab=XN}
 C {iopin.sym} -560 -720 0 0 {name=p_ZP lab=ZP}
 C {iopin.sym} -560 -700 0 0 {name=p_ZN lab=ZN}
 C {ipin.sym} -560 -680 0 0 {name=p_VCTL lab=VCTL}
@@ -106,3 +109,61 @@ C {capa.sym} 260 320 0 0 {name=CWZN m=1 value=50f footprint=1206 device="ceramic
 C {lab_pin.sym} 260 290 0 0 {name=l59 lab=ZN}
 C {lab_pin.sym} 260 350 0 0 {name=l60 lab=VSS}
 T {CWZN: as CWZP} 300 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MXP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 510 0 0 {name=l171 lab=SXP}
+C {lab_pin.sym} -20 480 0 0 {name=l172 lab=GXP}
+C {lab_pin.sym} 20 450 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 20 480 0 0 {name=l174 lab=VDD}
+T {MXP: X-stage PMOS, lvt for headroom, 40 uA + DAC 0..18.3 uA + signal (23..76 uA); W=40 L=1: vdsat 0.2 V under the 0.3-0.4 V that the std cascode leaves it (Z Rout, copy), gm for the CM second pole; L=1 keeps its Vsg at the least current (0.41 V at ff) above the GX load stack; z_mirror copies it} 40 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=MXPC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 510 0 0 {name=l175 lab=XP}
+C {lab_pin.sym} 240 480 0 0 {name=l176 lab=VBPC}
+C {lab_pin.sym} 280 450 0 0 {name=l177 lab=SXP}
+C {lab_pin.sym} 280 480 0 0 {name=l178 lab=VDD}
+T {MXPC: std-Vt cascode at VBPC (VBPC is near VSS at ss): its Vsg keeps both it and the main device saturated with X at 0.8-1.0 V; W=40 for a low Vsg, the main device Vds} 300 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 480 0 0 {name=MSP1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 450 0 0 {name=l179 lab=NXP}
+C {lab_pin.sym} 500 480 0 0 {name=l180 lab=VBN}
+C {lab_pin.sym} 540 510 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 540 480 0 0 {name=l182 lab=VSS}
+T {MSP1: 40 uA sink, 0.4 um per uA at VBN in two W=8 instances} 560 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=MSP2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 450 0 0 {name=l183 lab=NXP}
+C {lab_pin.sym} 760 480 0 0 {name=l184 lab=VBN}
+C {lab_pin.sym} 800 510 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 800 480 0 0 {name=l186 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 480 0 0 {name=MSPC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 450 0 0 {name=l187 lab=XP}
+C {lab_pin.sym} 1020 480 0 0 {name=l188 lab=VBNC}
+C {lab_pin.sym} 1060 510 0 0 {name=l189 lab=NXP}
+C {lab_pin.sym} 1060 480 0 0 {name=l190 lab=VSS}
+T {MSPC: cascode at VBNC, W/L so the sinks keep about 0.2 V of Vds} 1080 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MXN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 670 0 0 {name=l191 lab=SXN}
+C {lab_pin.sym} -20 640 0 0 {name=l192 lab=GXN}
+C {lab_pin.sym} 20 610 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 20 640 0 0 {name=l194 lab=VDD}
+T {MXN: as MXP} 40 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=MXNC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 670 0 0 {name=l195 lab=XN}
+C {lab_pin.sym} 240 640 0 0 {name=l196 lab=VBPC}
+C {lab_pin.sym} 280 610 0 0 {name=l197 lab=SXN}
+C {lab_pin.sym} 280 640 0 0 {name=l198 lab=VDD}
+T {MXNC: as MXPC} 300 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=MSN1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 610 0 0 {name=l199 lab=NXN}
+C {lab_pin.sym} 500 640 0 0 {name=l200 lab=VBN}
+C {lab_pin.sym} 540 670 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 540 640 0 0 {name=l202 lab=VSS}
+T {MSN1: as MSP1} 560 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 640 0 0 {name=MSN2 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 610 0 0 {name=l203 lab=NXN}
+C {lab_pin.sym} 760 640 0 0 {name=l204 lab=VBN}
+C {lab_pin.sym} 800 670 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 800 640 0 0 {name=l206 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MSNC L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 610 0 0 {name=l207 lab=XN}
+C {lab_pin.sym} 1020 640 0 0 {name=l208 lab=VBNC}
+C {lab_pin.sym} 1060 670 0 0 {name=l209 lab=NXN}
+C {lab_pin.sym} 1060 640 0 0 {name=l210 lab=VSS}
+T {MSNC: as MSPC} 1080 680 0 0 0.15 0.15 {}
