@@ -1,4 +1,5 @@
 * bias_gen: bias voltages, IREFD, power-down state and start-up settling
+.include $ROOT/spice/fdccii_core.spice
 * EN is low for the first 2 us with the 10 uA still forced into IBIAS, then rises.
 .param vdd=1.8
 .param ten=2u
@@ -6,16 +7,28 @@ VDD vdd 0 {vdd}
 * the leaf's own supply, through an ammeter; the bench's IBIAS source is outside it
 VAM vdd vddl 0
 IB vdd ibias 10u
-VEN en 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
+VENS ens 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
+VDDB vddb 0 {vdd}
+xendrv ens 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 X1 vddl 0 ibias en enb vbn vbnc vbpc irefd bias_gen
-* ideal loads standing in for the blocks: about 30 W=4 L=2 gates on VBN, fewer on the cascode gates
-CLN vbn 0 1p
-CLNC vbnc 0 0.5p
-CLPC vbpc 0 0.5p
-CLE enb 0 0.1p
-* IREFD ends in the trim_dac's NMOS reference: a diode stand-in, behind an ammeter
+* loads: the blocks that the biases feed, as in shoal_analog (CAL = 0, code 100000, LCLK low)
+VCAL cal 0 0
+VLCLK lclk 0 0
+VD5 d5 0 {vdd}
+VD4 d4 0 0
+VCM cm 0 0.9
+RSP cm inp 1k
+RSN cm inn 1k
+xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
+xcore vdd 0 inp inn cal calb xp xn zp zn vctl vbn vbnc vbpc en fdccii_core
+xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
+* IREFD into the trim_dac, behind an ammeter
 VIR irefd ird 0
-XMD ird ird 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xdac vdd 0 d5 d4 d4 d4 d4 d4 cal xp xn ird trim_dac
+xlatch vdd 0 zp zn lclk comp strongarm_latch
+XR xp xn zp zn 0 gain_res
+CZP zp 0 2p
+CZN zn 0 2p
 * the interface's own definitions, for comparison: W=1 L=2 nfet and W=2 L=2 pfet diodes at 10 uA
 IRN vdd rnc 10u
 XRN rnc rnc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0

@@ -1,53 +1,63 @@
-* calibration: the whole IP, shoal_trim with its logic at transistor level, from EN rising to a
-* calibrated output (the specification, Binding rows, offset_after_cal and cal_time, power; the
-* architecture, Calibration sequence and Benches). CLK 2 MHz, 50 %, rising at 0.25 us + k 0.5 us;
-* EN low from the start (the IP's reset: design review R4), rising at 1.1 us; inputs at vcm
-* with zero differential input until 15.5 us, then +2 mV for the gain of this same run;
-* gain_res placed, 2 pF on each Z output, IBIAS 10 uA from VDD.
-* Figures:
-*   cal_cycles        EN rise to DONE rise, in clock cycles
-*   cal_to_done_ns    CAL falling to DONE rising (design review R6: one cycle)
-*   offset_before_mv  V(ZP) - V(ZN) at the end of the settle (cycle 10, code 100000, half-unit
-*                     cell on) over the gain
-*   offset_after_mv   V(ZP) - V(ZN) averaged over 1 to 5 us after DONE, over the gain
-*   gain_run          (avg over 16.5..18.5 us - avg over 1..5 us after DONE) / 2 mV
-*   trim_code         TRIM5..TRIM0 1 us after DONE, as a number 0..63
-*   power_mw          VDD times the supply current averaged over the 5 us after DONE, clock
-*                     running, IBIAS's 10 uA included (the specification, Binding rows, power)
+* calibration: the whole IP from EN rising to a calibrated output
+* CLK 2 MHz from a pulse through a kit clock buffer, rising at 0.25 us + k 0.5 us; EN low from
+* the start (the IP's reset), through a kit buffer, rising at 1.1 us; the inputs at vcm through
+* 1 kOhm a side, zero differential until 15.5 us, then +2 mV for the gain of this same run.
+* DONE is due at cycle 17.3 (9.75 us). The offset window (DONE + 1 to 5 us) must end before the
+* gain step, so the bench prints no window figure when DONE comes after 10.4 us, and says why.
 .include $ROOT/build/logic/sar_trim.spice
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
 .param vcm=0.9
-* The sky130 flip-flops miss captures at the default tolerances (seen in logic_tran at ff); at
-* ff with mismatch the trapezoidal rule still stepped the cycle counter by 3 from odd counts, or
-* stopped on "timestep too small" at the first clock edge, at a 1 ns and at a 0.25 ns largest
-* step; Gear integration at 1 ns counted right on the same seeds.
+* Gear: the trapezoidal rule stepped the sky130 flip-flops wrong at ff
 .option reltol=1e-4 vntol=1e-7 method=gear
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
-VCLK clk 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
-VEN en 0 pwl(0 0 1.1u 0 1.101u {vdd})
+VCLKS clks 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+VENS ens 0 pwl(0 0 1.1u 0 1.102u {vdd})
+* the drivers' own supply, so that VDD's current is the IP's
+VDDB vddb 0 {vdd}
+xclkdrv clks 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_2
+xendrv ens 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 VCM cm 0 {vcm}
 VDM dm 0 pwl(0 0 15.5u 0 15.501u 2m)
-EIP inp cm dm 0 0.5
-EIN inn cm dm 0 -0.5
+EIP inps cm dm 0 0.5
+EIN inns cm dm 0 -0.5
+RSP inps inp 1k
+RSN inns inn 1k
 xdut vdd 0 inp inn xp xn zp zn ibias clk en done trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
 .control
 set num_threads=1
-save v(vdd) v(zp) v(zn) v(done) v(en) v(xdut.cal) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(VDD) v(clk)
+save v(vdd) v(zp) v(zn) v(done) v(en) v(xdut.cal) v(xdut.lclk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(VDD)
 tran 1n 18.5u 0 1n
 let vsup = v(vdd)[0]
 let half = vsup/2
+let ten = -1
+let tdone = -1
+let tcal = -1
+let tstrobe = -1
 meas tran ten when v(en)=$&half rise=1
 meas tran tdone when v(done)=$&half rise=1
 meas tran tcal when v(xdut.cal)=$&half fall=1
+meas tran tstrobe when v(xdut.lclk)=$&half rise=1
+if tdone < 0
+  echo "calibration: DONE never rose within 18.5 us; no figure"
+  quit 1
+end
 let cal_cycles = (tdone - ten)/500n
-let cal_to_done_ns = (tdone - tcal)*1e9
 echo "cal_cycles = $&cal_cycles"
+if tdone > 10.4u
+  echo "calibration: DONE at cycle $&cal_cycles, too late for the offset window before the gain step at 15.5 us; no window figure"
+  quit 1
+end
+if tcal < 0
+  echo "calibration: CAL never fell; no figure"
+  quit 1
+end
+let cal_to_done_ns = (tdone - tcal)*1e9
 echo "cal_to_done_ns = $&cal_to_done_ns"
 let vod = v(zp) - v(zn)
 let t1 = tdone + 1u
@@ -56,7 +66,16 @@ meas tran vavg1 avg vod from=$&t1 to=$&t2
 meas tran vavg2 avg vod from=16.5u to=18.5u
 let gain_run = (vavg2 - vavg1)/2m
 echo "gain_run = $&gain_run"
-meas tran vbefore find vod at=6.24u
+if gain_run < 5
+  echo "calibration: gain $&gain_run in this run, no amplifier to refer the offset to; no offset figure"
+  quit 1
+end
+if tstrobe < 0
+  echo "calibration: LCLK never rose; no offset_before figure"
+  quit 1
+end
+let tbefore = tstrobe - 2n
+meas tran vbefore find vod at=$&tbefore
 let offset_before_mv = 1000*vbefore/gain_run
 let offset_after_mv = 1000*vavg1/gain_run
 echo "offset_before_mv = $&offset_before_mv"

@@ -20,8 +20,10 @@ VD3 d3 0 0
 VD2 d2 0 0
 VD1 d1 0 0
 VD0 d0 0 0
-VIP inp 0 {vcm}
-VIN inn 0 {vcm}
+VIP inps 0 {vcm}
+VIN inns 0 {vcm}
+RSP inps inp 1k
+RSN inns inn 1k
 xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p

@@ -22,8 +22,10 @@ VD2 d2 0 {b2*vdd}
 VD1 d1 0 {b1*vdd}
 VD0 d0 0 {b0*vdd}
 VCM cm 0 0.9
-VIP inp cm {vdm/2}
-VIN cm inn {vdm/2}
+VIP inps cm {vdm/2}
+VIN cm inns {vdm/2}
+RSP inps inp 1k
+RSN inns inn 1k
 xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p

@@ -17,8 +17,11 @@ VD3 d3 0 0
 VD2 d2 0 0
 VD1 d1 0 0
 VD0 d0 0 0
-VIP inp 0 dc {vcm} sin({vcm} 10m {fsig})
-VIN inn 0 dc {vcm} sin({vcm} -10m {fsig})
+* a bridge sensor's 1 kOhm a side
+VIP inps 0 dc {vcm} sin({vcm} 10m {fsig})
+VIN inns 0 dc {vcm} sin({vcm} -10m {fsig})
+RSP inps inp 1k
+RSN inns inn 1k
 xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
@@ -33,7 +36,7 @@ foreach f 100 1e3 1e4 1e5
   let tmax = per/400
   tran $&tmax $&tstop 0 $&tmax
   let vo = v(zp) - v(zn)
-  let vi = v(inp) - v(inn)
+  let vi = v(inps) - v(inns)
   let w = 2*pi*$f
   let so = vo*sin(w*time)
   let co = vo*cos(w*time)
@@ -47,6 +50,9 @@ foreach f 100 1e3 1e4 1e5
   let gain_db = 20*log10(gain)
   echo "gain_db = $&gain_db"
   echo "gain_at_{$f}hz_db = $&gain_db"
+  if $f = 1e3
+    echo "gain_vv = $&gain"
+  end
   destroy all
 end
 .endc

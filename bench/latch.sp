@@ -9,7 +9,9 @@
 * tight tolerances: at the default reltol the solver's error decides inputs within about 1 mV
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 VDD vdd 0 {vdd}
-VCLK clk 0 PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+* the strobe through a kit buffer, as the logic's LCLK drives it
+VCLKS clks 0 PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+xclkdrv clks 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 * differential input, split about VDD/2
 VD vd 0 PWL(0 {vd0} {tsw} {vd0} {tsw+1n} {vd0} {tr} {vd1})
 BP sp 0 V=v(vdd)/2 + v(vd)/2
@@ -28,8 +30,9 @@ xl2 vdd 0 inp2 cm2 0 comp2 strongarm_latch
 set num_threads=1
 save v(vdd) v(clk) v(vd) v(comp) v(inp) v(inn)
 tran 1n 20.1u
-meas tran t_c when v(comp)=0.9 rise=1 td=0.25u
 let vhalf = v(vdd)[0]/2
+meas tran t_c when v(comp)=$&vhalf rise=1 td=0.25u
+* the strobe edge before the rise (the buffer delays CLK by well under 100 ns)
 let t_e = floor((t_c - 100e-9)/200e-9)*200e-9 + 100e-9
 let trip = -5e-3 + 10e-3*(t_e - 0.2e-6)/(20.1e-6 - 0.2e-6)
 set s_trip = "$&trip"

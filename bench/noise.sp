@@ -17,8 +17,11 @@ VD3 d3 0 0
 VD2 d2 0 0
 VD1 d1 0 0
 VD0 d0 0 0
-VIP inp 0 dc {vcm} ac 1
-VIN inn 0 dc {vcm}
+* a bridge sensor's 1 kOhm a side, noiseless here so that the figure is the amplifier's own
+VIP inps 0 dc {vcm} ac 1
+VIN inns 0 dc {vcm}
+RSP inps inp 1k noisy=0
+RSN inns inn 1k noisy=0
 xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p

@@ -21,7 +21,7 @@
 VDD vdd 0 pwl(0 0 10u {vdd})
 VIB vib 0 pwl(0 0 10u {vdd})
 IBIAS vib ibias 10u
-VCLK clk 0 pwl(0 0 12u 0 12.002u {vdd} 12.25u {vdd} 12.252u 0 12.5u 0 12.502u {vdd} 12.75u {vdd} 12.752u 0
+VCLK clks 0 pwl(0 0 12u 0 12.002u {vdd} 12.25u {vdd} 12.252u 0 12.5u 0 12.502u {vdd} 12.75u {vdd} 12.752u 0
 + 13u 0 13.002u {vdd} 13.25u {vdd} 13.252u 0 13.5u 0 13.502u {vdd} 13.75u {vdd} 13.752u 0
 + 14u 0 14.002u {vdd} 14.25u {vdd} 14.252u 0 14.5u 0 14.502u {vdd} 14.75u {vdd} 14.752u 0
 + 15u 0 15.002u {vdd} 15.25u {vdd} 15.252u 0 15.5u 0 15.502u {vdd} 15.75u {vdd} 15.752u 0
@@ -29,9 +29,14 @@ VCLK clk 0 pwl(0 0 12u 0 12.002u {vdd} 12.25u {vdd} 12.252u 0 12.5u 0 12.502u {v
 + 17u 0 17.002u {vdd} 17.25u {vdd} 17.252u 0 17.5u 0 17.502u {vdd} 17.75u {vdd} 17.752u 0
 + 18u 0 18.002u {vdd} 18.25u {vdd} 18.252u 0 18.5u 0 18.502u {vdd} 18.75u {vdd} 18.752u 0
 + 19u 0 19.002u {vdd} 19.25u {vdd} 19.252u 0 19.5u 0 19.502u {vdd} 19.75u {vdd} 19.752u 0)
-VEN en 0 pwl(0 0 21u 0 21.002u {vdd} 26u {vdd} 26.002u 0)
-VIP inp 0 pwl(0 0 10u {vcm})
-VIN inn 0 pwl(0 0 10u {vcm})
+VEN ens 0 pwl(0 0 21u 0 21.002u {vdd} 26u {vdd} 26.002u 0)
+* CLK and EN through kit buffers on the bench's own supply
+xclkdrv clks 0 0 vib vib clk sky130_fd_sc_hd__clkbuf_2
+xendrv ens 0 0 vib vib en sky130_fd_sc_hd__buf_2
+VIP inps 0 pwl(0 0 10u {vcm})
+VIN inns 0 pwl(0 0 10u {vcm})
+RSP inps inp 1k
+RSN inns inn 1k
 xdut vdd 0 inp inn xp xn zp zn ibias clk en done trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p

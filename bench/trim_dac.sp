@@ -1,9 +1,13 @@
 * trim_dac: unit, step and range (input-referred through Rx), half-step cell, sign, output resistance, MSB DNL
 * Values are kept in control variables across the reset of each operating point.
 .param vcm=0.9
-.param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 ccal=0 iref=2.5u
+.param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 ccal=0 ven=1
 VDD vdd 0 {vdd}
-IREF vdd irefd {iref}
+* IREFD from the IP's bias_gen; IBIAS from its own source, so that VDD's current is the DAC's and bias_gen's
+VIB vib 0 {vdd}
+IBIAS vib ibias 10u
+VEN en 0 {ven*vdd}
+xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 VD5 d5 0 {c5*vdd}
 VD4 d4 0 {c4*vdd}
 VD3 d3 0 {c3*vdd}
@@ -93,8 +97,8 @@ reset
 op
 let tmp = -i(vxp)
 set s_ip1 = "$&tmp"
-* IREFD stopped: no current
-alterparam iref=0
+* EN low: IREFD stopped, no current
+alterparam ven=0
 alterparam c0=0
 reset
 op

@@ -29,8 +29,10 @@ VCAL cal 0 0
 VCALB calb 0 {vdd}
 VCM cm 0 {vcm}
 VD vd 0 dc 0 ac 1
-EIP inp 0 vol='v(cm)+v(vd)/2'
-EIN inn 0 vol='v(cm)-v(vd)/2'
+EIP inps 0 vol='v(cm)+v(vd)/2'
+EIN inns 0 vol='v(cm)-v(vd)/2'
+RSP inps inp 1k
+RSN inns inn 1k
 * core A
 XA vdd 0 inp inn cal calb xpa xna zpa zna vctla vbn vbnc vbpc en fdccii_core
 VAMA xpa xpar 0

@@ -60,12 +60,27 @@ C {lab_pin.sym} 680 -40 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 720 -10 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 720 -40 0 0 {name=l28 lab=VSS}
 T {VBNC diode: W=1 L=8.3 at 2.5 uA is within 13 mV of W=1 L=2 at 10 uA (tt ss ff)} 640 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MPI L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MPI1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -10 0 0 {name=l29 lab=IREFD}
 C {lab_pin.sym} 980 -40 0 0 {name=l30 lab=PM}
 C {lab_pin.sym} 1020 -70 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1020 -40 0 0 {name=l32 lab=VDD}
-T {IREFD: 2.5 uA copy of MPM, L=4 for output resistance} 940 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MPI2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -210 0 0 {name=l29_1 lab=IREFD}
+C {lab_pin.sym} 980 -240 0 0 {name=l30_1 lab=PM}
+C {lab_pin.sym} 1020 -270 0 0 {name=l31_1 lab=VDD}
+C {lab_pin.sym} 1020 -240 0 0 {name=l32_1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -440 0 0 {name=MPI3 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -410 0 0 {name=l29_2 lab=IREFD}
+C {lab_pin.sym} 980 -440 0 0 {name=l30_2 lab=PM}
+C {lab_pin.sym} 1020 -470 0 0 {name=l31_2 lab=VDD}
+C {lab_pin.sym} 1020 -440 0 0 {name=l32_2 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=MPI4 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 -610 0 0 {name=l29_3 lab=IREFD}
+C {lab_pin.sym} 980 -640 0 0 {name=l30_3 lab=PM}
+C {lab_pin.sym} 1020 -670 0 0 {name=l31_3 lab=VDD}
+C {lab_pin.sym} 1020 -640 0 0 {name=l32_3 lab=VDD}
+T {MPI1..4: IREFD, 10 uA as four copies of MPM, L=4 for output resistance; 10 uA so that the DAC gates charge within 1 us of EN} 940 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=MNP L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 -70 0 0 {name=l33 lab=VBPC}
 C {lab_pin.sym} 1280 -40 0 0 {name=l34 lab=VBN}
