@@ -101,14 +101,6 @@ C {lab_pin.sym} 1540 160 0 0 {name=l54 lab=VBNC}
 C {lab_pin.sym} 1580 190 0 0 {name=l55 lab=NZN}
 C {lab_pin.sym} 1580 160 0 0 {name=l56 lab=VSS}
 T {MRNC: as MRPC} 1600 200 0 0 0.15 0.15 {}
-C {capa.sym} 0 320 0 0 {name=CWZP m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 290 0 0 {name=l57 lab=ZP}
-C {lab_pin.sym} 0 350 0 0 {name=l58 lab=VSS}
-T {CWZP: wire load of ZP (the Cz budget wire term), leaves when drawn} 40 360 0 0 0.15 0.15 {}
-C {capa.sym} 260 320 0 0 {name=CWZN m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 260 290 0 0 {name=l59 lab=ZN}
-C {lab_pin.sym} 260 350 0 0 {name=l60 lab=VSS}
-T {CWZN: as CWZP} 300 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MXP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 510 0 0 {name=l171 lab=SXP}
 C {lab_pin.sym} -20 480 0 0 {name=l172 lab=GXP}
