@@ -17,7 +17,7 @@ proc paint_area {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# kit device with its origin (centre) at x y
+# kit device centred at x y: gencell puts the cell's corner at the box, so it is placed again by its origin
 proc device {name model x y width length fingers} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf $fingers guard 0 topc 1 botc 1
@@ -29,7 +29,8 @@ proc device {name model x y width length fingers} {
     identify $name
 }
 
-# square via, centred; a via1 gets its own metal1 (the stripes under it are in the device cells)
+# square via, centred. A via1 gets its own metal1: Magic checks its overlap within this cell only,
+# and the stripes under it are in the device cells.
 proc via {type x y size} {
     set half [expr {$size / 2.0}]
     if {$type eq "via1"} {
