@@ -296,30 +296,6 @@ C {lab_pin.sym} 780 1730 0 0 {name=l218 lab=RCN}
 C {lab_pin.sym} 780 1790 0 0 {name=l219 lab=XP}
 C {lab_pin.sym} 760 1760 0 0 {name=l220 lab=VSS}
 T {RC2: as RC1} 820 1800 0 0 0.15 0.15 {}
-C {capa.sym} 0 2080 0 0 {name=CWGXP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2050 0 0 {name=l225 lab=GXP}
-C {lab_pin.sym} 0 2110 0 0 {name=l226 lab=VSS}
-T {CWGXP: wire load, leaves when drawn (route to the z_mirror)} 40 2120 0 0 0.15 0.15 {}
-C {capa.sym} 260 2080 0 0 {name=CWGXN m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 260 2050 0 0 {name=l227 lab=GXN}
-C {lab_pin.sym} 260 2110 0 0 {name=l228 lab=VSS}
-T {CWGXN: wire load, leaves when drawn (route to the z_mirror)} 300 2120 0 0 0.15 0.15 {}
-C {capa.sym} 520 2080 0 0 {name=CWPL m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 2050 0 0 {name=l229 lab=PL}
-C {lab_pin.sym} 520 2110 0 0 {name=l230 lab=VSS}
-T {CWPL: wire load, leaves when drawn} 560 2120 0 0 0.15 0.15 {}
-C {capa.sym} 780 2080 0 0 {name=CWPC m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 780 2050 0 0 {name=l231 lab=PC}
-C {lab_pin.sym} 780 2110 0 0 {name=l232 lab=VSS}
-T {CWPC: wire load, leaves when drawn} 820 2120 0 0 0.15 0.15 {}
-C {capa.sym} 1040 2080 0 0 {name=CWYP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2050 0 0 {name=l233 lab=YP}
-C {lab_pin.sym} 1040 2110 0 0 {name=l234 lab=VSS}
-T {CWYP: wire load, leaves when drawn} 1080 2120 0 0 0.15 0.15 {}
-C {capa.sym} 1300 2080 0 0 {name=CWYN m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 2050 0 0 {name=l235 lab=YN}
-C {lab_pin.sym} 1300 2110 0 0 {name=l236 lab=VSS}
-T {CWYN: wire load, leaves when drawn} 1340 2120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MT1A2 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2370 0 0 {name=l65_MT1A2 lab=TY}
 C {lab_pin.sym} -20 2400 0 0 {name=l66_MT1A2 lab=VBN}
