@@ -96,7 +96,7 @@ proc cap {name w l top bot} {
     sq m3 $xt $yt 0.4; sq via3 $xt $yt 0.32
     stub $top $xt $yt
     stub $bot [expr {$x2-0.5}] [expr {$y2-0.3}]
-    set ::rowtop [expr {$yt+0.2}]
+    set ::rowtop [expr {max($::rowtop,$yt+0.2)}]
     set ::x [expr {$x2+3.0}]
 }
 
@@ -110,7 +110,7 @@ proc channel {} {
     foreach s $::stubs {if {[lindex $s 0] ni $nets} {lappend nets [lindex $s 0]}}
     set k 0
     foreach net $nets {
-        set yt [expr {$y0+0.6*$k}]; incr k
+        set yt [expr {$y0+0.8*$k}]; incr k
         set xs [lmap s $::stubs {if {[lindex $s 0] ne $net} continue; lindex $s 1}]
         set xa [expr {[tcl::mathfunc::min {*}$xs]-0.2}]; set xb [expr {[tcl::mathfunc::max {*}$xs]+0.2}]
         rect m2 $xa [expr {$yt-0.16}] $xb [expr {$yt+0.16}]
@@ -124,7 +124,7 @@ proc channel {} {
         grow $xa $yt $xb [expr {$yt+0.2}]
     }
     set ::stubs {}
-    set ::y [expr {$y0+0.6*$k+0.6}]
+    set ::y [expr {$y0+0.8*$k+0.4}]
 }
 proc group {} {
     set ::gx1 1e9; set ::gy1 1e9; set ::gx2 -1e9; set ::gy2 -1e9
@@ -160,11 +160,11 @@ proc ring {con diff net} {
 }
 set ringx 0
 
-# ---- tail units: 16 pieces of two W=2 L=8 fingers, common centroid in four rows ----
+# ---- tail units: 16 pieces of two W=2 L=8 fingers, common centroid in eight rows of two ----
 # Each net's pieces sit at points symmetric about the array's centre; dummies end each row.
 group
 set k 0
-foreach r {{TY TX TA1 TB1} {TX TY TA2 TB2} {TB2 TA2 TY TX} {TB1 TA1 TX TY}} {
+foreach r {{TY TX} {TA1 TB1} {TX TY} {TA2 TB2} {TB2 TA2} {TY TX} {TB1 TA1} {TX TY}} {
     row
     dev MTD[incr k] nfet_01v8 2 8 1 VSS VSS VSS
     foreach n $r {dev MT$n[incr k] nfet_01v8 2 8 2 $n VBN VSS}
@@ -172,9 +172,9 @@ foreach r {{TY TX TA1 TB1} {TX TY TA2 TB2} {TB2 TA2 TY TX} {TB1 TA1 TX TY}} {
     channel
 }
 ring psc psd VSS
-set right [expr {$ringx-1.2}]
 
-# ---- CMFF pairs: halves in ABCDDCBA, dummies at the ends ----
+# ---- CMFF pairs: halves in ABCDDCBA, dummies at the ends; above them their degeneration
+# resistors and the Miller networks, mirrored (CC1 RC1 RDA RDB RC2 CC2) ----
 group
 row
 dev MCDL nfet_01v8_lvt 5 1 1 VSS VSS VSS
@@ -184,9 +184,18 @@ foreach {n d g s} {MC1A PL XSP TA1 MC2A PC YP TA2 MC3A PL XSN TB1 MC4A PC YN TB2
 }
 dev MCDR nfet_01v8_lvt 5 1 1 VSS VSS VSS
 channel
+row
+cap CC1 12 12 GXP RCP
+res RC1 res_high_po_1p41 40 1 XN RCP
+res RDA res_high_po_0p35 36 5 TA2 TA1
+res RDB res_high_po_0p35 36 5 TB2 TB1
+res RC2 res_high_po_1p41 40 1 XP RCN
+cap CC2 12 12 GXN RCN
+channel
 ring psc psd VSS
 
-# ---- Y and X pairs: halves in ABCDDCBA, dummies at the ends; cascodes above their pairs ----
+# ---- Y and X pairs: halves in ABCDDCBA, dummies at the ends; cascodes above their pairs;
+# the input TGs (n side, each as two halves) ----
 group
 row
 dev MPDL nfet_01v8_lvt 5 1 1 VSS VSS VSS
@@ -203,42 +212,17 @@ foreach {n d g s} {MK1 GXP VCY DYP MK2 GXN VCY DYN MK3 GXN VCX DXN MK4 GXP VCX D
 }
 dev MB2 nfet_01v8_lvt 0.5 4 1 VCX VCX TX
 channel
-ring psc psd VSS
-
-# ---- input TGs (n side, each as two halves) and the poly resistors ----
-group
 row
 foreach {n d g s} {MTN1A YP VDD INP MTN2A YN CALB INN MTN3A YN CAL INP
                    MTN3B YN CAL INP MTN2B YN CALB INN MTN1B YP VDD INP} {
     dev $n nfet_01v8_lvt 5 0.15 1 $d $g $s
 }
 channel
-row
-res RC1 res_high_po_1p41 40 1 XN RCP
-res RDA res_high_po_0p35 36 5 TA2 TA1
-res RDB res_high_po_0p35 36 5 TB2 TB1
-set x [expr {$right-1.41}]
-res RC2 res_high_po_1p41 40 1 XP RCN
-channel
 ring psc psd VSS
 
-# ---- PMOS: loads and cascodes with ML1/ML2 about MD1, biases, TG p sides, pull-ups ----
+# ---- PMOS: biases, TG p sides and pull-ups; cascodes; loads, with ML1/ML2 about MD1 ----
 group
-row 0.6
-dev MLDL pfet_01v8_lvt 4 1 1 VDD VDD VDD
-dev ML1 pfet_01v8_lvt 4 1 9 DL1 PL VDD
-dev MD1 pfet_01v8_lvt 4 1 10 DD1 PL VDD
-dev ML2 pfet_01v8_lvt 4 1 9 DL2 PL VDD
-dev MLDR pfet_01v8_lvt 4 1 1 VDD VDD VDD
-channel
-row 0.6
-dev MCCDL pfet_01v8_lvt 10 2 1 VDD VDD VDD
-dev MLC1 pfet_01v8_lvt 10 2 8 GXP PC DL1
-dev MDC1 pfet_01v8_lvt 10 2 8 PL PC DD1
-dev MLC2 pfet_01v8_lvt 10 2 8 GXN PC DL2
-dev MCCDR pfet_01v8_lvt 10 2 1 VDD VDD VDD
-channel
-row 0.6
+row
 dev MPB1 pfet_01v8_lvt 4 8 1 DB1 PC VDD
 dev MPBC1 pfet_01v8_lvt 10 2 1 VCY PC DB1
 dev MPC pfet_01v8_lvt 4 1 1 PC PC VDD
@@ -250,14 +234,21 @@ dev MPU2 pfet_01v8 1 0.15 1 GXN EN VDD
 dev MPBC2 pfet_01v8_lvt 10 2 1 VCX PC DB2
 dev MPB2 pfet_01v8_lvt 4 8 1 DB2 PC VDD
 channel
-ring nsc nsd VDD
-
-# ---- Miller capacitors, mirrored ----
 row
-cap CC1 12 12 GXP RCP
-set x [expr {$right-13.86}]
-cap CC2 12 12 GXN RCN
+dev MCCDL pfet_01v8_lvt 10 2 1 VDD VDD VDD
+dev MLC1 pfet_01v8_lvt 10 2 8 GXP PC DL1
+dev MDC1 pfet_01v8_lvt 10 2 8 PL PC DD1
+dev MLC2 pfet_01v8_lvt 10 2 8 GXN PC DL2
+dev MCCDR pfet_01v8_lvt 10 2 1 VDD VDD VDD
 channel
+row
+dev MLDL pfet_01v8_lvt 4 1 1 VDD VDD VDD
+dev ML1 pfet_01v8_lvt 4 1 9 DL1 PL VDD
+dev MD1 pfet_01v8_lvt 4 1 10 DD1 PL VDD
+dev ML2 pfet_01v8_lvt 4 1 9 DL2 PL VDD
+dev MLDR pfet_01v8_lvt 4 1 1 VDD VDD VDD
+channel
+ring nsc nsd VDD
 
 # ---- trunks: a metal3 column for each net with tracks in two channels or more ----
 set xt [expr {$ringx+1.5}]
@@ -274,7 +265,7 @@ foreach net $nets {
     }
     rect m3 [expr {$xt-0.17}] [expr {[tcl::mathfunc::min {*}$ys]-0.17}] [expr {$xt+0.17}] [expr {[tcl::mathfunc::max {*}$ys]+0.17}]
     set trunk($net) $xt
-    set xt [expr {$xt+0.8}]
+    set xt [expr {$xt+1.0}]
 }
 
 # ---- labels: the ports and the probed Y nodes, on a track of each ----
