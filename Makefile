@@ -1,11 +1,12 @@
 # shoal-trim: build, simulate and sign off.
 #   make netlist        leaf schematics (xschem/) -> build/xschem/CELL.spice
 #   make logic          rtl/sar_trim.sv -> Yosys (sky130_fd_sc_hd) -> build/logic/sar_trim.v, .spice
-#   make sim CORNER=tt  every bench at one corner through `signoff sim` (schematic)
+#   make sim CORNER=tt  every bench at one corner through `signoff sim`, without mismatch
 #   make cal SEED=7     the calibration bench at one mismatch seed (typical corner)
-#   make test           what CI runs: the Tcl tests, then `signoff run` (the logic bench is one of its benches)
+#   make test           what CI runs: the Tcl tests, then `signoff run` on each configuration in signoff/
 #   make results        the README's table of results from the last `signoff run`
-#   make layout | model-check | flow   not built yet: exit non-zero with the pending key
+#   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
+#   make model-check | flow   not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
 CORNER     ?= tt
@@ -16,11 +17,11 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := gain_res fdccii_follower z_mirror cmfb_amp trim_dac strongarm_latch bias_gen
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower follower_loop \
-              z_mirror trim_dac latch cmfb_amp bias_gen powerdown logic_tran logic
+              z_mirror trim_dac latch cmfb_amp bias_gen gain_res startup powerdown logic_tran logic
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic gds sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -50,9 +51,9 @@ check-corner:
 check-seed:
 	@[[ "$(SEED)" =~ ^[0-9]+$$ ]] || { echo "SEED must be a whole number (got '$(SEED)')"; exit 2; }
 
-sim: check-corner netlist logic
-	@echo "make sim: every bench at corner $(CORNER), on the schematic (no layout is drawn yet)"
-	@signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim-$(CORNER)
+sim: check-corner netlist logic gds
+	@echo "make sim: every bench at corner $(CORNER): $(DRAWN) as their extracted layouts, the other cells as schematics"
+	@signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/signoff/sim-$(CORNER)
 
 cal: check-seed netlist logic
 # signoff sim draws at least two mismatch samples: this takes draw SEED and reports its first.
@@ -67,17 +68,37 @@ tcl-tests:
 logic-bench: build/logic/sar_trim.v
 	@tclsh scripts/logic_bench.tcl $(CELLS_V)
 
-test: netlist logic tcl-tests
-	@signoff run $(CONFIG) | tee build/signoff-run.log; \
-	  tail -n 1 build/signoff-run.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+test: netlist logic gds tcl-tests
+	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	  log=build/signoff-run-$$(basename $$c .toml).log; \
+	  signoff run $$c | tee $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status
 
 # The README's table of results, from the last `signoff run` (make test), with the run named.
 RUN_WORDS = From \`signoff run signoff/shoal-trim.toml\` (make test) of $(shell date -u +%Y-%m-%d), on the schematic: corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
 results:
 	@tclsh scripts/results_table.tcl build/signoff/shoal-trim/spec/table.md README.md "$(RUN_WORDS)"
 
-layout:
-	@echo "make layout: not built yet (pending: drawn-core)"; exit 1
+# The drawn core: each cell's Magic script writes build/layout/CELL.gds; its kind-analog
+# configuration checks DRC and LVS, extracts it and runs its own row on the extracted netlist.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN      := fdccii_follower z_mirror
+GDS        := $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 </dev/null \
+	  || { echo "magic failed on $< (see build/layout/$*.log)"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+gds: $(GDS)
+
+layout: netlist gds
+	@status=0; for c in $(DRAWN); do \
+	  signoff run signoff/$$c.toml > build/layout/$$c.signoff.log 2>&1 || status=1; \
+	  tclsh scripts/layout_summary.tcl $$c build/signoff/$$c/report.json || status=1; \
+	done; exit $$status
 
 model-check:
 	@echo "make model-check: not built yet (pending: model)"; exit 1

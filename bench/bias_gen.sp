@@ -1,8 +1,9 @@
 * bias_gen: bias voltages, IREFD, power-down state and start-up settling
 .include $ROOT/spice/fdccii_core.spice
 * EN is low for the first 2 us with the 10 uA still forced into IBIAS, then rises.
-.param vdd=1.8
 .param ten=2u
+* Gear: the trapezoidal rule stopped on a too small step at ss, 85 C, just after EN rose
+.option method=gear
 VDD vdd 0 {vdd}
 * the leaf's own supply, through an ammeter; the bench's IBIAS source is outside it
 VAM vdd vddl 0
@@ -36,7 +37,7 @@ IRP rpc 0 10u
 XRP rpc rpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 .control
 save v(vdd) v(ibias) v(vbn) v(vbnc) v(vbpc) v(enb) v(rnc) v(rpc) i(vam) i(vir)
-tran 1n 8u
+tran 1n 8u 0 1n
 meas tran vdv find v(vdd) at=7.9u
 meas tran vpin find v(ibias) at=1.9u
 meas tran ioff avg i(vam) from=1.5u to=1.9u

@@ -1,6 +1,5 @@
 * cmfb_amp: VDD/2 reference error, VCTL current, CM transconductance, linearity, node poles, supply, stand-in loop
 * Z driven by ideal sources: ZP = cm + vdp, ZN = cm + vdn; EN low last (idd_off_ua).
-.param vdd=1.8
 VDD vdd 0 {vdd}
 * the leaf's own supply, through an ammeter
 VAM vdd vddl 0

@@ -39,12 +39,17 @@ let tl = -v(xa.vctl)/v(xa.vctlz)
 let tdb = db(tl)
 let tph = 180*cph(tl)/pi
 meas ac dc_gain_db find tdb at=1e3
-meas ac ugb when tdb=0 fall=1
-meas ac phu find tph at=$&ugb
-let ugb_mhz = ugb/1e6
-let pm_deg = 180 + phu
 echo "dc_gain_db = $&dc_gain_db"
-echo "ugb_mhz = $&ugb_mhz"
-echo "pm_deg = $&pm_deg"
+let ugb = -1
+meas ac ugb when tdb=0 fall=1
+if ugb < 0
+  echo "cmfb_loop: the loop gain never falls through 0 dB, so there is no phase margin to print"
+else
+  meas ac phu find tph at=$&ugb
+  let ugb_mhz = ugb/1e6
+  let pm_deg = 180 + phu
+  echo "ugb_mhz = $&ugb_mhz"
+  echo "pm_deg = $&pm_deg"
+end
 .endc
 .end

@@ -81,18 +81,48 @@ C {lab_pin.sym} 980 -640 0 0 {name=l30_3 lab=PM}
 C {lab_pin.sym} 1020 -670 0 0 {name=l31_3 lab=VDD}
 C {lab_pin.sym} 1020 -640 0 0 {name=l32_3 lab=VDD}
 T {MPI1..4: IREFD, 10 uA as four copies of MPM, L=4 for output resistance; 10 uA so that the DAC gates charge within 1 us of EN} 940 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=MNP L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=MNP1 L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 -70 0 0 {name=l33 lab=VBPC}
 C {lab_pin.sym} 1280 -40 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 1320 -10 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1320 -40 0 0 {name=l36 lab=VSS}
-T {1.25 uA sink from VBN (W=2 L=8.9); in triode at ss, VBPC 0.09 V there} 1240 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -40 0 0 {name=MPD L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -240 0 0 {name=MNP2 L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -270 0 0 {name=l33_1 lab=VBPC}
+C {lab_pin.sym} 1280 -240 0 0 {name=l34_1 lab=VBN}
+C {lab_pin.sym} 1320 -210 0 0 {name=l35_1 lab=VSS}
+C {lab_pin.sym} 1320 -240 0 0 {name=l36_1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -440 0 0 {name=MNP3 L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -470 0 0 {name=l33_2 lab=VBPC}
+C {lab_pin.sym} 1280 -440 0 0 {name=l34_2 lab=VBN}
+C {lab_pin.sym} 1320 -410 0 0 {name=l35_2 lab=VSS}
+C {lab_pin.sym} 1320 -440 0 0 {name=l36_2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -640 0 0 {name=MNP4 L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -670 0 0 {name=l33_3 lab=VBPC}
+C {lab_pin.sym} 1280 -640 0 0 {name=l34_3 lab=VBN}
+C {lab_pin.sym} 1320 -610 0 0 {name=l35_3 lab=VSS}
+C {lab_pin.sym} 1320 -640 0 0 {name=l36_3 lab=VSS}
+T {MNP1..4: 5 uA sink from VBN as four W=2 L=8.9 (1.25 uA each); in triode at ss, VBPC 0.09 V there. Four, not one: VBPC drives 160 um of cascode gates and settled in 2 us at 1.25 uA (ss, 85 C)} 1240 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -40 0 0 {name=MPD1 L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -10 0 0 {name=l37 lab=VBPC}
 C {lab_pin.sym} 1580 -40 0 0 {name=l38 lab=VBPC}
 C {lab_pin.sym} 1620 -70 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1620 -40 0 0 {name=l40 lab=VDD}
-T {VBPC diode: W=2 L=15 at 1.25 uA is within 4 mV of W=2 L=2 at 10 uA at tt and ff; at ss that diode needs 1.60 of the 1.62 V and MNP runs out of room} 1540 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -240 0 0 {name=MPD2 L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -210 0 0 {name=l37_1 lab=VBPC}
+C {lab_pin.sym} 1580 -240 0 0 {name=l38_1 lab=VBPC}
+C {lab_pin.sym} 1620 -270 0 0 {name=l39_1 lab=VDD}
+C {lab_pin.sym} 1620 -240 0 0 {name=l40_1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -440 0 0 {name=MPD3 L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -410 0 0 {name=l37_2 lab=VBPC}
+C {lab_pin.sym} 1580 -440 0 0 {name=l38_2 lab=VBPC}
+C {lab_pin.sym} 1620 -470 0 0 {name=l39_2 lab=VDD}
+C {lab_pin.sym} 1620 -440 0 0 {name=l40_2 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -640 0 0 {name=MPD4 L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -610 0 0 {name=l37_3 lab=VBPC}
+C {lab_pin.sym} 1580 -640 0 0 {name=l38_3 lab=VBPC}
+C {lab_pin.sym} 1620 -670 0 0 {name=l39_3 lab=VDD}
+C {lab_pin.sym} 1620 -640 0 0 {name=l40_3 lab=VDD}
+T {MPD1..4: VBPC diode, each W=2 L=15 at 1.25 uA is within 4 mV of W=2 L=2 at 10 uA at tt and ff; at ss that diode needs 1.60 of the 1.62 V and MNP runs out of room} 1540 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=MSH L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -180 190 0 0 {name=l41 lab=IBIAS}
 C {lab_pin.sym} -220 220 0 0 {name=l42 lab=ENB}

@@ -88,4 +88,5 @@ miss is on the pending list, `signoff/pending`, which CI prints with each miss's
     xschem/   leaf schematics          spice/   the levels above (fdccii_core, shoal_analog, shoal_trim)
     rtl/      sar_trim.sv              bench/   ngspice decks, one a bench
     scripts/  Tcl: synthesis netlist to SPICE, figures, tables    tests/   tcltest cases, the logic bench
-    signoff/  configuration, locked limits, pending list          docs/    review table, design notes
+    signoff/  configurations, locked limits, pending list         doc/     review table, design notes
+    layout/   Magic Tcl of the drawn core
