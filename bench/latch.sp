@@ -9,9 +9,9 @@
 * tight tolerances: at the default reltol the solver's error decides inputs within about 1 mV
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 VDD vdd 0 {vdd}
-* the strobe through a kit buffer, as the logic's LCLK drives it
+* the strobe from the cell that drives LCLK in the logic, a kit xor2_1
 VCLKS clks 0 PULSE(0 {vdd} 100n 1n 1n 99n 200n)
-xclkdrv clks 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+xclkdrv clks 0 0 0 vdd vdd clk sky130_fd_sc_hd__xor2_1
 * differential input, split about VDD/2
 VD vd 0 PWL(0 {vd0} {tsw} {vd0} {tsw+1n} {vd0} {tr} {vd1})
 BP sp 0 V=v(vdd)/2 + v(vd)/2

@@ -169,3 +169,68 @@ corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked l
   takes its 1 late or an adjacent bit early). The logic alone at ff passes 10 seeds.
 - Next: the counter's set flip-flop alone at ff over seeds, and the counter reset to zero so that
   it has none.
+
+## fdccii_follower: gain spread over mismatch from the pair tails
+
+- Seen: a DC differential gain deck on shoal_analog (±1 mV at 0.9 V, code 100000) through
+  `signoff sim ... --corner ss --samples 20`: 19.64 to 20.32 dB, sigma 0.172 dB (2.0 %). The
+  cmrr bench's gains of the last `signoff run` spread the same way.
+- Cause: not the X-stage PMOS against its Z copy, as the later review supposed. The same run with
+  the four X and Z PMOS at W=40 L=2, W=80 L=2 or W=60 L=1.5 gave sigma 0.167 to 0.169 dB. The Y
+  and X pairs run in weak inversion, where each pair's gm follows its tail current, so Vx/Vy is
+  the ratio of the two tails; each tail was two W=2 L=2 devices at VBN.
+- Fix: every tail and CMFF tail unit as four W=2 L=8 devices in parallel (the same current, 16
+  times the area a unit). The same deck: 19.86 to 20.14 dB, sigma 0.070 dB (0.8 %).
+
+## z_mirror: the X-to-Z copy over mismatch (three attempts, out of reach here)
+
+- Seen: bench z_mirror, `signoff sim ... z_mirror --corner ss --samples 20`: copy error -1.74 to
+  +0.92 %, sigma 0.66 %, so 3 sigma is 2.0 % against the 1 % of the gain budget.
+- Cause: the Vth and beta mismatch of MXP against MZP (and MXN against MZN), lvt W=40 L=1.
+- Attempts, all at ss with 20 samples, bandwidth from bench bandwidth at ss (worst of -40/27/85 C
+  and CM 0.8/1.0 V) on the schematic without wire loads:
+  1. W=40 L=1 (drawn): copy sigma 0.66 %, 3 sigma 2.0 %; bandwidth 4.84 MHz (4.55 MHz on the
+     extracted core).
+  2. W=56 L=1.4, twice the area at the same W/L: sigma 0.53 %, 3 sigma 1.6 %; bandwidth 4.30 MHz.
+  3. W=80 L=2, four times the area: sigma 0.33 %, 3 sigma 0.98 %; bandwidth 2.83 MHz, which misses
+     the specification's 4 MHz.
+- The four X and Z gates load GX, where the follower's loop sets the bandwidth, so at the present
+  pair current the copy's 3 sigma and the bandwidth cannot both be met. A follower with about four
+  times the pair current could drive the larger gates; it was not tried. The X stages stay at
+  W=40 L=1. The gain over 20 samples at every corner (row gain_mismatch) carries the copy's spread
+  with margin, and the own row z_copy_3sigma stays unmet and listed.
+
+## fdccii_follower: bandwidth margin before drawing
+
+- Seen: bench bandwidth with 80 fF more on each GX node and 100 fF more on each Z output (a scratch
+  copy of the deck), ss: 4.21 MHz at 85 C and CM 0.8 V, 5 % over the limit.
+- Cause: the follower's differential loop sets the bandwidth when hot, and it was overcompensated
+  (bench follower_loop, ff: 88 to 90 deg).
+- Fix: Miller capacitors 12x12 um in place of 14x14: the same scratch bench gives 4.42 MHz, and
+  the common-mode loop keeps 63.9 deg worst (ff, 85 C). 10x10 gave 4.60 MHz but 48.2 deg.
+  On the extracted core (bench bandwidth, ss): 4.55 MHz worst.
+
+## trim_dac: the DAC gates settled in 3 us after EN
+
+- Seen: bench startup, tt, 85 C: ZP and ZN within 2 mV only 4.01 us after EN (limit 4); the DAC's
+  gate node rose to 0.55 V in 1.5 us and to its final 0.73 V in 4 us, and Z sat at 0.2 V until
+  the DAC current came up (the Z removers are sized for the DAC's common-mode current).
+- Cause: the reference diode charges the 64 unit gates (about 12 pF) from IREFD alone, 2.5 uA.
+- Fix: IREFD 10 uA (bias_gen: four copies of MPM), 32 reference devices and RCB at a quarter of
+  its length (the same 0.37 V): the same bench gives 2.64 us at tt, 85 C. Supply +7.5 uA.
+
+## bias_gen: VBPC settled in 2.0 us with its real loads
+
+- Seen: bench bias_gen, now loaded by the blocks it feeds, ss, 85 C: every bias within 1 % after
+  2.0007 us (row bias_settle, limit 2 us); VBPC was the last.
+- Cause: VBPC drives 160 um of cascode gates from 1.25 uA.
+- Fix: MNP and MPD as four devices each, 5 uA: 1.27 us at ss, 85 C.
+
+## Benches: faults of the benches themselves
+
+- The latch bench found its trip point where COMP crossed 0.9 V, half the supply at tt only.
+- bias_gen and cmfb_amp carried `.param vdd=1.8` beside the supply that signoff gives.
+- The bias_gen bench stopped on a too small time step at ss, 85 C just after EN rose (node of
+  the latch's clock source): Gear integration.
+- The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
+  loop gain and Z common mode first, and says why there is no margin.
