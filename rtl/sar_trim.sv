@@ -1,20 +1,10 @@
-// sar_trim: start-up offset trim of shoal-trim, a successive-approximation search over the
-// 6-bit trim code, run once at every enable (the architecture, Calibration sequence).
-//
-// Cycles of CLK (2 MHz) after EN rises; cycle n starts at the n-th rising edge:
-//   1-2    EN synchroniser (s1, s2); TRIM = 100000, CAL = 1
-//   3-10   settle (8 cycles)
-//   11-16  one bit a cycle, MSB first: the trial bit is set on the rising edge that starts
-//          the cycle, LCLK is high for its second half (falling edge to next rising edge),
-//          and the next rising edge keeps the bit on COMP = 0 and clears it on COMP = 1
-//          (a set bit raises ZP - ZN, so this is the reverse of a SAR ADC)
-//   17     CAL = 0, LCLK stays low
-//   18     DONE = 1, and the logic stays there until EN falls
-// EN low resets every flip-flop asynchronously (TRIM = 100000, CAL = 1, DONE = 0, LCLK = 0):
-// EN is the IP's reset. The synchroniser's output holds the rest in that state, so the
-// release is synchronous. Cycle counts outside 2..18 are unused and return to the start of
-// a calibration. LCLK is the XOR of a falling-edge and a rising-edge flip-flop, so each clock
-// edge changes one input of the XOR and LCLK has no glitch.
+// sar_trim: the start-up offset trim of shoal-trim, a successive-approximation search over the
+// 6-bit trim code at every enable that keeps a trial bit on COMP = 0 and clears it on COMP = 1.
+// After a two-flip-flop EN synchroniser, a Gray-code count of the clock cycles runs 8 cycles of
+// settling, six bit cycles (MSB first, LCLK high in the second half of each), one cycle with CAL
+// low, then holds DONE high until EN falls (the architecture, Calibration sequence). EN low
+// resets every flip-flop to 0 asynchronously (TRIM = 100000, CAL = 1, DONE = 0, LCLK = 0), and
+// any unused state restarts the calibration.
 module sar_trim (
   input  logic       clk,
   input  logic       en,
@@ -24,17 +14,33 @@ module sar_trim (
   output logic       lclk,
   output logic       done
 );
-  localparam logic [4:0] C_START = 5'd2;   // cycle count while the synchroniser runs
-  localparam logic [4:0] C_FIRST = 5'd11;  // first bit cycle (MSB)
-  localparam logic [4:0] C_LAST  = 5'd16;  // last bit cycle (LSB)
-  localparam logic [4:0] C_CALOFF = 5'd17;
-  localparam logic [4:0] C_DONE  = 5'd18;
+  localparam logic [5:0] FIRST_BIT  = 6'd11;  // MSB on trial
+  localparam logic [5:0] LAST_BIT   = 6'd16;  // LSB on trial
+  localparam logic [5:0] CAL_OFF    = 6'd17;
+  localparam logic [5:0] DONE_CYCLE = 6'd18;
 
   logic       s1, s2;       // EN synchroniser
-  logic [4:0] cyc;          // number of the cycle now running
-  logic       search;       // cycle 11..16: a bit is on trial
+  logic [4:0] count;        // Gray code of cycle - 2
+  logic [4:0] steps;        // count in binary
+  logic [5:0] cycle;        // number of the cycle now running
+  logic       msb_cleared;  // TRIM[5] inverted
+  logic [4:0] lower;        // TRIM[4:0]
+  logic       cal_off;      // CAL inverted
+  logic       search;       // a bit is on trial
+  logic       keep;         // sign rule
   logic       lk_n, lk_p;   // LCLK = lk_n ^ lk_p
-  logic       sat;          // the search ended at 0 or 63: out of range (internal)
+  logic       sat;          // search ended at 0 or 63 (internal)
+
+  function automatic logic [4:0] gray_to_binary(input logic [4:0] g);
+    logic [4:0] b;
+    b[4] = g[4];
+    for (int i = 3; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+  function automatic logic [4:0] binary_to_gray(input logic [4:0] b);
+    return b ^ (b >> 1);
+  endfunction
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
@@ -46,36 +52,49 @@ module sar_trim (
     end
   end
 
+  assign steps = gray_to_binary(count);
+  assign cycle = {1'b0, steps} + 6'd2;
+  assign keep  = ~comp;  // keep a trial bit on COMP = 0
+
+  // TRIM[5] and CAL reset to 1, so they are stored inverted and every flip-flop resets to 0:
+  // the whole-IP transient at ff flipped the kit's set flip-flop (dfstp) with its clock high.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      cyc    <= C_START;
-      trim   <= 6'b100000;
-      cal    <= 1'b1;
-      done   <= 1'b0;
-      search <= 1'b0;
-    end else if (!s2 || cyc < C_START || cyc > C_DONE) begin
+      count       <= '0;
+      msb_cleared <= 1'b0;
+      lower       <= '0;
+      cal_off     <= 1'b0;
+      done        <= 1'b0;
+      search      <= 1'b0;
+    end else if (!s2 || cycle > DONE_CYCLE) begin
       // synchroniser still running, or an unused count: (re)start a calibration
-      cyc    <= C_START;
-      trim   <= 6'b100000;
-      cal    <= 1'b1;
-      done   <= 1'b0;
-      search <= 1'b0;
+      count       <= '0;
+      msb_cleared <= 1'b0;
+      lower       <= '0;
+      cal_off     <= 1'b0;
+      done        <= 1'b0;
+      search      <= 1'b0;
     end else begin
-      if (cyc != C_DONE) cyc <= cyc + 5'd1;
+      if (cycle != DONE_CYCLE) count <= binary_to_gray(steps + 5'd1);
       // decide the bit on trial in the cycle now ending, then set the next one
-      if (cyc >= C_FIRST && cyc <= C_LAST) begin
-        for (int i = 0; i < 6; i++) begin
-          if (i == 16 - cyc)      trim[i] <= ~comp;  // keep on COMP = 0
-          else if (i == 15 - cyc) trim[i] <= 1'b1;   // next trial bit
+      if (cycle >= FIRST_BIT && cycle <= LAST_BIT) begin
+        if (cycle == FIRST_BIT) msb_cleared <= ~keep;
+        for (int i = 0; i < 5; i++) begin
+          if (i == LAST_BIT - cycle)          lower[i] <= keep;
+          else if (i == LAST_BIT - 1 - cycle) lower[i] <= 1'b1;  // next trial bit
         end
       end
-      search <= (cyc + 5'd1 >= C_FIRST) && (cyc + 5'd1 <= C_LAST);
-      cal    <= (cyc + 5'd1 < C_CALOFF) && (cyc != C_DONE);
-      done   <= (cyc + 5'd1 >= C_DONE);
+      search  <= (cycle + 6'd1 >= FIRST_BIT) && (cycle + 6'd1 <= LAST_BIT);
+      cal_off <= (cycle + 6'd1 >= CAL_OFF);
+      done    <= (cycle + 6'd1 >= DONE_CYCLE);
     end
   end
 
-  // falling edge: start the strobe of a bit cycle; rising edge: end it
+  assign trim = {~msb_cleared, lower};
+  assign cal  = ~cal_off;
+
+  // falling edge: start the strobe of a bit cycle; rising edge: end it. Each clock edge changes
+  // one input of the XOR, so LCLK has no glitch.
   always_ff @(negedge clk or negedge en) begin
     if (!en)         lk_n <= 1'b0;
     else if (search) lk_n <= ~lk_n;

@@ -7,7 +7,8 @@
 // Vod(k) <= 0 during the search, i.e. a residual Vos + s*(k - 31.5) within +-s/2 when Vos is
 // in range, 0 or 63 when it is out of range. Also: EN dropped mid-search (asynchronous reset,
 // then a fresh calibration), a stopped clock (DONE stays low), and, on the RTL only, random
-// flip-flop states forced with EN high (no lock-up: DONE within 20 cycles, then a clean run).
+// flip-flop states forced with EN high (no lock-up: DONE within 20 cycles, then a clean run),
+// and, on both, a cycle count that changes one bit at each rising edge (a Gray count).
 // Fixed seeds. Prints "logic_failures = N" and "N passed, N failed".
 `timescale 1ns/1ps
 module sar_trim_tb;
@@ -70,6 +71,16 @@ module sar_trim_tb;
       check(lclk == (n >= 11 && n <= 16), "LCLK wrong in a second half");
   end
 
+  // one count bit changes at each rising edge
+  always @(posedge clk) if (checking && en) begin
+    logic [4:0] last_count, changed;
+    last_count = dut.count;
+    #100;
+    changed = dut.count ^ last_count;
+    if (checking && en)
+      check((changed & (changed - 5'd1)) == 5'd0, "count changed more than one bit");
+  end
+
   function automatic int expected_code(real v);
     int k; k = 0;
     for (int c = 0; c < 64; c++)
@@ -118,8 +129,9 @@ module sar_trim_tb;
     for (int r = 0; r < 40; r++) begin
       // deposit: procedural writes into the RTL's flip-flops, kept until their next edge
       dut.s1 = $random(seed); dut.s2 = $random(seed);
-      dut.cyc = $random(seed); dut.trim = $random(seed);
-      dut.cal = $random(seed); dut.done = $random(seed);
+      dut.count = $random(seed);
+      dut.msb_cleared = $random(seed); dut.lower = $random(seed);
+      dut.cal_off = $random(seed); dut.done = $random(seed);
       dut.search = $random(seed);
       dut.lk_n = $random(seed); dut.lk_p = $random(seed);
       #(1 + ({$random(seed)} % 400));
