@@ -15,9 +15,8 @@
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
 .param vcm=0.9
-* the sky130 flip-flops miss captures at the default tolerances (seen in logic_tran at ff);
-* Gear integration, as in the calibration bench
-.option reltol=1e-4 vntol=1e-7 method=gear
+* the whole-IP transient of the calibration bench (tolerances, Gear, KLU)
+.option reltol=1e-4 vntol=1e-7 method=gear klu
 VDD vdd 0 pwl(0 0 10u {vdd})
 VIB vib 0 pwl(0 0 10u {vdd})
 IBIAS vib ibias 10u
