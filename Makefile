@@ -21,7 +21,7 @@ BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower fol
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic gds sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic gds plots sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -76,7 +76,7 @@ test: netlist logic gds tcl-tests
 	done; exit $$status
 
 # The README's table of results, from the last `signoff run` (make test), with the run named.
-RUN_WORDS = From \`signoff run signoff/shoal-trim.toml\` (make test) of $(shell date -u +%Y-%m-%d), on the schematic: corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
+RUN_WORDS = From \`signoff run signoff/shoal-trim.toml\` (make test) of $(shell date -u +%Y-%m-%d): fdccii_follower and z_mirror simulated as their extracted layouts in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
 results:
 	@tclsh scripts/results_table.tcl build/signoff/shoal-trim/spec/table.md README.md "$(RUN_WORDS)"
 
@@ -93,6 +93,11 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 gds: $(GDS)
+
+# pictures of the drawn cells for doc/ (KLayout's Python module)
+plots: gds
+	@$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} scripts/plot_layout.py build/layout/fdccii_follower.gds doc/fdccii_follower.png 360
+	@$${PYTHON_EXE} scripts/plot_layout.py build/layout/z_mirror.gds doc/z_mirror.png 480
 
 layout: netlist gds
 	@status=0; for c in $(DRAWN); do \

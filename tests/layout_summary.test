@@ -22,7 +22,7 @@ test summary-3 {a report without its LVS check is an error} -body {
 } -returnCodes error -result {report has no lvs check}
 
 test summary-4 {a garbled report is an error} -body {
-    layout_summary::summary zm "{\"verdict\": "
+    layout_summary::summary zm [string range $good 0 20]
 } -returnCodes error -result {report is not JSON}
 
 cleanupTests

@@ -159,16 +159,26 @@ corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked l
   within 3 us; follower at ss: Vx/Vy 0.996, rx 4.3 Ohm, X common mode 5.5 mV above Y; follower_loop
   common-mode margin 71.6 deg worst (ff, 85 C).
 
-## Open: the cycle counter at ff, seed 9
+## The logic at transistor level: a time step across a clock edge (closed)
 
-- Seen: `signoff run signoff/shoal-trim.toml` (Gear, largest step 1 ns): at ff seed 9 CAL fell
-  two cycles early and DONE came at cycle 29.3; offset_after_cal is unmet there (on the pending
-  list). The other 29 runs counted 17.3 cycles and ended within -0.17 to +0.31 mV.
-- Cause: not found yet. The misstep is the one met before (counts ending in 01 step by 3, so
-  count bit 1, the one flip-flop of the counter that resets to 1, a sky130_fd_sc_hd__dfstp_1,
-  takes its 1 late or an adjacent bit early). The logic alone at ff passes 10 seeds.
-- Next: the counter's set flip-flop alone at ff over seeds, and the counter reset to zero so that
-  it has none.
+- Seen: `signoff run signoff/shoal-trim.toml` of the first cut, calibration at ff: sample 9
+  gave DONE at cycle 29.3, sample 8 DONE two cycles early (15.3); a count ending in 01 stepped
+  by 3. Scratch reruns of the same ten ff samples moved the failures to samples 4 and 8 with KLU,
+  and cleared them all with a largest step of 0.5 ns: the simulation decided it.
+- Cause: a 1 ns time step that straddled a clock edge failed to converge and was retried from its
+  last iterate, which left a flip-flop's master latch flipped with its clock still high (found
+  with the logic alone at ff over mismatch samples, bench logic_tran). The binary count made it
+  worse: its one set flip-flop (count reset to 2) and its two-bit steps turned one late bit into a
+  wrong count.
+- Fix, in two parts. The sequence: a Gray-code count reset to zero, TRIM[5] and CAL stored
+  inverted, so every flip-flop resets to 0 (17 dfrtp and one dfrtn, no set flip-flop) and each
+  step changes one bit. The transient: Gear, KLU, and a 0 V PWL source whose breakpoints crowd
+  every clock edge (every 50 ps from 0.6 to 3.4 ns after it), so no step crosses an edge, with a
+  largest step of 5 ns elsewhere (calibration, logic_tran). logic_tran counts right at ff,
+  nominal and samples 1 to 10; the calibration bench at ff without mismatch (`signoff sim
+  signoff/shoal-trim.toml calibration --corner ff --samples 0`) counts 17.3 cycles and ends at
+  +0.24 mV, in 357 s of CPU with the extracted core. The own row cal_count holds every run to
+  17.3 cycles within a quarter cycle.
 
 ## fdccii_follower: gain spread over mismatch from the pair tails
 
@@ -234,3 +244,54 @@ corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked l
   the latch's clock source): Gear integration.
 - The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
   loop gain and Z common mode first, and says why there is no margin.
+
+## strongarm_latch: offset sigma above its budget with the real strobe driver (open)
+
+- Seen: bench latch with LCLK from a kit xor2_1 (the cell that drives LCLK in the logic),
+  `signoff sim signoff/shoal-trim.toml latch --corner tt` (20 samples): sigma 1.27 mV; 40 samples
+  1.06 mV; ff 1.18 mV (with a clkbuf_2 driver); limit 0.8 mV (the architecture, Budgets, offset
+  and trim).
+- Cause: not the driver. A deck with the driver's instance placed after the latches gives 0.787 mV
+  on 20 samples, the first cut's figure exactly, and an ideal strobe with 0.1 ns edges 0.74 mV:
+  the driver's devices shift the kit's mismatch draws, and 20 samples estimate sigma only to
+  about 15 %. The latch's own sigma is about 0.9 mV. Twice the input-pair area gave 1.03 mV and
+  four times the cross-coupled pairs' 1.47 mV (with the driver first, 20 samples, tt), so the
+  dominant mismatch is elsewhere (reset devices or the SR stage's W=0.5 inverters on the latch's
+  outputs are next to try).
+- Left open and listed; the offset after calibration (whole circuit, every corner, 10 samples)
+  carries it: 0.09 mV at Z in 3 sigma referred to the input becomes 0.33 mV against 0.25 mV in the
+  residual budget.
+
+## The drawn core
+
+- layout/fdccii_follower.tcl and layout/z_mirror.tcl (make layout): the Y and X pairs in one
+  common-centroid row M1 M2 M3 M4 M4 M3 M2 M1 with dummies, the CMFF devices the same way, the 32
+  tail devices interdigitated in pairs symmetric about the array's centre, each X stage and its Z
+  copy as a cross-quad (halves W=20), their cascodes beside them in the same order, each X sink
+  beside its Z remover, guard rings and dummies. `signoff run signoff/fdccii_follower.toml` and
+  `signoff run signoff/z_mirror.toml`: DRC zero in KLayout's and Magic's rules, LVS matched,
+  25,840 um2 and 1,890 fF of wiring (follower), 2,314 um2 and 412 fF (z_mirror).
+- The extracted follower carries 86 to 165 fF on its inner nets (PC 165, PL 113, GXP 99) against
+  the 20 fF wire loads of the schematic; bench bandwidth on the extracted core at ss: 4.55 MHz at
+  85 C and CM 0.8 V, against 4.84 MHz on the schematic without wire loads.
+
+## The crossings of the ranges
+
+`signoff sim build/crossings/crossings.toml BENCH --corner C --samples 0` (a scratch
+configuration under build/ that includes signoff/shoal-trim.toml and adds four corners), for
+follower, follower_loop, z_mirror, trim_dac, cmfb_amp, cmfb_loop, bias_gen, gain_res, startup,
+latch, gain, bandwidth and cmrr, with each row's own temperature sweep:
+
+| crossing | corner | misses |
+|---|---|---|
+| slow and cold at high supply | ss, 1.98 V, -40 C, R and C high | trim step 0.6606 mV at 85 C (limit 0.66) before the reference was shortened to L 18.4; 0.647 mV after |
+| fast and hot at low supply | ff, 1.62 V, 85 C, R and C low | trim range 14.99 mV at -40 C (limit 15) |
+| slow transistors, low passives | ss, 1.62 V, -40 C, R and C low | trim range 14.25 mV at -40 C |
+| fast transistors, high passives | ff, 1.98 V, 85 C, R and C high | trim step 0.674 mV at 85 C |
+
+Every other row held at all four. The trim range and step miss because the unit current follows
+the transistors (through IBIAS's mirrors) while the step is that current times Rx, which follows
+the poly: over the crossings the step spans 0.45 to 0.67 mV, a ratio of 1.43, wider than the 1.39
+that a 15 mV range and a 0.66 mV step allow together. A unit current set by a voltage across a
+res_high_po resistor would track Rx; it is not built, and the two cases are listed. The
+trim_dac runs at the other three crossings were made with the reference at L 18.4.
