@@ -81,7 +81,7 @@ medium where an own row or budget does.
      - high
      - a count that does not depend on the time step or the solver
      - rtl/sar_trim.sv (Gray count, no set flip-flop); breakpoints at the clock edges; cal_count; logic_tran
-     - handled: 17.3 cycles on all 30 calibration runs (cal_count within a quarter cycle) and logic_tran right at every corner. The reruns of the failing seeds at half the step and with the other solver were started but their table was not collected
+     - partly: 17.3 cycles on all 30 calibration runs (cal_count within a quarter cycle) and logic_tran right at every corner; the reruns of the failing seeds at half the step and with the other solver were started but their table was not collected (listed)
    * - F2 the calibration bench measures in the wrong window when DONE is late
      - high
      - windows after DONE; no figure when DONE is late or a measure fails
@@ -106,7 +106,7 @@ medium where an own row or budget does.
      - medium
      - 1 kOhm a side at the inputs; CLK and EN through kit buffers; blocks loaded by the next stage
      - every bench
-     - handled: the decks feed INP/INN through 1 kOhm, CLK and EN through kit buffers, the latch's strobe through the logic's xor2_1, and bias_gen, trim_dac and the follower see the IP's real blocks
+     - partly: the decks feed INP/INN through 1 kOhm, CLK and EN through kit buffers, the latch's strobe through the logic's xor2_1, and bias_gen, trim_dac, the follower and its loop bench run on the IP's real blocks; the z_mirror and cmfb_amp benches still use ideal stand-ins for the DAC, the CMFB and their loads (listed)
    * - F7 bandwidth margin gone with extraction
      - high
      - give the follower bandwidth back, then judge on the extracted core

@@ -242,6 +242,8 @@ corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked l
 - bias_gen and cmfb_amp carried `.param vdd=1.8` beside the supply that signoff gives.
 - The bias_gen bench stopped on a too small time step at ss, 85 C just after EN rose (node of
   the latch's clock source): Gear integration.
+- tests/layout_summary.test did not source (a brace inside a quoted string in a braced body), and
+  tests/all.tcl still reported every test passed: all.tcl now counts such files as failures.
 - The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
   loop gain and Z common mode first, and says why there is no margin.
 
