@@ -1,6 +1,6 @@
 # shoal-trim: build, simulate and sign off.
 #   make netlist        leaf schematics (xschem/) -> build/xschem/CELL.spice
-#   make logic          rtl/sar_trim.sv -> Yosys (sky130_fd_sc_hd) -> build/logic/sar_trim.v, .spice
+#   make logic          rtl/sar_trim.sv -> Yosys (sky130_fd_sc_hd) -> build/logic/sar_trim.v, .spice, cosim .vvp
 #   make sim CORNER=tt  every bench at one corner through `signoff sim`, without mismatch
 #   make cal SEED=7     the calibration bench at one mismatch seed (typical corner)
 #   make test           what CI runs: the Tcl tests, then `signoff run` on each configuration in signoff/
@@ -34,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch
 	  || { echo "xschem failed on $< (see build/xschem/$*.log)"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; rm -f $@; exit 1; }
 
-logic: build/logic/sar_trim.spice
+logic: build/logic/sar_trim.spice build/logic/sar_trim_cosim.vvp
 
 # Yosys's abc hangs where TMPDIR is long: give it /tmp.
 build/logic/sar_trim.v: rtl/sar_trim.sv scripts/synth.tcl
@@ -44,6 +44,12 @@ build/logic/sar_trim.v: rtl/sar_trim.sv scripts/synth.tcl
 
 build/logic/sar_trim.spice: build/logic/sar_trim.v scripts/v2spice.tcl
 	@tclsh scripts/v2spice.tcl build/logic/sar_trim.v build/logic/sar_trim.spice -kit $(LOGIC_SPI)
+
+# the same gate netlist for d_cosim in the whole-IP benches (bench/sar_trim_cosim.spice)
+build/logic/sar_trim_cosim.vvp: build/logic/sar_trim.v bench/sar_trim_cosim.v
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_trim_cosim -o $@ bench/sar_trim_cosim.v $< \
+	  $(CELLS_V)/primitives.v $(CELLS_V)/sky130_fd_sc_hd.v 2>build/logic/cosim.log \
+	  || { echo "iverilog failed on the cosim view (see build/logic/cosim.log)"; rm -f $@; exit 1; }
 
 check-corner:
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER must be tt, ss or ff (got '$(CORNER)')"; exit 2;; esac

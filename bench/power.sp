@@ -1,0 +1,23 @@
+* power: the whole IP (bench/whole_ip.inc) with the logic's cells in transistors, from DONE to
+* 5 us after it with the clock running
+.include $ROOT/build/logic/sar_trim.spice
+.include $ROOT/bench/whole_ip.inc
+.include $ROOT/bench/clock_breaks.inc
+.control
+set num_threads=1
+save v(vdd) v(done) i(VDD)
+tran 1n 15u 0 5n
+let vsup = v(vdd)[0]
+let half = vsup/2
+meas tran tdone when v(done)=$&half rise=1
+let t2 = tdone + 5u
+if t2 > 15u
+  echo "power: DONE at $&tdone s, too late for 5 us of running before 15 us; no figure"
+  quit 1
+end
+let ivdd = -i(VDD)
+meas tran iavg avg ivdd from=$&tdone to=$&t2
+let power_mw = 1000*vsup*iavg
+echo "power_mw = $&power_mw"
+.endc
+.end
