@@ -6,6 +6,7 @@
 #   make test           what CI runs: the Tcl tests, then `signoff run` on each configuration in signoff/
 #   make results        the README's table of results from the last `signoff run`
 #   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
+#   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
 #   make model-check | flow   not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
@@ -21,7 +22,7 @@ BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower fol
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic gds plots sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic gds extract plots sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -57,13 +58,13 @@ check-corner:
 check-seed:
 	@[[ "$(SEED)" =~ ^[0-9]+$$ ]] || { echo "SEED must be a whole number (got '$(SEED)')"; exit 2; }
 
-sim: check-corner netlist logic gds
+sim: check-corner netlist logic extract
 	@echo "make sim: every bench at corner $(CORNER): $(DRAWN) as their extracted layouts, the other cells as schematics"
 	@signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/signoff/sim-$(CORNER)
 
-cal: check-seed netlist logic
+cal: check-seed netlist logic extract
 # signoff sim draws at least two mismatch samples: this takes draw SEED and reports its first.
-	@echo "make cal: calibration at tt, mismatch draw $(SEED) (its first sample), on the schematic"
+	@echo "make cal: calibration at tt, mismatch draw $(SEED) (its first sample), the drawn cells extracted"
 	@signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/cal-$(SEED) \
 	  > build/cal-$(SEED).log || { cat build/cal-$(SEED).log; exit 1; }
 	@tclsh scripts/cal_summary.tcl build/signoff/cal-$(SEED)
@@ -74,7 +75,7 @@ tcl-tests:
 logic-bench: build/logic/sar_trim.v
 	@tclsh scripts/logic_bench.tcl $(CELLS_V)
 
-test: netlist logic gds tcl-tests
+test: netlist logic extract tcl-tests
 	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
 	  log=build/signoff-run-$$(basename $$c .toml).log; \
 	  signoff run $$c | tee $$log; \
@@ -99,6 +100,16 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 gds: $(GDS)
+
+# the benches' netlists of the drawn cells: Magic's extraction, each finger set one device
+MERGED     := $(DRAWN:%=build/layout/%.merged.spice)
+
+build/layout/%.merged.spice: build/layout/%.gds build/xschem/%.spice scripts/extract_merged.tcl
+	@magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_merged.tcl $* > build/layout/$*.extract.log 2>&1 </dev/null \
+	  || { echo "magic failed extracting $* (see build/layout/$*.extract.log)"; exit 1; }
+	@test -s $@ || { echo "no $@ (see build/layout/$*.extract.log)"; exit 1; }
+
+extract: $(MERGED)
 
 # pictures of the drawn cells for doc/ (KLayout's Python module)
 plots: gds

@@ -1,13 +1,13 @@
 * calibration: the whole IP (bench/whole_ip.inc) from EN rising to a calibrated output, the
-* logic under d_cosim. DONE is due at cycle 17.3 (9.75 us). The offset window (DONE + 1 to 5 us)
-* must end before the gain step at 15.5 us, so the bench prints no window figure when DONE comes
-* after 10.4 us, and says why.
+* logic under d_cosim. DONE is due at cycle 17.3 (8.75 us). The offset window (DONE + 0.5 to
+* 2.5 us, four clock periods) must end before the gain step at 12 us, so the bench prints no
+* window figure when DONE comes after 9.5 us, and says why.
 .include $ROOT/bench/sar_trim_cosim.spice
 .include $ROOT/bench/whole_ip.inc
 .control
 set num_threads=1
 save v(vdd) v(zp) v(zn) v(done) v(en) v(xdut.cal) v(xdut.lclk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 18.5u 0 5n
+tran 1n 15u 0 10n
 let vsup = v(vdd)[0]
 let half = vsup/2
 let ten = -1
@@ -19,13 +19,13 @@ meas tran tdone when v(done)=$&half rise=1
 meas tran tcal when v(xdut.cal)=$&half fall=1
 meas tran tstrobe when v(xdut.lclk)=$&half rise=1
 if tdone < 0
-  echo "calibration: DONE never rose within 18.5 us; no figure"
+  echo "calibration: DONE never rose within 15 us; no figure"
   quit 1
 end
 let cal_cycles = (tdone - ten)/500n
 echo "cal_cycles = $&cal_cycles"
-if tdone > 10.4u
-  echo "calibration: DONE at cycle $&cal_cycles, too late for the offset window before the gain step at 15.5 us; no window figure"
+if tdone > 9.5u
+  echo "calibration: DONE at cycle $&cal_cycles, too late for the offset window before the gain step at 12 us; no window figure"
   quit 1
 end
 if tcal < 0
@@ -35,10 +35,10 @@ end
 let cal_to_done_ns = (tdone - tcal)*1e9
 echo "cal_to_done_ns = $&cal_to_done_ns"
 let vod = v(zp) - v(zn)
-let t1 = tdone + 1u
-let t2 = tdone + 5u
+let t1 = tdone + 0.5u
+let t2 = tdone + 2.5u
 meas tran vavg1 avg vod from=$&t1 to=$&t2
-meas tran vavg2 avg vod from=16.5u to=18.5u
+meas tran vavg2 avg vod from=13u to=15u
 let gain_run = (vavg2 - vavg1)/2m
 echo "gain_run = $&gain_run"
 if gain_run < 5

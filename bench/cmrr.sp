@@ -1,29 +1,22 @@
-* cmrr: DC common-mode rejection of shoal_analog over the input common mode 0.8 to 1.0 V (the
-* specification, Binding rows, cmrr; the architecture, Benches). For each code 000000, 100000
-* and 111111: the differential gain Adm from +-1 mV about 0.9 V, and the common-mode gain of
-* each 0.1 V half (0.8..0.9, 0.9..1.0) from a DC sweep with zero differential input.
-* cmrr_db = 20 log10(Adm / |Acm|), the worst of the two halves and three codes.
-* offset_pretrim_mv: input-referred offset at 0.9 V, code 100000 (V(ZP) - V(ZN) over Adm).
-* |Acm| is floored at 1e-12 (240 dB at a gain of 10) so that an exact zero still prints.
-* CAL = 0, LCLK = 0, gain_res placed, 2 pF on each Z output, IBIAS 10 uA from VDD.
+* cmrr: DC common-mode rejection of shoal_analog over input common mode 0.8 to 1.0 V, codes 0, 32, 63
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 vdm=0
-.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14 klu
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
 VCAL cal 0 0
 VLCLK lclk 0 0
-VD5 d5 0 {b5*vdd}
-VD4 d4 0 {b4*vdd}
-VD3 d3 0 {b3*vdd}
-VD2 d2 0 {b2*vdd}
-VD1 d1 0 {b1*vdd}
-VD0 d0 0 {b0*vdd}
+VD5 d5 0 0
+VD4 d4 0 0
+VD3 d3 0 0
+VD2 d2 0 0
+VD1 d1 0 0
+VD0 d0 0 0
 VCM cm 0 0.9
-VIP inps cm {vdm/2}
-VIN cm inns {vdm/2}
+VDM dm 0 0
+EIP inps cm dm 0 0.5
+EIN inns cm dm 0 -0.5
 RSP inps inp 1k
 RSN inns inn 1k
 xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
@@ -32,36 +25,23 @@ CZP zp 0 2p
 CZN zn 0 2p
 .control
 set num_threads=1
+let vsup = @vdd[dc]
 let worst = 1000
 foreach code 0 32 63
   setplot const
   let c = $code
-  let bit5 = floor(c/32) - 2*floor(c/64)
-  let bit4 = floor(c/16) - 2*floor(c/32)
-  let bit3 = floor(c/8) - 2*floor(c/16)
-  let bit2 = floor(c/4) - 2*floor(c/8)
-  let bit1 = floor(c/2) - 2*floor(c/4)
-  let bit0 = c - 2*floor(c/2)
-  alterparam b5=$&bit5
-  alterparam b4=$&bit4
-  alterparam b3=$&bit3
-  alterparam b2=$&bit2
-  alterparam b1=$&bit1
-  alterparam b0=$&bit0
-  alterparam vdm=1m
-  reset
-  op
-  let vop = v(zp) - v(zn)
-  set vop_s = "$&vop"
-  alterparam vdm=-1m
-  reset
-  op
-  let von = v(zp) - v(zn)
-  set von_s = "$&von"
-  alterparam vdm=0
-  reset
+  let k = 0
+  foreach bit 5 4 3 2 1 0
+    let b = floor(c/2^$bit) - 2*floor(c/2^($bit + 1))
+    let vb = b*vsup
+    alter vd{$bit} dc = $&vb
+  end
+  dc VDM -1m 1m 2m
+  let vod_dm = v(zp) - v(zn)
+  let adm = (vod_dm[1] - vod_dm[0])/2m
+  set adm_s = "$&adm"
   dc VCM 0.8 1.0 0.1
-  let adm = ($vop_s - $von_s)/2m
+  let adm = $adm_s
   let vod = v(zp) - v(zn)
   let acm1 = abs(vod[1] - vod[0])/0.1
   let acm2 = abs(vod[2] - vod[1])/0.1
@@ -69,6 +49,7 @@ foreach code 0 32 63
   if acm2 > acm1
     let acm = acm2
   end
+* an exact zero still prints (240 dB at a gain of 10)
   if acm < 1e-12
     let acm = 1e-12
   end

@@ -1,7 +1,7 @@
 * gain: differential gain of shoal_analog at 100 Hz, 1 kHz, 10 kHz and 100 kHz (the specification,
 * Binding rows, gain): 20 mV peak differential sine about the common mode vcm, CAL = 0, LCLK = 0,
 * code 100000, gain_res on XP/XN and ZP/ZN, 2 pF on each Z output, IBIAS 10 uA from VDD.
-* gain_db is the fundamental of V(ZP) - V(ZN) over the input's, from two whole periods after
+* gain_db is the fundamental of V(ZP) - V(ZN) over the input's, from one whole period after
 * one period of settling (sine and cosine projections of the linearised waveform).
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
@@ -32,8 +32,8 @@ foreach f 100 1e3 1e4 1e5
   alterparam fsig=$f
   reset
   let per = 1/$f
-  let tstop = 3*per
-  let tmax = per/400
+  let tstop = 2*per
+  let tmax = per/200
   tran $&tmax $&tstop 0 $&tmax
   let vo = v(zp) - v(zn)
   let vi = v(inps) - v(inns)

@@ -1,6 +1,6 @@
 * sar_trim for the whole-IP benches: the same Yosys gate netlist as build/logic/sar_trim.spice,
 * simulated by Icarus Verilog under d_cosim (the kit's cell models, unit delay 1 ns), its inputs
-* read at VDD/2 and each output driven into the analog by a kit buf_2 on VDD. logic_tran keeps the
+* read at VDD/2 and each output driven into the analog by a kit buf_2 or inv_2 on VDD. logic_tran keeps the
 * cells at transistor level at every corner. make logic builds build/logic/sar_trim_cosim.vvp.
 .subckt sar_trim VDD VSS CLK EN COMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL LCLK DONE
 * one threshold: a band between in_low and in_high reads as unknown, which the flip-flops store
@@ -10,13 +10,14 @@
 ain [CLK EN COMP] [dclk den dcomp] cosim_in
 alogic [dclk den dcomp] [d5 d4 d3 d2 d1 d0 dcal dlclk ddone] cosim_gates
 aout [d5 d4 d3 d2 d1 d0 dcal dlclk ddone] [a5 a4 a3 a2 a1 a0 acal alclk adone] cosim_out
-xb5 a5 VSS VSS VDD VDD TRIM5 sky130_fd_sc_hd__buf_2
+* TRIM5 and CAL come inverted (bench/sar_trim_cosim.v), so that the operating point is the reset
+xb5 a5 VSS VSS VDD VDD TRIM5 sky130_fd_sc_hd__inv_2
 xb4 a4 VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_2
 xb3 a3 VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
 xb2 a2 VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
 xb1 a1 VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
 xb0 a0 VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
-xbcal acal VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
+xbcal acal VSS VSS VDD VDD CAL sky130_fd_sc_hd__inv_2
 xblclk alclk VSS VSS VDD VDD LCLK sky130_fd_sc_hd__buf_2
 xbdone adone VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 .ends sar_trim

@@ -1,23 +1,24 @@
 * whole_ip.inc: the whole IP and its sources for calibration.sp and power.sp, which include a view
 * of sar_trim before it. CLK 2 MHz from a pulse through a kit clock buffer, rising at 0.25 us +
-* k 0.5 us; EN low from the start (the IP's reset), through a kit buffer, rising at 1.1 us; the
-* inputs at vcm through 1 kOhm a side, zero differential until 15.5 us, then +2 mV.
+* k 0.5 us; EN low from the start (the IP's reset, the operating point), through a kit buffer,
+* rising at 0.1 us; the inputs at vcm through 1 kOhm a side, zero differential until 12 us,
+* then +2 mV.
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
 .param vcm=0.9
 * Gear and KLU; a deck with the logic's cells in transistors adds bench/clock_breaks.inc
-.option reltol=1e-4 vntol=1e-7 method=gear klu
+.option method=gear klu
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VCLKS clks 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
-VENS ens 0 pwl(0 0 1.1u 0 1.102u {vdd})
+VENS ens 0 pwl(0 0 0.1u 0 0.102u {vdd})
 * the drivers' own supply, so that VDD's current is the IP's
 VDDB vddb 0 {vdd}
 xclkdrv clks 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_2
 xendrv ens 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 VCM cm 0 {vcm}
-VDM dm 0 pwl(0 0 15.5u 0 15.501u 2m)
+VDM dm 0 pwl(0 0 12u 0 12.001u 2m)
 EIP inps cm dm 0 0.5
 EIN inns cm dm 0 -0.5
 RSP inps inp 1k
