@@ -45,12 +45,12 @@ let iz = vector(4)
 let k = 0
 foreach t 0.9 2.9 4.9 6.9
 * a failed meas keeps its old value: start from one that spoils both figures
-  let a = 1
-  let b = 1
-  meas tran a find i(vax) at=$t
-  meas tran b find izt at=$t
-  let ix[k] = a
-  let iz[k] = b
+  let ix_plateau = 1
+  let iz_plateau = 1
+  meas tran ix_plateau find i(vax) at=$t
+  meas tran iz_plateau find izt at=$t
+  let ix[k] = ix_plateau
+  let iz[k] = iz_plateau
   let k = k + 1
 end
 let ratio = (iz[2]-iz[1])/(ix[2]-ix[1])
