@@ -7,7 +7,8 @@
 #   make results        the README's table of results from the last `signoff run`
 #   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
 #   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
-#   make model-check | flow   not built yet: exit non-zero with the pending key
+#   make flow           the logic's place and route (flow/flow.sh): ORFS in build/flow, slack, violations, LVS
+#   make model-check    not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
 CORNER     ?= tt
@@ -125,8 +126,10 @@ layout: netlist gds
 model-check:
 	@echo "make model-check: not built yet (pending: model)"; exit 1
 
-flow:
-	@echo "make flow: not built yet (pending: logic-flow)"; exit 1
+# ORFS (sky130hd, slow and fast) on the gate netlist, under build/flow; its run is reused while
+# its inputs are unchanged. Prints the figures of the signoff bench "flow" and their sources.
+flow: build/logic/sar_trim.v
+	@PDK_ROOT=$(PDK_ROOT) flow/flow.sh build/flow
 
 clean:
 	rm -rf build
