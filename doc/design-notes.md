@@ -297,3 +297,13 @@ the poly: over the crossings the step spans 0.45 to 0.67 mV, a ratio of 1.43, wi
 that a 15 mV range and a 0.66 mV step allow together. A unit current set by a voltage across a
 res_high_po resistor would track Rx; it is not built, and the two cases are listed. The
 trim_dac runs at the other three crossings were made with the reference at L 18.4.
+
+## sar_trim's flow: LCLK lost its falling-edge output budget
+
+- Seen: the SDC of the first ORFS run (flow/sar_trim.sdc) gave LCLK a 40 % output delay against
+  both clock edges, but the flow's written constraints (6_final.sdc) kept only the rising-edge one.
+- Cause: a set_output_delay without -add_delay replaces the port's delays for other edges: the
+  plain `-min 0` line after the `-clock_fall -max` line removed the latter.
+- Fix: -add_delay on every LCLK line after the first. `make flow` (slow ss_100C_1v60 and fast
+  ff_n40C_1v95, derate 0.95/1.05): the worst setup path is now the falling-edge lk_n flip-flop to
+  LCLK, 47.457 ns of slack at slow within its 50 ns budget.
