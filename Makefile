@@ -15,6 +15,7 @@ CORNER     ?= tt
 SEED       ?= 7
 JOBS       ?= $(shell nproc)
 PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := gain_res fdccii_follower z_mirror cmfb_amp trim_dac strongarm_latch bias_gen
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
@@ -129,7 +130,7 @@ model-check:
 # ORFS (sky130hd, slow and fast) on the gate netlist, under build/flow; its run is reused while
 # its inputs are unchanged. Prints the figures of the signoff bench "flow" and their sources.
 flow: build/logic/sar_trim.v
-	@PDK_ROOT=$(PDK_ROOT) flow/flow.sh build/flow
+	@PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) flow/flow.sh build/flow
 
 clean:
 	rm -rf build
