@@ -1,5 +1,6 @@
-# logic_bench.tcl CELLS_VERILOG_DIR: the logic bench (tests/sar_trim_tb.sv) on the RTL and on the
-# Yosys gate netlist build/logic/sar_trim.v with the kit's cell models. Prints each run's
+# logic_bench.tcl CELLS_VERILOG_DIR: the logic bench (tests/sar_trim_tb.sv, around the model
+# model/shoal_trim_model.sv, cases in tests/cases/) on the RTL and on the Yosys gate netlist
+# build/logic/sar_trim.v with the kit's cell models. Prints each run's
 # failures and logic_failures = their sum, for the signoff bench "logic". A run that does not
 # compile, does not finish, or prints no failure count makes this exit non-zero: a bench that
 # can't run is a failure, never a zero.
@@ -12,8 +13,8 @@ if {[llength $argv] != 1} {
 set cells [lindex $argv 0]
 file mkdir build/logic
 set runs [list \
-    rtl  [list tests/sar_trim_tb.sv rtl/sar_trim.sv] {} \
-    gate [list tests/sar_trim_tb.sv build/logic/sar_trim.v $cells/primitives.v $cells/sky130_fd_sc_hd.v] \
+    rtl  [list tests/sar_trim_tb.sv model/shoal_trim_model.sv rtl/sar_trim.sv] {} \
+    gate [list tests/sar_trim_tb.sv model/shoal_trim_model.sv build/logic/sar_trim.v $cells/primitives.v $cells/sky130_fd_sc_hd.v] \
          [list -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE] \
 ]
 set total 0
@@ -22,7 +23,7 @@ foreach {name files defs} $runs {
         if {![file readable $f]} { puts stderr "logic_bench: missing $f"; exit 1 }
     }
     set vvp build/logic/tb_$name.vvp
-    if {[catch {exec iverilog -g2012 -o $vvp {*}$defs {*}$files 2>@1} out]} {
+    if {[catch {exec iverilog -g2012 -s sar_trim_tb -o $vvp {*}$defs {*}$files 2>@1} out]} {
         puts stderr "logic_bench: $name does not compile:\n$out"
         exit 1
     }

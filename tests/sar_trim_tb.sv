@@ -1,44 +1,43 @@
-// sar_trim_tb: the trim search against a behavioural model of the analog.
-// The model: Vod = Vos + s*(k - 31.5) - s/2*CAL (k the trim code, s the step); the latch
-// answers COMP = 1 when Vod > 0 at each rising LCLK and holds it (SR latch) until the next.
-// Checked on every calibration started by EN: TRIM = 100000 and CAL = 1 until cycle 10,
-// LCLK high only in the second halves of cycles 11-16 (six strobes), CAL low from cycle 17,
-// DONE rising at the 18th rising clock edge after EN, and the final code: the largest k with
-// Vod(k) <= 0 during the search, i.e. a residual Vos + s*(k - 31.5) within +-s/2 when Vos is
-// in range, 0 or 63 when it is out of range. Also: EN dropped mid-search (asynchronous reset,
-// then a fresh calibration), a stopped clock (DONE stays low), and, on the RTL only, random
-// flip-flop states forced with EN high (no lock-up: DONE within 20 cycles, then a clean run),
-// and, on both, a cycle count that changes one bit at each rising edge (a Gray count).
-// Fixed seeds. Prints "logic_failures = N" and "N passed, N failed".
+// sar_trim_tb: the trim search (rtl/sar_trim.sv, or with -DGATE its gate netlist) against the
+// real-number model shoal_analog_model (model/shoal_trim_model.sv), cases from tests/cases/.
+// The model's parameters here make the step S = 0.57 mV and the latch's trip point 0.02 mV at
+// the input, as the case files' expected codes assume. Checked on every calibration started by
+// EN: no unknown output at any half cycle; TRIM = 100000 and CAL = 1 until cycle 10; LCLK high
+// only in the second halves of cycles 11-16 (six strobes); CAL low from cycle 17; DONE rising
+// at the expected rising edge after EN; a cycle count that changes one bit at each rising edge
+// (Gray); the final code within the case's range, and the model's residual within +-S/2 of the
+// trip point when in range. Also: a reset test (outputs unknown at time 0: no unknown output
+// after EN falls, after a clock edge with EN low, after the first clock edge with EN high);
+// EN dropped in every cycle; the clock stopped and restarted; on the RTL only, random flip-flop
+// states forced with EN high (no lock-up: DONE within 20 cycles). A case file that can't be read
+// or a garbled line is a failure. Fixed seeds. Prints "logic_failures = N".
 `timescale 1ns/1ps
 module sar_trim_tb;
   localparam real TCLK = 500.0;          // 2 MHz
-  localparam real S    = 0.57;           // step, mV input-referred
-  logic clk = 1'b0, en = 1'b0, comp = 1'b0;
+  localparam real S    = 0.57;           // step, mV input-referred (IUNIT_UA x RX_OHM)
+  localparam real VL   = 0.02;           // latch trip point, mV input-referred (0.2 mV / 10)
+  localparam real A    = 10.0;           // the model's gain with these parameters
+  logic clk = 1'b0, en = 1'b0;
+  logic comp;
   logic [5:0] trim;
   logic cal, lclk, done;
+  real  vid = 0.0, vcm = 0.9, vod;
   bit   clk_run = 1'b1;
-  real  vos = 0.0;
   int   n_edge = 0;          // rising clock edges since EN rose: cycle number
   int   n_lclk = 0;          // LCLK strobes in this calibration
   bit   checking = 1'b0;     // phase checks on (a calibration started by EN)
   int   passed = 0, failed = 0;
   integer seed = 20240601;
 
-`ifdef GATE
   sar_trim dut (.clk(clk), .en(en), .comp(comp), .trim(trim), .cal(cal), .lclk(lclk), .done(done));
-`else
-  sar_trim dut (.*);
-`endif
+  shoal_analog_model #(
+    .FOL_RATIO(1.0), .COPY_RATIO(1.0), .RZ_RX(10.0), .RX_OHM(2000.0), .IUNIT_UA(0.285),
+    .DNL_MSB(0.0), .IHALF_UA(0.285), .VOS_PRE_MV(0.0), .VOS_LATCH_MV(0.2), .CMRR_DB(80.0),
+    .VCM_REF(0.9)
+  ) analog (.vid(vid), .vcm(vcm), .en(en), .cal(cal), .lclk(lclk), .trim(trim), .vod(vod),
+            .comp(comp));
 
   always #(TCLK/2) if (clk_run) clk = ~clk;
-
-  // behavioural analog: latch strobed by LCLK
-  always @(posedge lclk) begin
-    real vod;
-    vod = vos + S*($itor(trim) - 31.5) - S/2.0*(cal ? 1.0 : 0.0);
-    #2 comp = (vod > 0.0);
-  end
 
   always @(posedge clk) if (en) n_edge++;
   always @(posedge lclk) n_lclk++;
@@ -47,28 +46,37 @@ module sar_trim_tb;
     if (ok) passed++;
     else begin
       failed++;
-      $display("FAIL at %0t ns: %s (cycle %0d, trim %b, cal %b, lclk %b, done %b)",
+      $display("FAIL at %0t: %s (cycle %0d, trim %b, cal %b, lclk %b, done %b)",
                $time, what, n_edge, trim, cal, lclk, done);
     end
   endtask
+
+  // an x or z bit makes the XOR reduction x ($isunknown of a concatenation is 1 on known
+  // values in Icarus 13)
+  function automatic bit known();
+    return (^{trim, cal, lclk, done}) !== 1'bx;
+  endfunction
 
   // high phase of cycle n (checked 100 ns after the rising edge)
   always @(posedge clk) if (checking && en) begin
     int n; n = n_edge;
     #100;
     if (checking && en && n == n_edge) begin
-      check(lclk == 1'b0, "LCLK high in a first half");
-      check(cal == (n < 17), "CAL in the wrong cycle");
-      check(done == (n >= 18), "DONE in the wrong cycle");
-      if (n <= 10) check(trim == 6'b100000, "TRIM not 100000 before the search");
+      check(known(), "unknown output in a first half");
+      check(lclk === 1'b0, "LCLK high in a first half");
+      check(cal === (n < 17), "CAL in the wrong cycle");
+      check(done === (n >= 18), "DONE in the wrong cycle");
+      if (n <= 10) check(trim === 6'b100000, "TRIM not 100000 before the search");
     end
   end
   // low phase of cycle n
   always @(negedge clk) if (checking && en) begin
     int n; n = n_edge;
     #100;
-    if (checking && en && n == n_edge)
-      check(lclk == (n >= 11 && n <= 16), "LCLK wrong in a second half");
+    if (checking && en && n == n_edge) begin
+      check(known(), "unknown output in a second half");
+      check(lclk === (n >= 11 && n <= 16), "LCLK wrong in a second half");
+    end
   end
 
   // one count bit changes at each rising edge
@@ -81,50 +89,192 @@ module sar_trim_tb;
       check((changed & (changed - 5'd1)) == 5'd0, "count changed more than one bit");
   end
 
-  function automatic int expected_code(real v);
-    int k; k = 0;
-    for (int c = 0; c < 64; c++)
-      if (v + S*(c - 31.5) - S/2.0 <= 0.0) k = c;
-    return k;
-  endfunction
-
-  // EN rises at a random phase; run a whole calibration and check it
-  task automatic calibrate(input real v, input string what);
-    int k, ph;
-    real resid;
-    vos = v;
-    ph = {$random(seed)} % 500;
+  // EN rises 20 to 230 ns after a clock edge, never on one
+  task automatic wait_phase();
+    int ph;
+    @(posedge clk);
+    ph = 20 + {$random(seed)} % 211;
+    if ({$random(seed)} % 2) ph += 250;
     #(ph);
-    checking = 1'b1;
+  endtask
+
+  task automatic raise_en();
     n_edge = 0; n_lclk = 0;
+    checking = 1'b1;
     en = 1'b1;
-    wait (done === 1'b1 || n_edge >= 25);
-    #1;
-    check(done === 1'b1 && n_edge == 18, {what, ": DONE not at the 18th edge"});
-    repeat (3) @(posedge clk);
-    #100;
-    k = expected_code(v);
-    check(trim == k, $sformatf("%s: code %0d, expected %0d", what, trim, k));
-    check(n_lclk == 6, $sformatf("%s: %0d LCLK strobes", what, n_lclk));
-    resid = v + S*(trim - 31.5);
-    if (v > -S*31.5 + S/2.0 && v < S*31.5 - S/2.0)
-      check(resid > -S/2.0 - 1e-9 && resid <= S/2.0 + 1e-9,
-            $sformatf("%s: residual %f mV beyond half a step", what, resid));
-    else
-      check(trim == 0 || trim == 63, {what, ": out of range but not at an end"});
+  endtask
+
+  task automatic drop_en(input string what);
     checking = 1'b0;
     en = 1'b0;
     #5;
-    check(trim == 6'b100000 && cal && !done && !lclk, {what, ": EN low did not reset"});
+    check(known() && trim === 6'b100000 && cal === 1'b1 && done === 1'b0 && lclk === 1'b0,
+          {what, ": EN low did not reset every output to a known value"});
+  endtask
+
+  // after EN rose: DONE at the expected edge, the code, the strobes, the residual, then EN low
+  task automatic finish_cal(input int kmin, input int kmax, input int done_edge,
+                            input bit in_range, input string what);
+    real resid;
+    wait (done === 1'b1 || n_edge >= done_edge + 7);
+    #1;
+    check(done === 1'b1 && n_edge == done_edge,
+          $sformatf("%s: DONE at edge %0d, expected %0d", what, n_edge, done_edge));
+    repeat (3) @(posedge clk);
+    #100;
+    check(known() && trim >= kmin && trim <= kmax,
+          $sformatf("%s: code %0d, expected %0d to %0d", what, trim, kmin, kmax));
+    check(n_lclk == 6, $sformatf("%s: %0d LCLK strobes", what, n_lclk));
+    resid = vod / A * 1e3;
+    if (in_range)
+      check(resid > VL - S/2.0 - 1e-6 && resid <= VL + S/2.0 + 1e-6,
+            $sformatf("%s: residual %f mV beyond half a step of the trip point", what, resid));
+    else
+      check(trim === 6'd0 || trim === 6'd63, {what, ": out of range but not at an end"});
+    drop_en(what);
     #(TCLK*2);
   endtask
 
-  initial begin
-    real offs[$];
+  // the next case line of a file into line, skipping comments and blank lines; ok = 0 at the end
+  task automatic next_line(input integer fd, output string line, output bit ok);
+    int r;
+    ok = 1'b0;
+    while (!ok && !$feof(fd)) begin
+      line = "";
+      r = $fgets(line, fd);
+      if (r == 0) break;
+      if (line.len() > 0 && line[0] != "#" && line[0] != "\n") ok = 1'b1;
+    end
+  endtask
+
+  function automatic integer open_cases(input string name);
+    integer fd;
+    fd = $fopen(name, "r");
+    if (fd == 0) begin
+      failed++;
+      $display("FAIL: cannot read %s", name);
+    end
+    return fd;
+  endfunction
+
+  task automatic run_offsets(input string name);
+    integer fd; string line; int n = 0; bit ok;
+    real v; int kmin, kmax, de, inr;
+    fd = open_cases(name);
+    if (fd == 0) return;
+    forever begin
+      next_line(fd, line, ok);
+      if (!ok) break;
+      if ($sscanf(line, "%f %d %d %d %d", v, kmin, kmax, de, inr) != 5) begin
+        check(0, {name, ": garbled line: ", line}); continue;
+      end
+      n++;
+      analog.vos_pre_mv = v;
+      wait_phase();
+      raise_en();
+      finish_cal(kmin, kmax, de, inr[0], $sformatf("Vos %0.3f mV", v));
+    end
+    $fclose(fd);
+    check(n > 0, {name, ": no cases"});
+  endtask
+
+  task automatic run_en_drops(input string name);
+    integer fd; string line; int n = 0; bit ok;
+    int c, h, low, kmin, kmax, de;
     real v;
+    fd = open_cases(name);
+    if (fd == 0) return;
+    forever begin
+      next_line(fd, line, ok);
+      if (!ok) break;
+      if ($sscanf(line, "%d %d %d %f %d %d %d", c, h, low, v, kmin, kmax, de) != 7) begin
+        check(0, {name, ": garbled line: ", line}); continue;
+      end
+      n++;
+      analog.vos_pre_mv = -v;
+      wait_phase();
+      raise_en();
+      wait (n_edge == c);
+      if (h == 2) @(negedge clk);
+      #120;
+      drop_en($sformatf("EN dropped in cycle %0d, half %0d", c, h));
+      #(low - 5);
+      analog.vos_pre_mv = v;
+      raise_en();
+      finish_cal(kmin, kmax, de, 1'b1,
+                 $sformatf("EN dropped in cycle %0d, half %0d, raised %0d ns later, Vos %0.3f mV",
+                           c, h, low, v));
+    end
+    $fclose(fd);
+    check(n > 0, {name, ": no cases"});
+  endtask
+
+  task automatic run_clock_stops(input string name);
+    integer fd; string line; int n = 0; bit ok;
+    int c, level, stop_us, kmin, kmax, de;
+    real v;
+    logic [8:0] held;
+    string what;
+    fd = open_cases(name);
+    if (fd == 0) return;
+    forever begin
+      next_line(fd, line, ok);
+      if (!ok) break;
+      if ($sscanf(line, "%d %d %d %f %d %d %d", c, level, stop_us, v, kmin, kmax, de) != 7) begin
+        check(0, {name, ": garbled line: ", line}); continue;
+      end
+      n++;
+      what = $sformatf("clock stopped %s after edge %0d for %0d us, Vos %0.3f mV",
+                       level ? "high" : "low", c, stop_us, v);
+      analog.vos_pre_mv = v;
+      wait_phase();
+      if (c == 0) begin
+        if (level) @(posedge clk); else @(negedge clk);
+        #10; clk_run = 1'b0;
+        #100;
+        raise_en();
+      end else begin
+        raise_en();
+        wait (n_edge == c);
+        if (!level) @(negedge clk);
+        #10; clk_run = 1'b0;
+      end
+      #100;
+      held = {trim, cal, lclk, done};
+      #(stop_us * 1000.0);
+      check(known() && {trim, cal, lclk, done} === held, {what, ": an output moved"});
+      if (c < de) check(done === 1'b0, {what, ": DONE rose"});
+      clk_run = 1'b1;
+      finish_cal(kmin, kmax, de, 1'b1, what);
+    end
+    $fclose(fd);
+    check(n > 0, {name, ": no cases"});
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    // reset test: flip-flops unknown at time 0, the latch not yet strobed (COMP unknown)
+    clk_run = 1'b0;
+    en = 1'b1;
+    #50;
     en = 1'b0;
+    #5;
+    check(known(), "reset test: unknown output after EN fell");
+    check(trim === 6'b100000 && cal === 1'b1 && done === 1'b0 && lclk === 1'b0,
+          "reset test: EN low did not reset");
+    clk_run = 1'b1;
+    @(posedge clk); #100;
+    check(known(), "reset test: unknown output after a clock edge with EN low");
+    @(negedge clk); #100;
+    analog.vos_pre_mv = 3.3;
+    raise_en();
+    @(posedge clk); #1;
+    check(known(), "reset test: unknown output after the first clock edge with EN high");
+    finish_cal(26, 26, 18, 1'b1, "reset test, Vos 3.300 mV");
+
 `ifndef GATE
-    // random flip-flop states at time 0 with EN high (RTL register names)
+    // random flip-flop states with EN high (RTL register names)
+    analog.vos_pre_mv = 1.0;
     en = 1'b1;
     for (int r = 0; r < 40; r++) begin
       // deposit: procedural writes into the RTL's flip-flops, kept until their next edge
@@ -143,52 +293,9 @@ module sar_trim_tb;
     en = 1'b0;
     #(TCLK*2);
 `endif
-    // offsets: both signs, in range and out of range, and random ones
-    offs = '{0.0, 0.1, -0.1, 0.3, -0.3, 2.9, -2.9, 7.31, -7.31, 12.0, -12.0, 17.5, -17.5,
-             17.9, -17.9, 18.5, -18.5, 25.0, -25.0, 40.0, -40.0};
-    for (int r = 0; r < 30; r++) begin
-      v = ($itor({$random(seed)} % 40001) - 20000.0) / 1000.0;
-      offs.push_back(v);
-    end
-    foreach (offs[i]) calibrate(offs[i], $sformatf("Vos %0.3f mV", offs[i]));
-
-    // EN dropped mid-search, then a fresh calibration
-    for (int c = 3; c <= 18; c += 3) begin
-      vos = -5.5;
-      n_edge = 0; n_lclk = 0;
-      en = 1'b1;
-      wait (n_edge == c);
-      #(150 + 10*c);
-      en = 1'b0;
-      #5;
-      check(trim == 6'b100000 && cal && !done && !lclk,
-            $sformatf("EN dropped in cycle %0d: no asynchronous reset", c));
-      #(TCLK*2);
-      calibrate(4.4, $sformatf("after EN dropped in cycle %0d", c));
-    end
-
-    // clock stopped before EN rises: DONE stays low; then it runs out 18 edges later
-    @(negedge clk); clk_run = 1'b0;
-    n_edge = 0;
-    en = 1'b1;
-    #20000;
-    check(done === 1'b0 && lclk === 1'b0 && cal === 1'b1, "stopped clock: DONE or LCLK moved");
-    clk_run = 1'b1; #(TCLK/2);
-    wait (done === 1'b1 || n_edge >= 25);
-    #1;
-    check(n_edge == 18, "stopped clock: DONE not 18 edges after the clock ran");
-    en = 1'b0; #(TCLK*2);
-    // clock stopped mid-search (high) for 20 us: DONE stays low
-    n_edge = 0;
-    en = 1'b1;
-    wait (n_edge == 13); #10; clk_run = 1'b0;
-    #20000;
-    check(done === 1'b0, "clock stopped mid-search: DONE rose");
-    clk_run = 1'b1;
-    wait (done === 1'b1 || n_edge >= 25);
-    #1;
-    check(n_edge == 18, "clock stopped mid-search: DONE not at the 18th edge");
-    en = 1'b0; #(TCLK*2);
+    run_offsets("tests/cases/logic_offsets.txt");
+    run_en_drops("tests/cases/logic_en_drops.txt");
+    run_clock_stops("tests/cases/logic_clock_stops.txt");
 
     $display("logic_failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
