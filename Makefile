@@ -7,6 +7,7 @@
 #   make results        the README's table of results from the last `signoff run`
 #   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
 #   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
+#   make cal-stats      the real-number model's calibration over 1000 mismatch draws a corner
 #   make model-check | flow   not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
@@ -22,7 +23,7 @@ BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower fol
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic gds extract plots sim cal test tcl-tests logic-bench results layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic gds extract plots sim cal test tcl-tests logic-bench cal-stats results layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -74,6 +75,9 @@ tcl-tests:
 
 logic-bench: build/logic/sar_trim.v
 	@tclsh scripts/logic_bench.tcl $(CELLS_V)
+
+cal-stats:
+	@tclsh scripts/cal_stats.tcl build/signoff/shoal-trim/spec
 
 test: netlist logic extract tcl-tests
 	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \

@@ -35,6 +35,8 @@
 // toward the cleared side. The sign of the CM term is not measured (cmrr_db is a magnitude).
 // Latch: at each rising LCLK, COMP = (V(ZP) - V(ZN) - VOS_LATCH > 0), held until the next
 // rising LCLK (SR latch); its state before the first strobe is unknown (x).
+// EN must fall once before the first calibration (it is low while VDD ramps): in simulation the
+// RTL's asynchronous reset acts on EN's falling edge, and LCLK stays x without one.
 // Icarus Verilog 13 -g2012 takes real ports as they are.
 
 `ifndef SHOAL_FOL_RATIO
