@@ -143,6 +143,8 @@ proc cal_stats::main {argv} {
     puts "$draws mismatch draws a corner, seeds [join $seeds { }] (tests/cal_stats_tb.sv)."
     puts "Gaussian draws of the pre-trim offset (mean, sigma), the latch offset at Z (0, sigma), the"
     puts "trim step (mean, sigma) and the MSB DNL (mean, sigma), from $source."
+    puts "Not in the model: noise at the decisions, Z settling and latch kickback (the architecture's"
+    puts "budget holds 0.33 mV and 0.1 mV, 3 sigma, for them)."
     foreach c $corners {
         set s [dict get $sig $c]
         puts [format "%s: pre-trim %.3f +- %.3f mV, latch 0 +- %.3f mV at Z, step %.4f +- %.4f mV, DNL %.3f +- %.3f step" \
