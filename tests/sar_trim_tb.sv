@@ -251,9 +251,19 @@ module sar_trim_tb;
     check(n > 0, {name, ": no cases"});
   endtask
 
-  initial begin
-    $timeformat(-9, 0, " ns", 0);
-    // reset test: flip-flops unknown at time 0, the latch not yet strobed (COMP unknown)
+  task automatic run_reset(input string name);
+    integer fd; string line; int n = 0; bit ok;
+    real v; int kmin, kmax, de;
+    fd = open_cases(name);
+    if (fd == 0) return;
+    next_line(fd, line, ok);
+    if (!ok || $sscanf(line, "%f %d %d %d", v, kmin, kmax, de) != 4) begin
+      check(0, {name, ": no case, or a garbled one"});
+      $fclose(fd);
+      return;
+    end
+    $fclose(fd);
+    // flip-flops unknown at time 0, the latch not yet strobed (COMP unknown)
     clk_run = 1'b0;
     en = 1'b1;
     #50;
@@ -266,11 +276,16 @@ module sar_trim_tb;
     @(posedge clk); #100;
     check(known(), "reset test: unknown output after a clock edge with EN low");
     @(negedge clk); #100;
-    analog.vos_pre_mv = 3.3;
+    analog.vos_pre_mv = v;
     raise_en();
     @(posedge clk); #1;
     check(known(), "reset test: unknown output after the first clock edge with EN high");
-    finish_cal(26, 26, 18, 1'b1, "reset test, Vos 3.300 mV");
+    finish_cal(kmin, kmax, de, 1'b1, $sformatf("reset test, Vos %0.3f mV", v));
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    run_reset("tests/cases/logic_reset.txt");
 
 `ifndef GATE
     // random flip-flop states with EN high (RTL register names)
