@@ -336,3 +336,16 @@ the poly: over the crossings the step spans 0.45 to 0.67 mV, a ratio of 1.43, wi
 that a 15 mV range and a 0.66 mV step allow together. A unit current set by a voltage across a
 res_high_po resistor would track Rx; it is not built, and the two cases are listed. The
 trim_dac runs at the other three crossings were made with the reference at L 18.4.
+
+## Model benches: the first calibration unknown without an EN falling edge
+
+- Seen: make cal-stats, first draw at tt: code x and an offset of -20.7 mV after calibration,
+  counted as the one draw outside +-1.5 mV.
+- Cause: the bench held EN low from time 0 without a falling edge; in simulation the RTL's
+  asynchronous reset acts on EN's falling edge, so lk_n stayed x and with it LCLK. The circuit
+  is not at fault: EN is low while VDD ramps, and the cells' reset is a level.
+- Fix: tests/cal_stats_tb.sv starts with EN high and drops it at 1 ns; the model's header says
+  that EN must fall once before the first calibration. The logic bench's reset test does the same
+  on purpose and fails on any unknown output.
+- Workaround in tests/sar_trim_tb.sv: $isunknown of a concatenation returned 1 on known values
+  in Icarus Verilog 13; the bench tests the XOR reduction against x instead.
