@@ -7,13 +7,9 @@
 #   make results        the README's table of results from the last `signoff run`
 #   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
 #   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
-<<<<<<< HEAD
 #   make flow           the logic's place and route (flow/flow.sh): ORFS in build/flow, slack, violations, LVS
-#   make model-check    not built yet: exit non-zero with the pending key
-=======
 #   make cal-stats      the real-number model's calibration over 1000 mismatch draws a corner
-#   make model-check | flow   not built yet: exit non-zero with the pending key
->>>>>>> model
+#   make model-check    not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
 CORNER     ?= tt
