@@ -2,8 +2,9 @@
 .include $ROOT/spice/fdccii_core.spice
 * EN is low for the first 2 us with the 10 uA still forced into IBIAS, then rises.
 .param ten=2u
-* Gear: the trapezoidal rule stopped on a too small step at ss, 85 C, just after EN rose
-.option method=gear
+* Gear: the trapezoidal rule stopped on a too small step at ss, 85 C, just after EN rose; and
+* reltol 1e-4: at the default, Gear stopped the same way at tt, 85 C on the merged extraction
+.option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 * the leaf's own supply, through an ammeter; the bench's IBIAS source is outside it
 VAM vdd vddl 0

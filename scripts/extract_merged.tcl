@@ -3,7 +3,8 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract_merged.tcl CELL
 # A finger set comes out as one instance with M=k; the kit draws one mismatch sample per
 # instance and does not scale it by M, so M=k is rewritten as W times k with nf=k, the
-# schematic's own device (one draw with the sigma of the whole area). Dummies with drain,
+# schematic's own device (one draw with the sigma of the whole area), with the junction areas
+# and perimeters of the k copies summed, as M would have them. Dummies with drain,
 # gate and source on one net carry no current and are dropped.
 crashbackups stop
 drc off
@@ -42,7 +43,15 @@ foreach line [split [string map {"\n+" ""} $text] \n] {
         incr dropped; continue
     }
     if {[regexp {^(.*) w=([0-9.]+) l=([0-9.]+) M=([0-9]+)$} $line -> head w l m]} {
-        set line "$head w=[expr {$w * $m}] l=$l nf=$m"
+        # Magic's M copies each carry the junction areas and perimeters written: their sums
+        set words {}
+        foreach word $head {
+            if {[regexp {^(ad|as|pd|ps)=([0-9.eE+-]+)$} $word -> key value]} {
+                set word "$key=[expr {$value * $m}]"
+            }
+            lappend words $word
+        }
+        set line "[join $words] w=[expr {$w * $m}] l=$l nf=$m"
         incr merged
     } elseif {[regexp { M=} $line]} {
         puts stderr "extract_merged: a multiplier that is not a whole finger count: $line"
