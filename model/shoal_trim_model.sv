@@ -1,0 +1,150 @@
+// shoal_trim_model: real-number model of shoal_analog, and of shoal_trim with the RTL search.
+//
+// Parameters, each a figure of one block bench at the corner being modelled (never of the
+// whole-circuit gain bench); defaults are tt, 27 C, from `signoff run signoff/shoal-trim.toml`
+// in CI of commit d1d06e8 (2026-12-24), the mean of the 20 tt samples where a bench runs only
+// on mismatch samples:
+//   FOL_RATIO     bench follower, vx_vy: V(XP,XN)/V(YP,YN) with Rx on X            0.995871
+//   COPY_RATIO    bench z_mirror, 1 - copy_err_pct/100: X-to-Z current copy        1.000341
+//   RZ_RX         bench gain_res, ratio: Rz/Rx                                     9.99888
+//   RX_OHM        bench trim_dac, rx_ohm (gain_res, rx_ohm, is the same resistor)  1998.59
+//   IUNIT_UA      bench trim_dac, unit_ua: DAC unit current (full scale / 63)      0.281322
+//   DNL_MSB       bench trim_dac, dnl_lsb: MSB group less 32 units, in units        -0.0252103
+//   IHALF_UA      bench trim_dac, half_ua: half-step cell, sunk from XN while CAL=1 0.283082
+//   VOS_PRE_MV    bench cmrr, offset_pretrim_mv: input-referred offset at code 32,
+//                 CAL = 0, input CM VCM_REF (V(ZP,ZN) over the gain)               -0.124601
+//   VOS_LATCH_MV  bench latch, offset_mv: the latch's trip point in V(INP,INN) = V(ZP,ZN) 0.0753769
+//   CMRR_DB       bench cmrr, cmrr_db (worst of codes 0, 32, 63 over 0.8..1.0 V)   76.4885
+//   VCM_REF       the cmrr bench's input CM where VOS_PRE_MV is read, V             0.9
+// Override: iverilog -DSHOAL_<NAME>=value, or a generated include of `define SHOAL_<NAME> lines
+// given before this file on the iverilog command line (any depth); or -P top.<NAME>=value on a
+// top that passes the parameters down.
+//
+// Equations (vid, vcm: input differential and common mode, V; k: TRIM; mV and uA as above):
+//   A    = FOL_RATIO * COPY_RATIO * RZ_RX                       differential gain
+//   gx   = FOL_RATIO / RX_OHM                                   Y-to-Rx transconductance
+//   I(XP) = IUNIT*(k + DNL_MSB*k[5])                            sunk from XP by the set bits
+//   I(XN) = IUNIT*(63 - k + DNL_MSB*!k[5]) + CAL*IHALF          sunk from XN
+//   vdac = (I(XP) - I(XN))/2 / gx                               a set bit raises V(ZP,ZN)
+//   vos  = VOS_PRE + vdac(k, CAL) - vdac(32, 0)                 input-referred offset
+//   V(ZP) - V(ZN) = A * (vin + vos + (vcm_in - VCM_REF)/CMRR)   EN = 1; 0 with EN = 0 (Z undriven)
+//   vin, vcm_in = vid, vcm with CAL = 0; 0, vcm + vid/2 with CAL = 1 (YN tied to INP)
+// So one code step moves the input-referred offset by IUNIT*RX_OHM/FOL_RATIO (the trim_dac
+// bench's step_mv over FOL_RATIO) and CAL = 1 by -IHALF*RX_OHM/(2*FOL_RATIO), half a step
+// toward the cleared side. The sign of the CM term is not measured (cmrr_db is a magnitude).
+// Latch: at each rising LCLK, COMP = (V(ZP) - V(ZN) - VOS_LATCH > 0), held until the next
+// rising LCLK (SR latch); its state before the first strobe is unknown (x).
+// Icarus Verilog 13 -g2012 takes real ports as they are.
+
+`ifndef SHOAL_FOL_RATIO
+`define SHOAL_FOL_RATIO 0.995871
+`endif
+`ifndef SHOAL_COPY_RATIO
+`define SHOAL_COPY_RATIO 1.000341
+`endif
+`ifndef SHOAL_RZ_RX
+`define SHOAL_RZ_RX 9.99888
+`endif
+`ifndef SHOAL_RX_OHM
+`define SHOAL_RX_OHM 1998.59
+`endif
+`ifndef SHOAL_IUNIT_UA
+`define SHOAL_IUNIT_UA 0.281322
+`endif
+`ifndef SHOAL_DNL_MSB
+`define SHOAL_DNL_MSB -0.0252103
+`endif
+`ifndef SHOAL_IHALF_UA
+`define SHOAL_IHALF_UA 0.283082
+`endif
+`ifndef SHOAL_VOS_PRE_MV
+`define SHOAL_VOS_PRE_MV -0.124601
+`endif
+`ifndef SHOAL_VOS_LATCH_MV
+`define SHOAL_VOS_LATCH_MV 0.0753769
+`endif
+`ifndef SHOAL_CMRR_DB
+`define SHOAL_CMRR_DB 76.4885
+`endif
+`ifndef SHOAL_VCM_REF
+`define SHOAL_VCM_REF 0.9
+`endif
+
+module shoal_analog_model #(
+  parameter real FOL_RATIO    = `SHOAL_FOL_RATIO,
+  parameter real COPY_RATIO   = `SHOAL_COPY_RATIO,
+  parameter real RZ_RX        = `SHOAL_RZ_RX,
+  parameter real RX_OHM       = `SHOAL_RX_OHM,
+  parameter real IUNIT_UA     = `SHOAL_IUNIT_UA,
+  parameter real DNL_MSB      = `SHOAL_DNL_MSB,
+  parameter real IHALF_UA     = `SHOAL_IHALF_UA,
+  parameter real VOS_PRE_MV   = `SHOAL_VOS_PRE_MV,
+  parameter real VOS_LATCH_MV = `SHOAL_VOS_LATCH_MV,
+  parameter real CMRR_DB      = `SHOAL_CMRR_DB,
+  parameter real VCM_REF      = `SHOAL_VCM_REF
+) (
+  input  real        vid,   // V(INP) - V(INN), V
+  input  real        vcm,   // (V(INP) + V(INN))/2, V
+  input  logic       en,
+  input  logic       cal,
+  input  logic       lclk,
+  input  logic [5:0] trim,
+  output real        vod,   // V(ZP) - V(ZN), V
+  output logic       comp
+);
+  localparam real A    = FOL_RATIO * COPY_RATIO * RZ_RX;
+  localparam real GX   = FOL_RATIO / RX_OHM;
+  localparam real CMRR = 10.0 ** (CMRR_DB / 20.0);
+
+  // (I(XP) - I(XN))/2 in A
+  function automatic real idac_half(input logic [5:0] k, input logic c);
+    real ixp, ixn;
+    ixp = 1e-6 * IUNIT_UA * ($itor(k) + DNL_MSB * k[5]);
+    ixn = 1e-6 * IUNIT_UA * (63.0 - $itor(k) + DNL_MSB * !k[5]) + 1e-6 * IHALF_UA * c;
+    return (ixp - ixn) / 2.0;
+  endfunction
+
+  real vin, vcm_in, vos;
+  assign vin    = cal ? 0.0 : vid;
+  assign vcm_in = cal ? vcm + vid / 2.0 : vcm;
+  assign vos    = 1e-3 * VOS_PRE_MV + (idac_half(trim, cal) - idac_half(6'd32, 1'b0)) / GX;
+  assign vod    = (en === 1'b1) ? A * (vin + vos + (vcm_in - VCM_REF) / CMRR) : 0.0;
+
+  initial comp = 1'bx;
+  always @(posedge lclk) comp = (vod - 1e-3 * VOS_LATCH_MV > 0.0);
+endmodule
+
+// shoal_trim: the model above run by the same RTL search (rtl/sar_trim.sv)
+module shoal_trim_model #(
+  parameter real FOL_RATIO    = `SHOAL_FOL_RATIO,
+  parameter real COPY_RATIO   = `SHOAL_COPY_RATIO,
+  parameter real RZ_RX        = `SHOAL_RZ_RX,
+  parameter real RX_OHM       = `SHOAL_RX_OHM,
+  parameter real IUNIT_UA     = `SHOAL_IUNIT_UA,
+  parameter real DNL_MSB      = `SHOAL_DNL_MSB,
+  parameter real IHALF_UA     = `SHOAL_IHALF_UA,
+  parameter real VOS_PRE_MV   = `SHOAL_VOS_PRE_MV,
+  parameter real VOS_LATCH_MV = `SHOAL_VOS_LATCH_MV,
+  parameter real CMRR_DB      = `SHOAL_CMRR_DB,
+  parameter real VCM_REF      = `SHOAL_VCM_REF
+) (
+  input  real        vid,
+  input  real        vcm,
+  input  logic       clk,
+  input  logic       en,
+  output real        vod,
+  output logic [5:0] trim,
+  output logic       done,
+  output logic       cal,    // internal nets, brought out for benches
+  output logic       lclk,
+  output logic       comp
+);
+  shoal_analog_model #(
+    .FOL_RATIO(FOL_RATIO), .COPY_RATIO(COPY_RATIO), .RZ_RX(RZ_RX), .RX_OHM(RX_OHM),
+    .IUNIT_UA(IUNIT_UA), .DNL_MSB(DNL_MSB), .IHALF_UA(IHALF_UA), .VOS_PRE_MV(VOS_PRE_MV),
+    .VOS_LATCH_MV(VOS_LATCH_MV), .CMRR_DB(CMRR_DB), .VCM_REF(VCM_REF)
+  ) analog (.vid(vid), .vcm(vcm), .en(en), .cal(cal), .lclk(lclk), .trim(trim), .vod(vod),
+            .comp(comp));
+  sar_trim logic_ (.clk(clk), .en(en), .comp(comp), .trim(trim), .cal(cal), .lclk(lclk),
+                   .done(done));
+endmodule
