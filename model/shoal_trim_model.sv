@@ -18,7 +18,8 @@
 //   VCM_REF       the cmrr bench's input CM where VOS_PRE_MV is read, V             0.9
 // Override: iverilog -DSHOAL_<NAME>=value, or a generated include of `define SHOAL_<NAME> lines
 // given before this file on the iverilog command line (any depth); or -P top.<NAME>=value on a
-// top that passes the parameters down.
+// top that passes the parameters down. A mismatch draw at run time: write the variables
+// vos_pre_mv, vos_latch_mv, iunit_ua, ihalf_ua and dnl_msb (set from the parameters at time 0).
 //
 // Equations (vid, vcm: input differential and common mode, V; k: TRIM; mV and uA as above):
 //   A    = FOL_RATIO * COPY_RATIO * RZ_RX                       differential gain
@@ -96,22 +97,28 @@ module shoal_analog_model #(
   localparam real GX   = FOL_RATIO / RX_OHM;
   localparam real CMRR = 10.0 ** (CMRR_DB / 20.0);
 
+  // One mismatch draw: a bench may write these between calibrations (hierarchical assignment).
+  real vos_pre_mv = VOS_PRE_MV, vos_latch_mv = VOS_LATCH_MV;
+  real iunit_ua = IUNIT_UA, ihalf_ua = IHALF_UA, dnl_msb = DNL_MSB;
+
   // (I(XP) - I(XN))/2 in A
-  function automatic real idac_half(input logic [5:0] k, input logic c);
+  function automatic real idac_half(input logic [5:0] k, input logic c, input real u_ua,
+                                    input real h_ua, input real d);
     real ixp, ixn;
-    ixp = 1e-6 * IUNIT_UA * ($itor(k) + DNL_MSB * k[5]);
-    ixn = 1e-6 * IUNIT_UA * (63.0 - $itor(k) + DNL_MSB * !k[5]) + 1e-6 * IHALF_UA * c;
+    ixp = 1e-6 * u_ua * ($itor(k) + d * k[5]);
+    ixn = 1e-6 * u_ua * (63.0 - $itor(k) + d * !k[5]) + 1e-6 * h_ua * c;
     return (ixp - ixn) / 2.0;
   endfunction
 
   real vin, vcm_in, vos;
   assign vin    = cal ? 0.0 : vid;
   assign vcm_in = cal ? vcm + vid / 2.0 : vcm;
-  assign vos    = 1e-3 * VOS_PRE_MV + (idac_half(trim, cal) - idac_half(6'd32, 1'b0)) / GX;
+  assign vos    = 1e-3 * vos_pre_mv + (idac_half(trim, cal, iunit_ua, ihalf_ua, dnl_msb)
+                  - idac_half(6'd32, 1'b0, iunit_ua, ihalf_ua, dnl_msb)) / GX;
   assign vod    = (en === 1'b1) ? A * (vin + vos + (vcm_in - VCM_REF) / CMRR) : 0.0;
 
   initial comp = 1'bx;
-  always @(posedge lclk) comp = (vod - 1e-3 * VOS_LATCH_MV > 0.0);
+  always @(posedge lclk) comp = (vod - 1e-3 * vos_latch_mv > 0.0);
 endmodule
 
 // shoal_trim: the model above run by the same RTL search (rtl/sar_trim.sv)
