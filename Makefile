@@ -7,7 +7,8 @@
 #   make results        the README's table of results from the last `signoff run`
 #   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
 #   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
-#   make model-check | flow   not built yet: exit non-zero with the pending key
+#   make model-check CORNER=ss  the real-number model against the transistors at one corner
+#   make flow           not built yet: exit non-zero with the pending key
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
 CORNER     ?= tt
@@ -122,8 +123,11 @@ layout: netlist gds
 	  tclsh scripts/layout_summary.tcl $$c build/signoff/$$c/report.json || status=1; \
 	done; exit $$status
 
-model-check:
-	@echo "make model-check: not built yet (pending: model)"; exit 1
+# The model's parameters and gain_transistors_db come from transistor decks at CORNER, the rest
+# from the model in Icarus (bench model_check, scripts/model_check.tcl).
+model-check: check-corner netlist extract
+	@echo "make model-check at $(CORNER): gain_model_db and offset_after_cal_model_mv from the model (Icarus); its parameters, gain_transistors_db and offset_pretrim_transistors_mv from the transistors, $(DRAWN) as their extracted layouts, the other cells as schematics"
+	@signoff sim $(CONFIG) model_check --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model-check-$(CORNER)
 
 flow:
 	@echo "make flow: not built yet (pending: logic-flow)"; exit 1
