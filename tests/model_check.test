@@ -1,0 +1,37 @@
+# tcltest cases of scripts/model_check.tcl
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_check.tcl]
+
+test figures-1 {reads the named figures, in the order asked} -body {
+    model_check::figures "Circuit: x\nrz_rx = 1.0000000000e+01\nrx_ohm = 1998.6\n" {rx_ohm rz_rx} deck
+} -result {rx_ohm 1998.6 rz_rx 1.0000000000e+01}
+
+test figures-2 {a missing figure is an error, never a zero} -body {
+    model_check::figures "rx_ohm = 1998.6\n" {rx_ohm rz_rx} "deck dac"
+} -returnCodes error -result {deck dac printed no rz_rx}
+
+test figures-3 {a garbled figure is an error} -body {
+    model_check::figures "fol_ratio = nan\n" {fol_ratio} "deck core"
+} -returnCodes error -result {deck core printed no fol_ratio}
+
+test figures-4 {an overflowing figure is an error} -body {
+    model_check::figures "gain_db = 1e999\n" {gain_db} "deck gain"
+} -returnCodes error -result {deck gain printed gain_db = 1e999, not a number}
+
+# A 0.5 mV step (0.25 uA into 2 kOhm) and +3.1 mV before trim: with CAL's half step the search
+# stops at code 26, leaving 3.1 - 6 x 0.5 = +0.1 mV. A wrong sign ends at 0 or 63.
+test model-1 {the model's gain is its equation's, and one calibration ends where the sign rule puts it} -setup {
+    set dir [makeDirectory model_check_test]
+} -body {
+    set figures [model_check::model $dir {FOL_RATIO 1.0 COPY_RATIO 1.0 RZ_RX 10.0 RX_OHM 2000.0
+        IUNIT_UA 0.25 DNL_MSB 0.0 IHALF_UA 0.25 VOS_PRE_MV 3.1 VOS_LATCH_MV 0.0 CMRR_DB 120.0
+        VCM_REF 0.9} {gain_model_db offset_after_cal_model_mv trim_model}]
+    list [format %.4f [dict get $figures gain_model_db]] \
+        [format %.4f [dict get $figures offset_after_cal_model_mv]] [dict get $figures trim_model]
+} -cleanup {
+    removeDirectory model_check_test
+} -result {20.0000 0.1000 26}
+
+cleanupTests
