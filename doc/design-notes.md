@@ -336,3 +336,29 @@ the poly: over the crossings the step spans 0.45 to 0.67 mV, a ratio of 1.43, wi
 that a 15 mV range and a 0.66 mV step allow together. A unit current set by a voltage across a
 res_high_po resistor would track Rx; it is not built, and the two cases are listed. The
 trim_dac runs at the other three crossings were made with the reference at L 18.4.
+
+## The model check
+
+- Bench model_check (`make model-check CORNER=C`, scripts/model_check.tcl) sets the model's
+  parameters from four short decks at the corner: shoal_analog with Z in a differential short
+  (follower Vx/Vy, X-to-Z copy, pre-trim offset and CMRR at code 100000, one quasi-static
+  transient as in bench z_mirror), trim_dac with bias_gen and gain_res (one DC sweep over the
+  codes 0, 31, 32, 63 and 63 with CAL = 1), and the latch's trip point over 50 strobes. It then
+  runs the model in Icarus and bench gain's 1 kHz point on the transistors.
+- Seen: the model's first bench gave no DONE. EN started low, so it never fell, and the logic's
+  asynchronous reset never acted: every flip-flop stayed unknown.
+- Fix: the bench starts EN unknown and takes it low, as a power-up does.
+- Runs: `make model-check CORNER=C` at tt, ss and ff, no mismatch. The model reads 0.02 to 0.04 dB
+  above the transistors, about what the Z output resistance takes from Rz (Rz/2 against 3 to
+  4 MOhm a side), which the model leaves out:
+
+  | corner | gain_model_db | gain_transistors_db | gain_err_db | offset_after_cal_model_mv | CPU s |
+  |---|---|---|---|---|---|
+  | tt | 19.967 | 19.945 | +0.021 | +0.274 (code 32) | 20.7 |
+  | ss | 19.979 | 19.943 | +0.036 | +0.294 (code 32) | 17.9 |
+  | ff | 19.941 | 19.922 | +0.019 | +0.244 (code 32) | 13.5 |
+- The planted fault dac_reference (tests/faults/dac_reference.patch: the trim_dac reference at
+  L 14.8 in place of 18.4) moves the model's IUNIT_UA from 0.281 to 0.227 uA at tt (`make
+  model-check CORNER=tt` in a patched copy). `signoff run signoff/shoal-trim.toml --only =spec
+  --items=dac_range -j 1`, the run that the fault check makes, gives the row dac_range 15.43 mV
+  worst on the clean tree (ff, -40 C) and 12.44 mV with the fault (6 of 9 points under 15).
