@@ -9,7 +9,7 @@
 #   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
 #   make flow           the logic's place and route (flow/flow.sh): ORFS in build/flow, slack, violations, LVS
 #   make cal-stats      the real-number model's calibration over 1000 mismatch draws a corner
-#   make model-check    not built yet: exit non-zero with the pending key
+#   make model-check CORNER=ss  the real-number model against the transistors at one corner
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
 CORNER     ?= tt
@@ -128,8 +128,11 @@ layout: netlist gds
 	  tclsh scripts/layout_summary.tcl $$c build/signoff/$$c/report.json || status=1; \
 	done; exit $$status
 
-model-check:
-	@echo "make model-check: not built yet (pending: model)"; exit 1
+# The model's parameters and gain_transistors_db come from transistor decks at CORNER, the rest
+# from the model in Icarus (bench model_check, scripts/model_check.tcl).
+model-check: check-corner netlist extract
+	@echo "make model-check at $(CORNER): gain_model_db and offset_after_cal_model_mv from the model (Icarus); its parameters, gain_transistors_db and offset_pretrim_transistors_mv from the transistors, $(DRAWN) as their extracted layouts, the other cells as schematics"
+	@signoff sim $(CONFIG) model_check --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model-check-$(CORNER)
 
 # ORFS (sky130hd, slow and fast) on the gate netlist, under build/flow; its run is reused while
 # its inputs are unchanged. Prints the figures of the signoff bench "flow" and their sources.
