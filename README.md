@@ -78,23 +78,45 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24: fdccii_fol
 ## Set-up and use
 
 Two commands, from the repository's root on a machine of this project's kind (with ngspice,
-xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, the sky130A kit under PDK_ROOT and
-`signoff`):
+xschem, Yosys, Icarus Verilog, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen,
+KLayout, the sky130A kit under PDK_ROOT and `signoff`):
 
     bash .ci/run          # installs the Debian packages it uses, then runs the tests: make test
     make sim CORNER=tt    # the main job: every bench at one corner, without mismatch
 
 `make sim` simulates fdccii_follower and z_mirror as their extracted layouts and the other
-cells as schematics, and says so. Other targets: `make layout` (the drawn core: GDS from
-layout/*.tcl, then each cell's DRC, LVS, area, wiring capacitance and own row on the extracted
-layout), `make cal SEED=7` (the calibration at tt on mismatch draw 7: offset before and after,
-code, cycles), `make netlist`, `make logic`, `make plots` (doc/*.png of the drawn cells),
-`make results` (the table above, from the last `signoff run`); `make model-check` and
-`make flow` are not built yet and say so.
+cells as schematics, and says so. Other targets, each saying where its figures come from:
+
+- `make layout`: the drawn core (GDS from layout/*.tcl), each cell's DRC, LVS, area, wiring
+  capacitance and own row on the extracted layout.
+- `make cal SEED=7`: the calibration at tt on mismatch draw 7 (offset before and after, code,
+  cycles), on transistors.
+- `make model-check CORNER=ss`: the real-number model (model/shoal_trim_model.sv) with its
+  parameters measured on the blocks at the corner, against the transistors' gain.
+- `make cal-stats`: the model calibrated over 1000 mismatch draws at each corner (offset before
+  and after, as percentiles).
+- `make flow`: the logic through the kit's stock OpenROAD flow (flow/), with slack at the slow and
+  fast corners, routing violations and Magic/Netgen LVS.
+- `make netlist`, `make logic`, `make extract`, `make plots`, `make results` (the table above,
+  from the last `signoff run`).
 
 The benches drive the IP as a user would: INP and INN through 1 kOhm a side (a bridge sensor),
 CLK and EN through kit buffers from the bench's pulses, each block loaded by the blocks it feeds.
 DC and AC benches hold EN, CAL, LCLK and the code at fixed levels.
+
+The whole-IP calibration runs carry the logic as its Yosys gate netlist under ngspice's d_cosim
+(Icarus Verilog, bench/sar_trim_cosim.spice) with every analog block in transistors; the benches
+logic_tran and power simulate the same gate netlist at transistor level
+(build/logic/sar_trim.spice, from scripts/v2spice.tcl). The routed block of `make flow` is not
+that netlist: the flow adds a clock tree of three clkbuf_8 (with one clkinv_1 as its dummy load),
+a clkdlybuf4s15_1 on every port but CLK, one dlygate4sd3_1 hold buffer, one a21oi_1 sized up to
+a21oi_2, and tap and fill cells (98 logic cells against 82). These move edges by about a
+nanosecond in a 500 ns cycle and do not change the function: `make flow` runs the logic bench on
+the routed netlist (routed_failures), Netgen matches Magic's extraction of the routed GDS to it,
+and OpenSTA times it at the slow and fast corners with the 5 % derate. Their power is not in the
+power bench. The flow also writes the routed netlist in SPICE (build/flow/sar_trim.cdl,
+OpenROAD's write_cdl); scripts/v2spice.tcl stays, since the benches' synthesised netlist needs
+no flow run before them.
 
 ## Sign-off
 
@@ -107,9 +129,12 @@ every miss is on the pending list, `signoff/pending`, which CI prints with each 
 ## Files
 
     xschem/   leaf schematics          spice/   the levels above (fdccii_core, shoal_analog, shoal_trim)
-    rtl/      sar_trim.sv              bench/   ngspice decks, one a bench
+    rtl/      sar_trim.sv              bench/   ngspice decks, one a bench; the logic's d_cosim view
+    model/    the real-number model    flow/    the logic's ORFS configuration, constraints and checks
     layout/   Magic Tcl of the drawn core (fdccii_follower, z_mirror)
-    scripts/  Tcl: synthesis netlist to SPICE, figures, tables; plot_layout.py for doc/*.png
-    tests/    tcltest cases, the logic bench, planted faults
+    scripts/  Tcl: synthesis netlist to SPICE, merged extraction, figures, tables, model check,
+              calibration statistics; plot_layout.py for doc/*.png
+    tests/    tcltest cases, the logic bench and its cases (tests/cases/), planted faults
     signoff/  configurations, locked limits, pending list
-    doc/      design_review.rst (review table), design-notes.md, pictures of the drawn cells
+    doc/      datasheet, design_review.rst (review table), design-notes.md, records of rows out
+              of reach, pictures
