@@ -1,19 +1,19 @@
-* bias_gen: bias voltages, IREFD, power-down state and start-up settling
+* bias_gen bench
 .include $ROOT/spice/fdccii_core.spice
-* EN is low for the first 2 us with the 10 uA still forced into IBIAS, then rises.
+* EN low for 2 us with IBIAS forced
 .param ten=2u
-* Gear: the trapezoidal rule stopped on a too small step at ss, 85 C, just after EN rose; and
-* reltol 1e-4: at the default, Gear stopped the same way at tt, 85 C on the merged extraction
+* Gear with reltol 1e-4. The trapezoidal rule stopped on a too small step just after EN rose
+* (ss, 85 C), and so did Gear at the default reltol (tt, 85 C, merged extraction).
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
-* the leaf's own supply, through an ammeter; the bench's IBIAS source is outside it
+* leaf supply ammeter, IBIAS outside it
 VAM vdd vddl 0
 IB vdd ibias 10u
 VENS ens 0 PWL(0 0 {ten} 0 {ten+1n} {vdd})
 VDDB vddb 0 {vdd}
 xendrv ens 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 X1 vddl 0 ibias en enb vbn vbnc vbpc irefd bias_gen
-* loads: the blocks that the biases feed, as in shoal_analog (CAL = 0, code 100000, LCLK low)
+* loads as in shoal_analog
 VCAL cal 0 0
 VLCLK lclk 0 0
 VD5 d5 0 {vdd}
@@ -31,7 +31,7 @@ xlatch vdd 0 zp zn lclk comp strongarm_latch
 XR xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
-* the interface's own definitions, for comparison: W=1 L=2 nfet and W=2 L=2 pfet diodes at 10 uA
+* reference diodes of the interface
 IRN vdd rnc 10u
 XRN rnc rnc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 IRP rpc 0 10u
@@ -49,7 +49,7 @@ meas tran vrn find v(rnc) at=7.9u
 meas tran vrp find v(rpc) at=7.9u
 meas tran iref avg i(vir) from=7u to=7.9u
 meas tran ion avg i(vam) from=7u to=7.9u
-* settling: last sample outside +-1 % of the final value, less the EN edge
+* settling to +-1 % after EN
 let outn = abs(v(vbn) - vbnf) gt 0.01*vbnf
 let tsn = vecmax(time*outn) - 2u
 let outc = abs(v(vbnc) - vbncf) gt 0.01*vbncf

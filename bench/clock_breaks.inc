@@ -1,8 +1,7 @@
-* clock_breaks.inc: for decks with sar_trim's cells in transistors and the clock of
-* calibration.sp (edges every 250 ns from 0.25 us). A 1 ns step across a clock edge that failed
-* to converge was retried from its last iterate and left a flip-flop's master latch flipped with
-* its clock still high (doc/design-notes.md): a 0 V source whose corners are breakpoints
-* every 50 ps from 0.6 to 3.4 ns after each edge, so that no time step crosses one.
+* clock_breaks.inc: time-step breakpoints after each clock edge
+* Breakpoints every 50 ps from 0.6 to 3.4 ns after each edge (every 250 ns from 0.25 us), so that
+* no step crosses one. A 1 ns step across an edge that failed to converge was retried from its
+* last iterate and left a flip-flop's master latch flipped with its clock still high.
 VBREAK break 0 pwl(0n 0 0.6n 0 0.65n 0 0.7n 0 0.75n 0 0.8n 0 0.85n 0 0.9n 0 0.95n 0 1n 0
 + 1.05n 0 1.1n 0 1.15n 0 1.2n 0 1.25n 0 1.3n 0 1.35n 0 1.4n 0 1.45n 0 1.5n 0 1.55n 0 1.6n 0
 + 1.65n 0 1.7n 0 1.75n 0 1.8n 0 1.85n 0 1.9n 0 1.95n 0 2n 0 2.05n 0 2.1n 0 2.15n 0 2.2n 0

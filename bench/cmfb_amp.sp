@@ -1,4 +1,4 @@
-* cmfb_amp: balance point, VDD/2 reference and supply, in the IP's own CMFB loop
+* cmfb_amp bench, in the IP's own CMFB loop
 .include $ROOT/spice/fdccii_core.spice
 .param vcm=0.9
 VDD vdd 0 {vdd}
@@ -22,9 +22,7 @@ xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
 xcore vdd 0 inp inn cal calb xp xn zp zn vctlz vbn vbnc vbpc en fdccii_core
 VAM vdd vddc 0
 xcmfb vddc 0 zp zn vctl vbn en enb cmfb_amp
-* VCTLPROBE as in shoal_analog; its value moves the current that the z_mirror asks of VCTL, and
-* the loop moves the Z common mode to give it. Swept -60 to +60 mV as a transient on a scale of
-* seconds, where every capacitance has settled (0 V, the loop as built, at 7 s). Workaround:
+* VCTLPROBE swept -60 to +60 mV as a transient on a scale of seconds (0 V at 7 s). Workaround:
 * ngspice 45's DC sweep solved every point of this deck from scratch (gmin stepping).
 VCTLPROBE vctlz vctl pwl(0 -0.06 1 -0.06 13 0.06)
 xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac

@@ -1,11 +1,4 @@
-* cmfb_loop: loop gain of the common-mode feedback that holds ZP and ZN at VDD/2 (the
-* specification, Binding rows, cmfb_pm; the architecture, Budgets, CMFB loop; design review
-* R10). shoal_analog with 2 pF on each Z output, gain_res placed, CAL = 0, LCLK = 0, code
-* 100000, inputs at vcm. The loop is broken for AC only by a series injection on the 0 V
-* source VCTLPROBE inside shoal_analog, from the cmfb_amp's VCTL diode (low impedance) to the
-* z_mirror's control gates (high impedance), so the DC point stays as in the product.
-* T(f) = -V(vctl side) / V(z_mirror side); pm_deg = 180 + phase(T) where |T| = 1.
-* zcm_err_mv: Z common mode against VDD/2 at the DC point.
+* cmfb_loop: loop gain of the common-mode feedback
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9
@@ -33,6 +26,7 @@ set num_threads=1
 op
 let zcm_err_mv = 1000*((v(zp) + v(zn))/2 - v(vdd)/2)
 echo "zcm_err_mv = $&zcm_err_mv"
+* loop broken for AC only at VCTLPROBE, so the DC point is the product's
 alter @v.xa.vctlprobe[acmag] = 1
 ac dec 50 1k 1g
 let tl = -v(xa.vctl)/v(xa.vctlz)

@@ -1,4 +1,4 @@
-* cmrr: DC common-mode rejection of shoal_analog over input common mode 0.8 to 1.0 V, codes 0, 32, 63
+* cmrr: DC common-mode rejection of shoal_analog
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14 klu

@@ -1,10 +1,4 @@
 * follower: the FDCCII follower's DC figures, on the real blocks
-* Around the core: the IP's bias_gen, trim_dac, cmfb_amp and latch (LCLK low), gain_res, 2 pF
-* on each Z output and the inputs through 1 kOhm a side. The z_mirror draws VDD through VAMZ:
-* its four PMOS are the X stages and their copies, so I(VAMZ)/2 is the sum of the two X-stage
-* currents and I(XP stage) - I(XN stage) = I(DAC, XP) - I(DAC, XN) + 2 I(Rx), the sinks being equal.
-* rx_ohm is the differential X resistance with Rx taken out of the parallel:
-* rx = (z Rx / (Rx - z)) / 2, z = dVxd / i for +i into XP and -i into XN.
 .param vcm=0.9 vid=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
@@ -80,12 +74,14 @@ foreach code 63 0
   foreach vid -0.03 0.03
     alter @vd[dc] = $vid
     dc vtd -1 1 1
+* X-stage currents from the z_mirror's supply and the DAC and Rx ammeters
     let isum = i(vamz)[1]/2
     let idiff = i(vadp)[1] - i(vadn)[1] + 2*i(vam)[1]
     let ixp = (isum + idiff)/2
     let ixn = (isum - idiff)/2
     let vxd = v(xp)-v(xn)
     let z = (vxd[2]-vxd[0])/2u
+* Rx taken out of the parallel
     let rxd = z*$rxs/($rxs - z)/2
     echo "case code=$code vid=$vid: ixp $&ixp ixn $&ixn rx $&rxd"
     if ixp < $imin

@@ -1,10 +1,4 @@
-* follower_loop: the follower's differential and common-mode loop gains, on the real blocks
-* The loops break between the follower's X-sense ports and XP/XN: 0 V sources VPRP/VPRN there
-* inject in antiphase (differential loop) or in phase (common-mode loop); a gate is a high
-* impedance, so T = -V(X) / V(sense side) with every device at its own DC point. Around the
-* core sit the IP's own bias_gen, trim_dac (code 100000, CAL = 0), cmfb_amp and latch (LCLK low),
-* gain_res, 2 pF on each Z output, the inputs through 1 kOhm a side, and the user's wiring cwire
-* on each of XP and XN (0, 0.5 and 1 pF; the worst margin is printed with its unity-gain frequency).
+* follower_loop: the follower's loop gains, on the real blocks
 .param vcm=0.9
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
@@ -24,12 +18,14 @@ xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
 XF vdd 0 inp inn cal calb xp xn xsp xsn gxp gxn vbn vbnc vbpc en fdccii_follower
 XZ vdd 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
+* loop breaks at the X-sense gates, a high impedance
 VPRP xsp xp 0
 VPRN xsn xn 0
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
 xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
 xlatch vdd 0 zp zn lclk comp strongarm_latch
 XR xp xn zp zn 0 gain_res
+* user's wiring
 CWP xp 0 1p
 CWN xn 0 1p
 CLP zp 0 2p

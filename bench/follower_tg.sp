@@ -1,8 +1,4 @@
 * follower_tg: fdccii_follower input TG on-resistance, block alone
-* ron_tg_kohm: worst of TG1 (INP->YP), TG2 (INN->YN, CAL = 0) and TG3 (INP->YN, CAL = 1) at
-* input common mode 0.8, 0.9 and 1.0 V, by 1 uA forced into the Y node through the conducting TG.
-* X is held at the input common mode and the X-stage gates one Vsg below VDD, so that every
-* node of the block has a defined operating point.
 .param vcm=0.9
 VDD vdd 0 {vdd}
 * biases
@@ -23,7 +19,7 @@ EIP inp 0 cm 0 1
 EIN inn 0 cm 0 1
 EXP xp 0 cm 0 1
 EXN xn 0 cm 0 1
-* X-stage gates
+* X-stage gates one Vsg below VDD, so that every node has an operating point
 VGXP gxp 0 {vdd-0.45}
 VGXN gxn 0 {vdd-0.45}
 XF vdd 0 inp inn cal calb xp xn xp xn gxp gxn vbn vbnc vbpc en fdccii_follower

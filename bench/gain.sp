@@ -1,8 +1,4 @@
-* gain: differential gain of shoal_analog at 100 Hz, 1 kHz, 10 kHz and 100 kHz (the specification,
-* Binding rows, gain): 20 mV peak differential sine about the common mode vcm, CAL = 0, LCLK = 0,
-* code 100000, gain_res on XP/XN and ZP/ZN, 2 pF on each Z output, IBIAS 10 uA from VDD.
-* gain_db is the fundamental of V(ZP) - V(ZN) over the input's, from one whole period after
-* one period of settling (sine and cosine projections of the linearised waveform).
+* gain: differential gain of shoal_analog
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9 fsig=1k
@@ -37,6 +33,7 @@ foreach f 100 1e3 1e4 1e5
   tran $&tmax $&tstop 0 $&tmax
   let vo = v(zp) - v(zn)
   let vi = v(inps) - v(inns)
+* fundamentals over the second period
   let w = 2*pi*$f
   let so = vo*sin(w*time)
   let co = vo*cos(w*time)

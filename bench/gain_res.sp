@@ -1,4 +1,4 @@
-* gain_res: Rx, Rz and their ratio (the architecture, Budgets, gain: ratio <= 0.3 % at 3 sigma)
+* gain_res: Rx, Rz and their ratio
 VDD vdd 0 {vdd}
 xr xp xn zp zn 0 gain_res
 vx xp 0 1

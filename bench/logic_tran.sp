@@ -1,9 +1,4 @@
-* logic_tran: sar_trim's cell netlist at transistor level, one known calibration vector
-* CLK 2 MHz with 2 ns edges through the IP's clock buffer, rising at 0.25 us + k 0.5 us, EN rising
-* at 1 us, so the first edge after EN is at 1.25 us and cycle n starts at 1.25 + (n - 1) 0.5 us.
-* COMP is a PWL that the latch would give, changed just after each LCLK rise (cycles 11-16):
-* 1 0 1 1 0 0 for bits 5..0. The search keeps a bit on COMP = 0, so TRIM must end at 010011
-* (19), DONE at the 18th rising edge after EN. The transient is the whole-IP benches' own.
+* logic_tran: sar_trim's cells in transistors, one calibration vector
 .include $ROOT/build/logic/sar_trim.spice
 .param tclk=0.5u
 * tighter than the default tolerances: at ff the default let the solver step past clock
@@ -53,6 +48,7 @@ let lclk_first_cycle = floor((t_lclk - t_first)/tclk + 1e-3) + 1
 let lclk_last_cycle = floor((t_lclk6 - t_first)/tclk + 1e-3) + 1
 let vh = v(vh)[0]
 let trim_code = 32*(b5 gt vh) + 16*(b4 gt vh) + 8*(b3 gt vh) + 4*(b2 gt vh) + 2*(b1 gt vh) + (b0 gt vh)
+* TRIM 010011 for COMP 1 0 1 1 0 0, DONE at the 18th edge
 let vector_ok = (trim_code eq 19) and (done_cycles eq 18) and (cal_off_cycle eq 17) and (lclk_first_cycle eq 11) and (lclk_last_cycle eq 16)
 let idd_en_low_ua = -i_off*1e6
 let idd_after_done_ua = -i_done*1e6

@@ -1,4 +1,4 @@
-// model_check_tb: the model's differential gain and one calibration at zero input (make model-check)
+// model_check_tb: the model's gain and one calibration at zero input
 `timescale 1ns / 1ps
 module model_check_tb;
   real        vid = 0.0;

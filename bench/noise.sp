@@ -1,8 +1,4 @@
-* noise: input-referred noise density of shoal_analog at 10 kHz, from .noise (the
-* specification, Stretch rows, noise; the architecture, Budgets, noise stretch). CAL = 0,
-* LCLK = 0, code 100000, gain_res placed (its poly resistors make noise), 2 pF on each Z output.
-* The input source is VIP with VIN held: V(ZP) - V(ZN) over VIP is the differential gain, so
-* inoise is the differential input noise. No KLU here: it breaks .noise.
+* noise: input-referred noise density of shoal_analog
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9
@@ -28,6 +24,7 @@ CZP zp 0 2p
 CZN zn 0 2p
 .control
 set num_threads=1
+* VIP alone, so inoise is the differential input noise. No KLU here: it breaks .noise.
 noise v(zp,zn) VIP lin 1 10k 10k
 setplot noise1
 let vn_nv = inoise_spectrum*1e9

@@ -1,5 +1,4 @@
-* power: the whole IP (bench/whole_ip.inc) with the logic's cells in transistors, from DONE to
-* 5 us after it with the clock running
+* power: the whole IP from DONE to 5 us after it
 .include $ROOT/build/logic/sar_trim.spice
 .include $ROOT/bench/whole_ip.inc
 .include $ROOT/bench/clock_breaks.inc

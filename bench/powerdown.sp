@@ -1,15 +1,4 @@
-* powerdown: the IP with EN low and with a stopped clock (the architecture, Interfaces;
-* design review R4 and R5). shoal_trim with gain_res and 2 pF loads; IBIAS's 10 uA comes from
-* its own 0 V-referenced source VIB at the supply voltage, so VDD's current is the IP's alone.
-*   0 .. 20 us   VDD ramps 0 -> vdd over 10 us with EN low, CLK running from 12 us
-*   idd_off_ua   VDD current averaged over 16..20 us (EN low, clock running)
-*   ibias_off_v  IBIAS pin voltage at 20 us (shunted to VSS with the bench's 10 uA forced)
-*   done_off_v   the highest DONE over 0..20 us once VDD is at least 1.0 V (must stay low);
-*                below 1.0 V the cells are not yet logic (DONE reached 0.29 V at VDD 0.48 V)
-*   done_ramp_v  the highest DONE over the whole ramp, for the record
-*   20 .. 30 us  CLK stopped low from 20 us; EN high from 21 us to 26 us
-*   done_stopped_v  the highest DONE over 21..30 us (a stopped clock leaves DONE low)
-*   idd_after_ua VDD current averaged over 28..30 us, EN low again
+* powerdown: the IP with EN low and with a stopped clock
 .include $ROOT/build/logic/sar_trim.spice
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
@@ -18,6 +7,7 @@
 * the whole-IP transient of the calibration bench (tolerances, Gear, KLU)
 .option reltol=1e-4 vntol=1e-7 method=gear klu
 VDD vdd 0 pwl(0 0 10u {vdd})
+* IBIAS from its own supply, so that VDD's current is the IP's alone
 VIB vib 0 pwl(0 0 10u {vdd})
 IBIAS vib ibias 10u
 VCLK clks 0 pwl(0 0 12u 0 12.002u {vdd} 12.25u {vdd} 12.252u 0 12.5u 0 12.502u {vdd} 12.75u {vdd} 12.752u 0
@@ -51,6 +41,7 @@ echo "idd_off_ua = $&idd_off_ua"
 meas tran vib20 find v(ibias) at=20u
 let ibias_off_v = vib20
 echo "ibias_off_v = $&ibias_off_v"
+* DONE from VDD 1.0 V: below it the cells are not yet logic (0.29 V at VDD 0.48 V)
 meas tran tv1 when v(vdd)=1.0 rise=1
 meas tran doff max v(done) from=$&tv1 to=20u
 let done_off_v = doff

@@ -1,7 +1,4 @@
-* sar_trim for the whole-IP benches: the same Yosys gate netlist as build/logic/sar_trim.spice,
-* simulated by Icarus Verilog under d_cosim (the kit's cell models, unit delay 1 ns), its inputs
-* read at VDD/2 and each output driven into the analog by a kit buf_2 or inv_2 on VDD. logic_tran keeps the
-* cells at transistor level at every corner. make logic builds build/logic/sar_trim_cosim.vvp.
+* sar_trim's gate netlist under d_cosim, for the whole-IP benches
 .subckt sar_trim VDD VSS CLK EN COMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL LCLK DONE
 * one threshold: a band between in_low and in_high reads as unknown, which the flip-flops store
 .model cosim_in adc_bridge(in_low={vdd/2} in_high={vdd/2})

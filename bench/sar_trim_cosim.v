@@ -1,8 +1,4 @@
-// sar_trim_cosim: the gate netlist of sar_trim (build/logic/sar_trim.v) with one input and one
-// output vector, for ngspice's d_cosim in the whole-IP benches (bench/sar_trim_cosim.spice).
-// The instance's vectors list their bits MSB first. trim[5] and cal reset to 1 and leave as their
-// inverses (nmsb, ncal), so that every output is 0 from time 0: the bridges start at 0, and the
-// reset reaches the outputs a few ns later.
+// sar_trim_cosim: sar_trim's gate netlist with vector ports for d_cosim
 module sar_trim_cosim (
   input  logic [2:0] din,   // clk en comp
   output logic [8:0] dout   // nmsb trim[4:0] ncal lclk done
@@ -13,6 +9,7 @@ module sar_trim_cosim (
     .clk(din[2]), .en(din[1]), .comp(din[0]),
     .trim(trim), .cal(cal), .lclk(dout[1]), .done(dout[0])
   );
+  // trim[5] and cal leave inverted, so that every output is 0 from time 0 as the bridges are
   assign dout[8]   = ~trim[5];
   assign dout[7:3] = trim[4:0];
   assign dout[2]   = ~cal;

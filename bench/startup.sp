@@ -1,9 +1,4 @@
-* startup: the analog's start-up from power-down, after a VDD ramp and after an EN low pulse
-* shoal_analog as the logic holds it through the settle (CAL = 1, code 100000, LCLK low), EN
-* from a kit buffer, the inputs at vcm through 1 kOhm a side, gain_res, 2 pF on each Z output.
-* VDD ramps over 5 us with EN low; EN rises at 8 us, falls at 18 us and rises again at 19 us.
-* settle_us: from an EN rise until XP, XN, ZP and ZN are each within 2 mV of their values 8 to
-* 10 us after it, the worse of the two starts.
+* startup: the analog's start-up from power-down
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9
@@ -36,6 +31,7 @@ tran 2n 29u 0 10n
 let vh = v(en)[length(v(en))-1]/2
 set worst = 0
 set bad = 0
+* settling to 2 mV of the value 8 to 10 us after each EN rise
 foreach start 1 2
   if $start = 1
     meas tran ten when v(en)=$&vh rise=1

@@ -1,5 +1,4 @@
-* trim_dac: unit, step and range (input-referred through Rx), half-step cell, sign, output resistance, MSB DNL
-* Values are kept in control variables across the reset of each operating point.
+* trim_dac: the trim DAC's currents, range and DNL
 .param vcm=0.9
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 ccal=0 ven=1
 VDD vdd 0 {vdd}
@@ -24,6 +23,7 @@ VRX rxp 0 0.1
 VRZ rzp 0 0
 .control
 set num_threads=1
+* Values are kept in control variables across the reset of each operating point.
 * Rx at this corner
 op
 let tmp = 0.1/(-i(vrx))

@@ -1,8 +1,4 @@
-* whole_ip.inc: the whole IP and its sources for calibration.sp and power.sp, which include a view
-* of sar_trim before it. CLK 2 MHz from a pulse through a kit clock buffer, rising at 0.25 us +
-* k 0.5 us; EN low from the start (the IP's reset, the operating point), through a kit buffer,
-* rising at 0.1 us; the inputs at vcm through 1 kOhm a side, zero differential until 12 us,
-* then +2 mV.
+* whole_ip.inc: the IP and its sources, after a view of sar_trim
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice

@@ -1,5 +1,4 @@
 * z_copy: X-to-Z copy error of z_mirror alone
-*   copy_err_pct  100 (1 - dI(ZP)/dI(XP)) for a +-2 mV antiphase step on GXP/GXN, the worse side
 VDD vdd 0 {vdd}
 * biases
 IBN vdd vbn 10u
