@@ -1,13 +1,9 @@
-* shoal_trim: the IP. shoal_analog with the logic sar_trim, which runs the offset search at
-* every enable (the architecture, Calibration sequence). sar_trim is the Yosys netlist of
-* rtl/sar_trim.sv in sky130_fd_sc_hd cells, converted to SPICE by scripts/v2spice.tcl into
-* build/logic/sar_trim.spice (make logic; a deck includes it beside this file); its
-* cells are simulated at transistor level.
-* The user places gain_res (Rx on XP/XN, Rz on ZP/ZN).
+* shoal_trim: the IP, shoal_analog with the logic sar_trim
 .subckt shoal_trim VDD VSS INP INN XP XN ZP ZN IBIAS CLK EN DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 xana VDD VSS INP INN XP XN ZP ZN IBIAS EN CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LCLK COMP shoal_analog
 * CLK comes from the microcontroller with edges of a few ns, and the kit's Liberty caps a clock
 * pin's transition at 1.5 ns: a clock buffer gives the logic its own sharp edge.
 xclkbuf CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4
+* sar_trim from build/logic/sar_trim.spice, which a deck includes beside this file
 xlogic VDD VSS CLKI EN COMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL LCLK DONE sar_trim
 .ends shoal_trim
