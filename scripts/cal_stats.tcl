@@ -1,10 +1,4 @@
-# cal_stats.tcl [SPEC_DIR]: the model's start-up calibration over 1000 mismatch draws a corner
-# (make cal-stats). Sigmas from the last `signoff run` (SPEC_DIR/values.csv and the cmrr bench's
-# logs beside it) when values.csv exists, else from model/cal_sigmas.txt.
-#   cal_stats::mean_sigma LIST          -> {mean sigma}, sigma with n - 1
-#   cal_stats::from_run SPEC_DIR        -> dict corner -> dict of the draw figures
-#   cal_stats::from_table FILE          -> the same from the committed table, and its run
-#   cal_stats::percentile SORTED P      -> P % point, linear between order statistics
+# cal_stats.tcl [SPEC_DIR]: the model's calibration over 1000 mismatch draws a corner
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 

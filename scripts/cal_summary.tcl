@@ -1,6 +1,4 @@
-# cal_summary.tcl RUNDIR: the calibration figures of one `make cal` run, read from the run.log of
-# its first mismatch sample (offset before and after, code, cycles). Exits non-zero if the run or
-# a figure is missing.
+# cal_summary.tcl RUNDIR: the calibration figures of one `make cal` run
 source [file join [file dirname [info script]] figures.tcl]
 
 if {[llength $argv] != 1} {

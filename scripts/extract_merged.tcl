@@ -1,11 +1,4 @@
-# extract_merged.tcl CELL: Magic's extraction of build/layout/CELL.gds with every parallel
-# finger set merged into one device, for the benches (signoff's [[cell]] extracted key).
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/extract_merged.tcl CELL
-# A finger set comes out as one instance with M=k; the kit draws one mismatch sample per
-# instance and does not scale it by M, so M=k is rewritten as W times k with nf=k, the
-# schematic's own device (one draw with the sigma of the whole area), with the junction areas
-# and perimeters of the k copies summed, as M would have them. Dummies with drain,
-# gate and source on one net carry no current and are dropped.
+# extract_merged.tcl CELL: Magic's extraction of a drawn cell, finger sets merged
 crashbackups stop
 drc off
 set cell [lindex $argv end]
@@ -39,9 +32,12 @@ set lines {}
 set merged 0; set dropped 0
 foreach line [split [string map {"\n+" ""} $text] \n] {
     if {[regexp "^\\.subckt $cell" $line]} { set line ".subckt $cell $ports" }
+    # dummies: drain, gate and source on one net
     if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__[np]fet} $line -> d g s] && $d eq $g && $g eq $s} {
         incr dropped; continue
     }
+    # The kit draws one mismatch sample an instance and does not scale it by M: M=k becomes
+    # W times k with nf=k, the schematic's device, one draw with the sigma of the whole area.
     if {[regexp {^(.*) w=([0-9.]+) l=([0-9.]+) M=([0-9]+)$} $line -> head w l m]} {
         # Magic's M copies each carry the junction areas and perimeters written: their sums
         set words {}

@@ -1,9 +1,4 @@
-# figures.tcl: reading what the benches print and what signoff records.
-#   figures::parse_log TEXT      -> list of {name value} pairs from "name = number" lines
-#   figures::read_values FILE    -> list of dicts {row where value unit netlist} from values.csv
-#   figures::worst ROWS ROW MIN MAX -> the value of ROW that lies nearest its bound (or farthest
-#                                   outside it), with its place: {value where}
-# Every reader fails with a clear error on a missing file or a line it cannot parse.
+# figures.tcl: reading what the benches print and what signoff records
 package require Tcl 8.6
 package require csv
 

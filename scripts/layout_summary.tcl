@@ -1,4 +1,4 @@
-# layout_summary.tcl CELL REPORT_JSON: one drawn cell's DRC, LVS, area, wiring and rows from its signoff run
+# layout_summary.tcl CELL REPORT_JSON: one drawn cell's signoff figures
 package require json
 
 namespace eval layout_summary {

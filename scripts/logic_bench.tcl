@@ -1,9 +1,4 @@
-# logic_bench.tcl CELLS_VERILOG_DIR: the logic bench (tests/sar_trim_tb.sv, around the model
-# model/shoal_trim_model.sv, cases in tests/cases/) on the RTL and on the Yosys gate netlist
-# build/logic/sar_trim.v with the kit's cell models. Prints each run's
-# failures and logic_failures = their sum, for the signoff bench "logic". A run that does not
-# compile, does not finish, or prints no failure count makes this exit non-zero: a bench that
-# can't run is a failure, never a zero.
+# logic_bench.tcl CELLS_VERILOG_DIR: the logic bench on the RTL and the gate netlist
 source [file join [file dirname [info script]] figures.tcl]
 
 if {[llength $argv] != 1} {
@@ -17,6 +12,7 @@ set runs [list \
     gate [list tests/sar_trim_tb.sv model/shoal_trim_model.sv build/logic/sar_trim.v $cells/primitives.v $cells/sky130_fd_sc_hd.v] \
          [list -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE] \
 ]
+# a run that can't finish or count its failures is a failure, never a zero
 set total 0
 foreach {name files defs} $runs {
     foreach f $files {

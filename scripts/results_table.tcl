@@ -1,8 +1,4 @@
-# results_table.tcl TABLE README RUN: put signoff's table of rows (spec/table.md of a run) into
-# README between the lines "<!-- results:begin -->" and "<!-- results:end -->", under a line
-# that names the run that made it (RUN: the command, corners and seeds, in words).
-# The README is rewritten only when the table and both markers were read; otherwise it exits
-# non-zero and leaves the README as it was.
+# results_table.tcl TABLE README RUN: signoff's table of rows into the README
 source [file join [file dirname [info script]] figures.tcl]
 namespace eval results_table {}
 

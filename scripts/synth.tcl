@@ -1,7 +1,4 @@
-# sar_trim: synthesis to sky130_fd_sc_hd (typical library), gate netlist for v2spice.tcl.
-# From the project root:  TMPDIR=/tmp yosys -q -c scripts/synth.tcl
-# Writes build/logic/sar_trim.v (write_verilog; Yosys's write_spice gets this kit's port
-# order wrong, so scripts/v2spice.tcl makes the transistor-level netlist from this file).
+# sar_trim: synthesis to sky130_fd_sc_hd (typical library)
 yosys -import
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 file mkdir build/logic
@@ -19,4 +16,5 @@ setundef -zero
 opt_clean -purge
 check -assert
 tee -o build/logic/sar_trim.stat stat -liberty $lib
+# Verilog, not write_spice: Yosys gets this kit's port order wrong, so v2spice.tcl converts it
 write_verilog -noattr -noexpr build/logic/sar_trim.v

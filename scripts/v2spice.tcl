@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
-# v2spice.tcl: a Yosys gate netlist (write_verilog -noattr -noexpr) of sky130_fd_sc_hd cells
-# to a SPICE subcircuit, pins matched by name against the kit's .subckt lines.
-#
-#   tclsh scripts/v2spice.tcl [-kit KIT.spice] IN.v OUT.spice
-#
-# KIT.spice defaults to $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
-# The subcircuit's ports are VDD VSS, then the module's ports in their order, upper case,
-# bus bits MSB first as NAME<bit> (trim[5] -> TRIM5). Cells' VPWR and VPB go to VDD, VGND
-# and VNB to VSS; constants (1'b0, 1'h1) go to VSS or VDD; an output pin that the netlist
-# leaves open gets a net of its own. No cell definitions are copied. A bad input (a missing
-# file, an unknown cell, a pin the cell lacks, an input left open, a line not understood)
-# stops with a message and a non-zero exit, and nothing is written.
+# v2spice.tcl [-kit KIT.spice] IN.v OUT.spice: a Yosys gate netlist to a SPICE subcircuit
 
 namespace eval v2spice {
     variable supply {VPWR VDD VPB VDD VGND VSS VNB VSS}
