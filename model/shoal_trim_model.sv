@@ -1,44 +1,7 @@
 // shoal_trim_model: real-number model of shoal_analog, and of shoal_trim with the RTL search.
-//
-// Parameters, each a figure of one block bench at the corner being modelled (never of the
-// whole-circuit gain bench); defaults are tt, 27 C, from `signoff run signoff/shoal-trim.toml`
-// in CI of commit d1d06e8 (2026-12-24), the mean of the 20 tt samples where a bench runs only
-// on mismatch samples:
-//   FOL_RATIO     bench follower, vx_vy: V(XP,XN)/V(YP,YN) with Rx on X            0.995871
-//   COPY_RATIO    bench z_mirror, 1 - copy_err_pct/100: X-to-Z current copy        1.000341
-//   RZ_RX         bench gain_res, ratio: Rz/Rx                                     9.99888
-//   RX_OHM        bench trim_dac, rx_ohm (gain_res, rx_ohm, is the same resistor)  1998.59
-//   IUNIT_UA      bench trim_dac, unit_ua: DAC unit current (full scale / 63)      0.281322
-//   DNL_MSB       bench trim_dac, dnl_lsb: MSB group less 32 units, in units        -0.0252103
-//   IHALF_UA      bench trim_dac, half_ua: half-step cell, sunk from XN while CAL=1 0.283082
-//   VOS_PRE_MV    bench cmrr, offset_pretrim_mv: input-referred offset at code 32,
-//                 CAL = 0, input CM VCM_REF (V(ZP,ZN) over the gain)               -0.124601
-//   VOS_LATCH_MV  bench latch, offset_mv: the latch's trip point in V(INP,INN) = V(ZP,ZN) 0.0753769
-//   CMRR_DB       bench cmrr, cmrr_db (worst of codes 0, 32, 63 over 0.8..1.0 V)   76.4885
-//   VCM_REF       the cmrr bench's input CM where VOS_PRE_MV is read, V             0.9
-// Override: iverilog -DSHOAL_<NAME>=value, or a generated include of `define SHOAL_<NAME> lines
-// given before this file on the iverilog command line (any depth); or -P top.<NAME>=value on a
-// top that passes the parameters down. A mismatch draw at run time: write the variables
-// vos_pre_mv, vos_latch_mv, iunit_ua, ihalf_ua and dnl_msb (set from the parameters at time 0).
-//
-// Equations (vid, vcm: input differential and common mode, V; k: TRIM; mV and uA as above):
-//   A    = FOL_RATIO * COPY_RATIO * RZ_RX                       differential gain
-//   gx   = FOL_RATIO / RX_OHM                                   Y-to-Rx transconductance
-//   I(XP) = IUNIT*(k + DNL_MSB*k[5])                            sunk from XP by the set bits
-//   I(XN) = IUNIT*(63 - k + DNL_MSB*!k[5]) + CAL*IHALF          sunk from XN
-//   vdac = (I(XP) - I(XN))/2 / gx                               a set bit raises V(ZP,ZN)
-//   vos  = VOS_PRE + vdac(k, CAL) - vdac(32, 0)                 input-referred offset
-//   V(ZP) - V(ZN) = A * (vin + vos + (vcm_in - VCM_REF)/CMRR)   EN = 1; 0 with EN = 0 (Z undriven)
-//   vin, vcm_in = vid, vcm with CAL = 0; 0, vcm + vid/2 with CAL = 1 (YN tied to INP)
-// So one code step moves the input-referred offset by IUNIT*RX_OHM/FOL_RATIO (the trim_dac
-// bench's step_mv over FOL_RATIO) and CAL = 1 by -IHALF*RX_OHM/(2*FOL_RATIO), half a step
-// toward the cleared side. The sign of the CM term is not measured (cmrr_db is a magnitude).
-// Latch: at each rising LCLK, COMP = (V(ZP) - V(ZN) - VOS_LATCH > 0), held until the next
-// rising LCLK (SR latch); its state before the first strobe is unknown (x).
-// EN must fall once before the first calibration (it is low while VDD ramps): in simulation the
-// RTL's asynchronous reset acts on EN's falling edge, and LCLK stays x without one.
-// Icarus Verilog 13 -g2012 takes real ports as they are.
 
+// Block-bench figures at tt from `signoff run signoff/shoal-trim.toml` of commit d1d06e8, each
+// overridden by -DSHOAL_<NAME>=value or a generated include of `define lines before this file.
 `ifndef SHOAL_FOL_RATIO
 `define SHOAL_FOL_RATIO 0.995871
 `endif
@@ -124,6 +87,8 @@ module shoal_analog_model #(
 endmodule
 
 // shoal_trim: the model above run by the same RTL search (rtl/sar_trim.sv)
+// EN must fall once before the first calibration: the RTL's asynchronous reset acts on EN's
+// falling edge, and LCLK stays x without one.
 module shoal_trim_model #(
   parameter real FOL_RATIO    = `SHOAL_FOL_RATIO,
   parameter real COPY_RATIO   = `SHOAL_COPY_RATIO,

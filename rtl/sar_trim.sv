@@ -2,9 +2,8 @@
 // 6-bit trim code at every enable that keeps a trial bit on COMP = 0 and clears it on COMP = 1.
 // After a two-flip-flop EN synchroniser, a Gray-code count of the clock cycles runs 8 cycles of
 // settling, six bit cycles (MSB first, LCLK high in the second half of each), one cycle with CAL
-// low, then holds DONE high until EN falls (the architecture, Calibration sequence). EN low
-// resets every flip-flop to 0 asynchronously (TRIM = 100000, CAL = 1, DONE = 0, LCLK = 0), and
-// any unused state restarts the calibration.
+// low, then holds DONE high until EN falls. EN low resets every flip-flop to 0 asynchronously,
+// and any unused state restarts the calibration.
 module sar_trim (
   input  logic       clk,
   input  logic       en,

@@ -1,5 +1,4 @@
-# all.tcl: runs every tcltest file in tests/ (make tcl-tests). Exits non-zero on a failure
-# and closes on the plain line "N passed, N failed".
+# all.tcl: every tcltest file in tests/
 package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1

@@ -1,10 +1,4 @@
-// cal_stats_tb: shoal_trim_model calibrated over mismatch draws (make cal-stats, scripts/cal_stats.tcl).
-// Reads build/model/cal_stats_in.txt, one line a corner: corner, seed, draws, then the pre-trim
-// offset's mean and sigma, the latch offset's sigma at Z, the step's mean and sigma (mV) and the
-// MSB DNL's mean and sigma (steps). Writes build/model/cal_stats_out.txt, one line a draw:
-// corner, draw, offset before (the pre-trim offset: code 100000, CAL = 0) and after calibration
-// (V(ZP) - V(ZN) over the gain after DONE, zero input), both mV input-referred, the code, and
-// the rising clock edge after EN at which DONE rose (0: not within 25).
+// cal_stats_tb: shoal_trim_model calibrated over mismatch draws (scripts/cal_stats.tcl)
 `timescale 1ns/1ps
 module cal_stats_tb;
   localparam real TCLK = 500.0;
@@ -45,6 +39,7 @@ module cal_stats_tb;
       $finish;
     end
     forever begin
+      // one line a corner
       r = $fscanf(fin, "%s %d %d %f %f %f %f %f %f %f", corner, seed, draws, vos_m, vos_s,
                   lat_s, step_m, step_s, dnl_m, dnl_s);
       if (r != 10) break;
@@ -63,6 +58,7 @@ module cal_stats_tb;
         edge_done = (done === 1'b1) ? n_edge : 0;
         repeat (2) @(posedge clk);
         #100;
+        // one line a draw
         $fdisplay(fout, "%s %0d %.6f %.6f %0d %0d", corner, d, vbefore,
                   vod / dut.analog.A * 1e3, trim, edge_done);
         en = 1'b0;

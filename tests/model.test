@@ -1,5 +1,4 @@
-# tcltest cases of the real-number model (model/shoal_trim_model.sv, tests/model_eq_tb.sv) and of
-# scripts/cal_stats.tcl
+# tcltest cases of the real-number model and of scripts/cal_stats.tcl
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]

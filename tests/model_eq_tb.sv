@@ -1,6 +1,4 @@
-// model_eq_tb: shoal_analog_model against its header's equations, written out again here, for
-// the parameters given with iverilog -P model_eq_tb.NAME=value (tests/model.test).
-// Prints each miss and "model_eq_failures = N".
+// model_eq_tb: shoal_analog_model against its equations, written out again here
 `timescale 1ns/1ps
 module model_eq_tb #(
   parameter real FOL_RATIO = 0.995871, COPY_RATIO = 1.000341, RZ_RX = 9.99888,
@@ -19,7 +17,7 @@ module model_eq_tb #(
     .VOS_LATCH_MV(VOS_LATCH_MV), .CMRR_DB(CMRR_DB), .VCM_REF(VCM_REF)
   ) m (.*);
 
-  // expected figures, from the header's equations
+  // expected figures
   localparam real GAIN = FOL_RATIO * COPY_RATIO * RZ_RX;
   localparam real STEP = IUNIT_UA * 1e-6 * RX_OHM / FOL_RATIO;           // V per code
   localparam real HALF = IHALF_UA * 1e-6 * RX_OHM / (2.0 * FOL_RATIO);   // V, CAL = 1

@@ -1,19 +1,8 @@
-// sar_trim_tb: the trim search (rtl/sar_trim.sv, or with -DGATE its gate netlist) against the
-// real-number model shoal_analog_model (model/shoal_trim_model.sv), cases from tests/cases/.
-// The model's parameters here make the step S = 0.57 mV and the latch's trip point 0.02 mV at
-// the input, as the case files' expected codes assume. Checked on every calibration started by
-// EN: no unknown output at any half cycle; TRIM = 100000 and CAL = 1 until cycle 10; LCLK high
-// only in the second halves of cycles 11-16 (six strobes); CAL low from cycle 17; DONE rising
-// at the expected rising edge after EN; a cycle count that changes one bit at each rising edge
-// (Gray); the final code within the case's range, and the model's residual within +-S/2 of the
-// trip point when in range. Also: a reset test (outputs unknown at time 0: no unknown output
-// after EN falls, after a clock edge with EN low, after the first clock edge with EN high);
-// EN dropped in every cycle; the clock stopped and restarted; on the RTL only, random flip-flop
-// states forced with EN high (no lock-up: DONE within 20 cycles). A case file that can't be read
-// or a garbled line is a failure. Fixed seeds. Prints "logic_failures = N".
+// sar_trim_tb: the trim search against the real-number model, cases from tests/cases/
 `timescale 1ns/1ps
 module sar_trim_tb;
   localparam real TCLK = 500.0;          // 2 MHz
+  // S and VL as the case files' expected codes assume
   localparam real S    = 0.57;           // step, mV input-referred (IUNIT_UA x RX_OHM)
   localparam real VL   = 0.02;           // latch trip point, mV input-referred (0.2 mV / 10)
   localparam real A    = 10.0;           // the model's gain with these parameters

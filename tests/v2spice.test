@@ -1,5 +1,4 @@
-# tcltest cases of scripts/v2spice.tcl, on small netlists made here.
-# Run: tclsh tests/v2spice.test   (from the project root)
+# tcltest cases of scripts/v2spice.tcl, on small netlists made here
 package require tcltest 2
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
