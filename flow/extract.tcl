@@ -1,5 +1,4 @@
 # sar_trim: Magic's extraction of the routed GDS for LVS, run in the output folder
-# magic -dnull -noconsole -rcfile sky130A.magicrc flow/extract.tcl, with GDS and SPICE_OUT set
 gds read $::env(GDS)
 load sar_trim
 select top cell

@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# sar_trim: place and route (ORFS, sky130hd), timing, violations, LVS; prints "name = number"
-#   flow/flow.sh [OUT]     from the project root; OUT defaults to build/flow
-# The ORFS run is reused only when its stamp (the inputs' checksums) matches; the timing,
-# antenna check, extraction and LVS run every time. Anything missing or failed exits non-zero.
+# sar_trim: place and route (ORFS, sky130hd), timing, violations, LVS
 set -uo pipefail
 out=${1:-build/flow}
 root=$(pwd)
@@ -25,6 +22,7 @@ grep -q "$(basename "$slow_lib")" flow/config.mk && grep -q "$(basename "$fast_l
 mkdir -p "$out"
 res=$out/results/sky130hd/sar_trim/base
 logs=$out/logs/sky130hd/sar_trim/base
+# the ORFS run is reused while its inputs' checksums match
 stamp=$( { sha256sum "$netlist" flow/config.mk flow/sar_trim.sdc "$slow_lib" "$fast_lib" | cut -d' ' -f1
            echo "$FLOW_HOME"; openroad -version 2>/dev/null | head -n 1; } | sha256sum | cut -d' ' -f1)
 finished() { for f in 6_final.odb 6_final.gds 6_final.spef 6_final.v; do [[ -s $res/$f ]] || return 1; done

@@ -1,5 +1,4 @@
 # sar_trim: Netgen LVS of Magic's extraction against the routed gate netlist (write_cdl)
-# netgen -batch source flow/lvs.tcl, with LAYOUT, REFERENCE, KIT_SPICE, SETUP, REPORT set
 set layout [readnet spice $::env(LAYOUT)]
 # the reference: the kit's cells, then the gate netlist that instantiates them
 set ref [readnet spice $::env(KIT_SPICE)]

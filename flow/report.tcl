@@ -1,5 +1,4 @@
 # sar_trim: figures of the routed block (6_final.odb) at the slow and fast corners, and its CDL
-# openroad -exit flow/report.tcl, with RESULTS, SDC, SLOW_LIB, FAST_LIB, KIT_CDL, CDL_OUT set
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
