@@ -1,7 +1,4 @@
-# fdccii_follower: layout, drawn with the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fdccii_follower.tcl
-# Devices sit in rows; every terminal rises on metal3 to its net's metal2 track in the channel
-# above its row, and tracks in different channels join on metal3 trunks right of the cell.
+# fdccii_follower layout, drawn with the kit's device generators
 drc off
 snap internal
 load fdccii_follower

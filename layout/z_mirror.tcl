@@ -1,8 +1,4 @@
 # z_mirror layout: X stages and Z copies, cross-quad matched
-# Run from the worktree root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/z_mirror.tcl
-# Mirror symmetric about x = 0: P side at x < 0, N side at x > 0. A "%" in a name is the side letter.
-# Rows hold their devices from the centre outward; u is the distance from the centre.
 
 load z_mirror
 
@@ -54,8 +50,10 @@ proc ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
+# mirrored about x = 0, P side at x < 0; a "%" in a name is the side letter
 proc side_name {name side} { string map [list % $side] $name }
 
+# Rows hold their devices from the centre outward; u is the distance from the centre.
 # One row on one side. Entry: name model w l nf inner_net outer_net gate_net.
 # Stripe k of a device sits at u = centre + (k - nf/2) * pitch; even stripes (the inner one
 # first) take inner_net, odd ones outer_net. A dummy (name DUMMY) has every terminal on
