@@ -1,15 +1,4 @@
-# shoal-trim: build, simulate and sign off.
-#   make netlist        leaf schematics (xschem/) -> build/xschem/CELL.spice
-#   make logic          rtl/sar_trim.sv -> Yosys (sky130_fd_sc_hd) -> build/logic/sar_trim.v, .spice, cosim .vvp
-#   make sim CORNER=tt  every bench at one corner through `signoff sim`, without mismatch
-#   make cal SEED=7     the calibration bench at one mismatch seed (typical corner)
-#   make test           what CI runs: the Tcl tests, then `signoff run` on each configuration in signoff/
-#   make results        the README's table of results from the last `signoff run`
-#   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
-#   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
-#   make flow           the logic's place and route (flow/flow.sh): ORFS in build/flow, slack, violations, LVS
-#   make cal-stats      the real-number model's calibration over 1000 mismatch draws a corner
-#   make model-check CORNER=ss  the real-number model against the transistors at one corner
+# shoal-trim: build, simulate and sign off
 SHELL      := /bin/bash
 CONFIG     := signoff/shoal-trim.toml
 CORNER     ?= tt
