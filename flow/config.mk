@@ -1,4 +1,4 @@
-# sar_trim through ORFS (sky130hd) from the Yosys gate netlist of make logic; flow/flow.sh runs it.
+# sar_trim through ORFS (sky130hd), run by flow/flow.sh
 ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export DESIGN_NAME     = sar_trim

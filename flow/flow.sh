@@ -43,7 +43,7 @@ if [[ -s $out/time ]]; then
     echo "flow: the ORFS run took ${user} s user and ${sys} s system CPU, ${wall} s wall (/usr/bin/time)"
 fi
 
-# timing and antennas: OpenSTA on the routed database with OpenRCX's SPEF and the project's SDC
+# timing and antennas
 RESULTS=$res SDC=flow/sar_trim.sdc SLOW_LIB=$slow_lib FAST_LIB=$fast_lib KIT_CDL=$kit/cdl/sky130_fd_sc_hd.cdl \
 CDL_OUT=$out/sar_trim.cdl openroad -exit -no_init -threads 1 flow/report.tcl > "$out/report.log" 2>&1 \
     || fail "openroad failed on the routed design (see $out/report.log)"
@@ -56,11 +56,11 @@ setup_slow=$(fig setup_slack_slow_ns) && hold_slow=$(fig hold_slack_slow_ns) \
 for v in setup_slow hold_slow setup_fast hold_fast antenna; do num $v "${!v}"; done
 grep -q "^No paths found" "$out/report.log" && fail "a corner has no timed paths (see $out/report.log)"
 
-# detailed routing: the router's last count
+# detailed-routing violations
 drc=$(awk '/DRT-0199\]   Number of violations =/ { v = $NF } END { sub(/\.$/, "", v); print v }' "$logs/5_2_route.log")
 [[ $drc =~ ^[0-9]+$ ]] || fail "no violation count in $logs/5_2_route.log"
 
-# function: the logic bench (tests/sar_trim_tb.sv) on the routed gate netlist
+# logic bench on the routed netlist
 vvp=$out/tb_routed.vvp
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE -o "$vvp" tests/sar_trim_tb.sv "$res/6_final.v" \
     "$kit/verilog/primitives.v" "$kit/verilog/sky130_fd_sc_hd.v" > "$out/tb_routed.log" 2>&1 \
@@ -69,7 +69,7 @@ timeout 600 vvp -n "$vvp" >> "$out/tb_routed.log" 2>&1 || fail "the logic bench 
 routed_failures=$(awk '/^logic_failures = / { v = $3 } END { print v }' "$out/tb_routed.log")
 [[ $routed_failures =~ ^[0-9]+$ ]] || fail "no logic_failures in $out/tb_routed.log"
 
-# LVS: Magic's extraction of 6_final.gds against the routed gate netlist (write_cdl), Netgen
+# LVS
 lvs=$out/lvs
 rm -rf "$lvs"; mkdir -p "$lvs"
 ( cd "$lvs" && GDS=$root/$res/6_final.gds SPICE_OUT=sar_trim.layout.spice \

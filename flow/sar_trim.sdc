@@ -20,8 +20,8 @@ set_load 0.010 [get_ports {trim[*] cal}]
 set_load 0.025 [get_ports lclk]
 set_load 0.050 [get_ports done]
 
-# COMP: the strobe starts at the falling edge (50 %) and the latch decides within 25 ns
-# (row latch_decision), so COMP is settled by 55 %; 60 % with margin. It moves only after
+# COMP: the strobe starts at the falling edge (50 %) and the latch decides within 25 ns,
+# so COMP is settled by 55 %; 60 % with margin. It moves only after
 # LCLK falls, which the rising edge that samples it causes: -min 0.
 set_input_delay -max [expr {0.60 * $period}] -clock clk [get_ports comp]
 set_input_delay -min 0 -clock clk [get_ports comp]
