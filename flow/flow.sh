@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# sar_trim: place and route (ORFS, sky130hd), timing, violations, LVS; prints "name = number"
-#   flow/flow.sh [OUT]     from the project root; OUT defaults to build/flow
-# The ORFS run is reused only when its stamp (the inputs' checksums) matches; the timing,
-# antenna check, extraction and LVS run every time. Anything missing or failed exits non-zero.
+# sar_trim: place and route (ORFS, sky130hd), timing, violations, LVS
 set -uo pipefail
 out=${1:-build/flow}
 root=$(pwd)
@@ -25,6 +22,7 @@ grep -q "$(basename "$slow_lib")" flow/config.mk && grep -q "$(basename "$fast_l
 mkdir -p "$out"
 res=$out/results/sky130hd/sar_trim/base
 logs=$out/logs/sky130hd/sar_trim/base
+# the ORFS run is reused while its inputs' checksums match
 stamp=$( { sha256sum "$netlist" flow/config.mk flow/sar_trim.sdc "$slow_lib" "$fast_lib" | cut -d' ' -f1
            echo "$FLOW_HOME"; openroad -version 2>/dev/null | head -n 1; } | sha256sum | cut -d' ' -f1)
 finished() { for f in 6_final.odb 6_final.gds 6_final.spef 6_final.v; do [[ -s $res/$f ]] || return 1; done
@@ -45,7 +43,7 @@ if [[ -s $out/time ]]; then
     echo "flow: the ORFS run took ${user} s user and ${sys} s system CPU, ${wall} s wall (/usr/bin/time)"
 fi
 
-# timing and antennas: OpenSTA on the routed database with OpenRCX's SPEF and the project's SDC
+# timing and antennas
 RESULTS=$res SDC=flow/sar_trim.sdc SLOW_LIB=$slow_lib FAST_LIB=$fast_lib KIT_CDL=$kit/cdl/sky130_fd_sc_hd.cdl \
 CDL_OUT=$out/sar_trim.cdl openroad -exit -no_init -threads 1 flow/report.tcl > "$out/report.log" 2>&1 \
     || fail "openroad failed on the routed design (see $out/report.log)"
@@ -58,11 +56,11 @@ setup_slow=$(fig setup_slack_slow_ns) && hold_slow=$(fig hold_slack_slow_ns) \
 for v in setup_slow hold_slow setup_fast hold_fast antenna; do num $v "${!v}"; done
 grep -q "^No paths found" "$out/report.log" && fail "a corner has no timed paths (see $out/report.log)"
 
-# detailed routing: the router's last count
+# detailed-routing violations
 drc=$(awk '/DRT-0199\]   Number of violations =/ { v = $NF } END { sub(/\.$/, "", v); print v }' "$logs/5_2_route.log")
 [[ $drc =~ ^[0-9]+$ ]] || fail "no violation count in $logs/5_2_route.log"
 
-# function: the logic bench (tests/sar_trim_tb.sv) on the routed gate netlist
+# logic bench on the routed netlist
 vvp=$out/tb_routed.vvp
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE -o "$vvp" tests/sar_trim_tb.sv "$res/6_final.v" \
     "$kit/verilog/primitives.v" "$kit/verilog/sky130_fd_sc_hd.v" > "$out/tb_routed.log" 2>&1 \
@@ -71,7 +69,7 @@ timeout 600 vvp -n "$vvp" >> "$out/tb_routed.log" 2>&1 || fail "the logic bench 
 routed_failures=$(awk '/^logic_failures = / { v = $3 } END { print v }' "$out/tb_routed.log")
 [[ $routed_failures =~ ^[0-9]+$ ]] || fail "no logic_failures in $out/tb_routed.log"
 
-# LVS: Magic's extraction of 6_final.gds against the routed gate netlist (write_cdl), Netgen
+# LVS
 lvs=$out/lvs
 rm -rf "$lvs"; mkdir -p "$lvs"
 ( cd "$lvs" && GDS=$root/$res/6_final.gds SPICE_OUT=sar_trim.layout.spice \
