@@ -360,6 +360,17 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
 - Workaround in tests/sar_trim_tb.sv: $isunknown of a concatenation returned 1 on known values
   in Icarus Verilog 13; the bench tests the XOR reduction against x instead.
 
+## The calibration's count against the numerics (F1 reruns)
+
+- Run: `signoff sim build/scratch/f1.toml calibration cal_half cal_sparse --corner ff --samples 9
+  -j 4` (2026-12-24; a scratch configuration that includes signoff/shoal-trim.toml and adds two
+  copies of the calibration deck: cal_half with the largest step 5 ns in place of 10 ns, cal_sparse
+  with Sparse in place of KLU), the logic under d_cosim, the core extracted and merged, ff samples
+  1 to 9 (4, 8 and 9 are the numbers of the samples that miscounted in the first cut, on other
+  draws now that the core's instances changed).
+- Every run counted 17.306 cycles; the nine codes were the same in all three (27, 36, 47, 48, 29,
+  15, 34, 21, 20), and the offsets after calibration agreed within 0.00001 mV (-0.180 to +0.315 mV).
+
 ## CI's CPU time: the whole-IP transients and the extracted core
 
 - Seen: `time bash .ci/run` on a clean clone of d1d06e8: 391 CPU-minutes (user) against about
