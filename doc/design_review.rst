@@ -80,13 +80,13 @@ medium where an own row or budget does.
    * - F1 the sequencer stepped wrong in 2 of 30 runs
      - high
      - a count that does not depend on the time step or the solver
-     - rtl/sar_trim.sv (Gray count, no set flip-flop); breakpoints at the clock edges; cal_count; logic_tran
-     - partly: 17.3 cycles on all 30 calibration runs (cal_count within a quarter cycle) and logic_tran right at every corner; the reruns of the failing seeds at half the step and with the other solver were started but their table was not collected (listed)
+     - rtl/sar_trim.sv (Gray count, no set flip-flop); the whole-IP calibration with the logic under d_cosim; breakpoints at the clock edges where the cells are transistors (logic_tran, power); cal_count; logic_tran; reruns at ff
+     - handled: 17.3 cycles on every calibration run (cal_count within a quarter cycle) and logic_tran right at every corner; ff samples 1 to 9 rerun with half the largest step and with Sparse in place of KLU gave the same count and codes, offsets within 0.00001 mV (doc/design-notes.md, F1 reruns)
    * - F2 the calibration bench measures in the wrong window when DONE is late
      - high
      - windows after DONE; no figure when DONE is late or a measure fails
      - bench/calibration.sp
-     - handled: the offset window is DONE + 1 to 5 us; the deck exits without a window figure, saying why, when DONE comes after 10.4 us or never, CAL never falls, LCLK never rises or the run's gain is under 5
+     - handled: the offset window is DONE + 0.5 to 2.5 us; the deck exits without a window figure, saying why, when DONE comes after 9.5 us or never, CAL never falls, LCLK never rises or the run's gain is under 5
    * - F3 gain spread over mismatch
      - medium
      - gain over 20 samples at every corner; sigma under 1 %
@@ -106,7 +106,7 @@ medium where an own row or budget does.
      - medium
      - 1 kOhm a side at the inputs; CLK and EN through kit buffers; blocks loaded by the next stage
      - every bench
-     - partly: the decks feed INP/INN through 1 kOhm, CLK and EN through kit buffers, the latch's strobe through the logic's xor2_1, and bias_gen, trim_dac, the follower and its loop bench run on the IP's real blocks; the z_mirror and cmfb_amp benches still use ideal stand-ins for the DAC, the CMFB and their loads (listed)
+     - handled: the decks feed INP/INN through 1 kOhm, CLK and EN through kit buffers, the latch's strobe through the logic's xor2_1, and every block bench (bias_gen, trim_dac, the follower and its loop, z_mirror, cmfb_amp) runs on the IP's own blocks
    * - F7 bandwidth margin gone with extraction
      - high
      - give the follower bandwidth back, then judge on the extracted core
