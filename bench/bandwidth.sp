@@ -29,6 +29,7 @@ CZN zn 0 2p
 set num_threads=1
 ac dec 40 1k 1g
 let g = vdb(zp,zn)
+wrdata bandwidth_ac.txt g
 meas ac g0 find g at=1e3
 let gm3 = g0 - 3
 meas ac f3 when g=$&gm3 fall=1

@@ -8,6 +8,7 @@
 set num_threads=1
 save v(vdd) v(zp) v(zn) v(done) v(en) v(xdut.cal) v(xdut.lclk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 15u 0 10n
+wrdata calibration_tran.txt v(zp) v(zn) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(xdut.cal) v(xdut.lclk)
 let vsup = v(vdd)[0]
 let half = vsup/2
 let ten = -1
