@@ -5,6 +5,8 @@
 #   make cal SEED=7     the calibration bench at one mismatch seed (typical corner)
 #   make test           what CI runs: the Tcl tests, then `signoff run` on each configuration in signoff/
 #   make results        the README's table of results from the last `signoff run`
+#   make datasheet      doc/datasheet.md's tables from the last `signoff run` (SPEC= another run's spec/)
+#   make plots          doc/*.png: the drawn cells, and the curves from bench runs, make cal and make cal-stats
 #   make layout         the drawn core (layout/*.tcl): GDS, DRC, LVS, extraction, each cell's own row
 #   make extract        the drawn cells' netlists for the benches (build/layout/CELL.merged.spice)
 #   make flow           the logic's place and route (flow/flow.sh): ORFS in build/flow, slack, violations, LVS
@@ -25,7 +27,7 @@ BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower fol
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic gds extract plots sim cal test tcl-tests logic-bench cal-stats results layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic gds extract plots sim cal test tcl-tests logic-bench cal-stats results datasheet layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -117,10 +119,35 @@ build/layout/%.merged.spice: build/layout/%.gds build/xschem/%.spice scripts/ext
 
 extract: $(MERGED)
 
-# pictures of the drawn cells for doc/ (KLayout's Python module)
-plots: gds
+# The datasheet's tables (doc/datasheet.md), from a signoff run's spec/ folder, with the run named.
+SPEC       ?= build/signoff/shoal-trim/spec
+datasheet:
+	@tclsh scripts/datasheet_table.tcl $(SPEC) doc/datasheet.md
+
+# doc/*.png: pictures of the drawn cells (KLayout's Python module, PYTHON_EXE), and the curves
+# (matplotlib, in a venv under build/): gain at each corner from bench bandwidth, the calibration
+# transient of make cal at seed 7, and the model's offsets (make cal-stats on $(SPEC)) beside the
+# transistors' of $(SPEC).
+PLOT_PYTHON := build/venv/bin/python
+PLOT_SEED  := 7
+
+$(PLOT_PYTHON):
+	@python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib \
+	  || { echo "could not install matplotlib into build/venv"; rm -rf build/venv; exit 1; }
+
+plots: gds netlist logic extract $(PLOT_PYTHON)
 	@$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} scripts/plot_layout.py build/layout/fdccii_follower.gds doc/fdccii_follower.png 360
 	@$${PYTHON_EXE} scripts/plot_layout.py build/layout/z_mirror.gds doc/z_mirror.png 480
+	@mkdir -p build/plots
+	@for c in tt ss ff; do \
+	  signoff sim $(CONFIG) bandwidth --corner $$c --samples 0 -j 2 --out build/plots/bw-$$c > build/plots/bw-$$c.log \
+	    || { cat build/plots/bw-$$c.log; exit 1; }; \
+	done
+	@$(MAKE) -s cal SEED=$(PLOT_SEED)
+	@tclsh scripts/cal_stats.tcl $(SPEC) > build/plots/cal-stats.log || { cat build/plots/cal-stats.log; exit 1; }
+	@$(PLOT_PYTHON) scripts/plot_curves.py gain build/plots/bw-tt build/plots/bw-ss build/plots/bw-ff doc/gain.png
+	@$(PLOT_PYTHON) scripts/plot_curves.py calibration build/signoff/cal-$(PLOT_SEED) doc/calibration.png
+	@$(PLOT_PYTHON) scripts/plot_curves.py offsets build/model/cal_stats_out.txt $(SPEC) doc/offsets.png
 
 layout: netlist gds
 	@status=0; for c in $(DRAWN); do \
