@@ -10,7 +10,7 @@ namespace eval datasheet {
         gain_mismatch     "Differential gain over mismatch"
         bandwidth         "-3 dB bandwidth, 2 pF on each Z"
         cmrr              "DC CMRR, input common mode 0.8 to 1.0 V"
-        offset_before     "Input-referred offset before calibration (code 100000)"
+        offset_before     "Input-referred offset before calibration (code 100000, at the first strobe)"
         offset_after_cal  "Input-referred offset after calibration"
         cal_time          "EN rising to DONE rising, 2 MHz CLK"
         power             "Supply power, calibrated, CLK running"

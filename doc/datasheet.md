@@ -71,7 +71,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work t
 | Differential gain over mismatch | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 19.84 | 19.94 | 20.05 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
 | -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.586 | 5.329 | 6.33 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
 | DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 67.51 | 75.67 | 79.64 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
-| Input-referred offset before calibration (code 100000) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.13 | 0.5022 | 9.157 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
+| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.13 | 0.5022 | 9.157 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
 | Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.2191 | -0.02882 | 0.3815 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 17.31 | 17.31 | 17.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | Supply power, calibrated, CLK running | tt | 0.5175 | 0.5175 | 0.5175 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
@@ -176,7 +176,8 @@ core extracted and the logic's gate netlist under d_cosim. The input is zero unt
 real-number model calibrated by rtl/sar_trim.sv over 1000 draws a corner (`make cal-stats`,
 seeds tt 1, ss 2, ff 3), with its mismatch sigmas taken from the run of the characteristics table.
 Ticks: the transistors, from that run's calibration bench (10 mismatch seeds a corner, seeds 1 to
-10). The dashed lines on the right are the specification's +-1.5 mV.*
+10), where the figure before calibration is read just before the first strobe, with the half-step
+cell on. The dashed lines on the right are the specification's +-1.5 mV.*
 
 ## Using the IP
 
