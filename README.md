@@ -75,6 +75,19 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24: fdccii_fol
 | The synthesised logic at transistor level gives the expected code and cycle count for one known vector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 <!-- results:end -->
 
+## Datasheet
+
+doc/datasheet.md gives the pins, operating conditions, electrical characteristics (min, typical
+and max over the corners, each row with the run and the netlist that made it), what is not met,
+the calibration sequence and the main curves. `make datasheet` writes its tables from the last
+`make test` (build/signoff/shoal-trim/spec; `SPEC=` names another run's spec folder) with
+scripts/datasheet_table.tcl. `make plots` redraws doc/*.png: the drawn cells through KLayout's
+Python module (`PYTHON_EXE`), and the curves through scripts/plot_curves.py: gain against
+frequency from bench bandwidth at tt, ss and ff, the calibration transient of `make cal SEED=7`,
+and the offsets of `make cal-stats` beside the transistors' of that run. The project imports
+matplotlib for these curves, and `make plots` installs it from PyPI into a venv under build/venv
+on first use.
+
 ## Set-up and use
 
 Two commands, from the repository's root on a machine of this project's kind (with ngspice,
