@@ -13,30 +13,33 @@ C {ipin.sym} -580 -560 0 0 {name=p3 lab=INP}
 C {ipin.sym} -580 -540 0 0 {name=p4 lab=INN}
 C {ipin.sym} -580 -520 0 0 {name=p5 lab=CLK}
 C {opin.sym} -580 -500 0 0 {name=p6 lab=COMP}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=MIP L=10 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=MIP L=2 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -220 200 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -180 200 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -180 170 0 0 {name=l3 lab=pm}
 C {lab_pin.sym} -180 230 0 0 {name=l4 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MIN L=10 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MIN L=2 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 200 0 0 {name=l5 lab=INN}
 C {lab_pin.sym} 120 200 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 120 170 0 0 {name=l7 lab=pn}
 C {lab_pin.sym} 120 230 0 0 {name=l8 lab=tail}
-T {MIP/MIN: W 8 L 10 = 80 um2 each, for offset sigma <= 0.8 mV (60 um2 gave 0.89 mV); long and
-narrow to keep the reset input capacitance low (the tail is off in reset).} 250 180 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} -50 350 0 0 {name=MT L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {MIP/MIN: W 40 L 2 = 80 um2 each: the pair's own Vth mismatch (0.53 mV sigma) is now almost
+all of the offset (0.67 to 0.69 mV sigma); wide for gm/Id; input capacitance in reset 130 to
+139 fF (budget 0.15 pF at Z).} 250 180 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -50 350 0 0 {name=MT L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -70 350 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} -30 350 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -30 320 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} -30 380 0 0 {name=l12 lab=VSS}
-T {MT: W 8 L 0.15 tail switch: strong, so the pair sets the integration.} 50 350 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 50 0 0 {name=MNM L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {MT: W 1 L 0.5, a weak tail: the pair runs near weak inversion (high gm/Id), so the integration
+gain that divides the other devices' mismatch is higher (W 8 L 0.15: cross-coupled NMOS 0.23 mV,
+now 0.10 mV); 9 ns or less to decide on 1 mV (17 ns before).} 50 350 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 50 0 0 {name=MNM L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -220 50 0 0 {name=l13 lab=op}
 C {lab_pin.sym} -180 50 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -180 20 0 0 {name=l15 lab=om}
 C {lab_pin.sym} -180 80 0 0 {name=l16 lab=pm}
-C {sky130_fd_pr/nfet_01v8.sym} 100 50 0 0 {name=MNP L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 100 50 0 0 {name=MNP L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 50 0 0 {name=l17 lab=om}
 C {lab_pin.sym} 120 50 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 120 20 0 0 {name=l19 lab=op}
@@ -51,8 +54,8 @@ C {lab_pin.sym} 80 -150 0 0 {name=l25 lab=om}
 C {lab_pin.sym} 120 -150 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 120 -180 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 120 -120 0 0 {name=l28 lab=op}
-T {Cross-coupled pair MNM/MNP, MPM/MPP: W 4 L 1, large enough that their
-mismatch, divided by the integration gain, stays a small part of the offset.} 250 -60 0 0 0.20 0.20 {}
+T {Cross-coupled MNM/MNP W 8 L 1 (0.10 mV of offset), MPM/MPP W 4 L 1 (0.01 mV): larger or
+longer NMOS slow the decision more than they lower the offset.} 250 -60 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -150 0 0 {name=MRM L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -420 -150 0 0 {name=l29 lab=CLK}
 C {lab_pin.sym} -380 -150 0 0 {name=l30 lab=VDD}
@@ -63,17 +66,19 @@ C {lab_pin.sym} 280 -150 0 0 {name=l33 lab=CLK}
 C {lab_pin.sym} 320 -150 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 320 -180 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 320 -120 0 0 {name=l36 lab=op}
-C {sky130_fd_pr/pfet_01v8.sym} -400 50 0 0 {name=MRPM L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -400 50 0 0 {name=MRPM L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -420 50 0 0 {name=l37 lab=CLK}
 C {lab_pin.sym} -380 50 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} -380 20 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} -380 80 0 0 {name=l40 lab=pm}
-C {sky130_fd_pr/pfet_01v8.sym} 300 50 0 0 {name=MRPN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 50 0 0 {name=MRPN L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 50 0 0 {name=l41 lab=CLK}
 C {lab_pin.sym} 320 50 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 320 20 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 320 80 0 0 {name=l44 lab=pn}
-T {Reset switches W 1 L 0.15 on om, op and on pm, pn (no memory between decisions).} -600 -250 0 0 0.20 0.20 {}
+T {Reset switches on om, op W 1 L 0.15; on pm, pn W 1 L 1: these still conduct on the strobe's
+rising edge while the tail is on, and at L 0.15 their mismatch gave 0.53 mV of offset sigma;
+L 1 cuts that current (0.004 mV) and still resets pm, pn in 10 ns at ss, -40 C.} -600 -250 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -450 0 0 {name=MPSM L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} -420 -450 0 0 {name=l45 lab=om}
 C {lab_pin.sym} -380 -450 0 0 {name=l46 lab=VDD}
