@@ -268,12 +268,13 @@ corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked l
   one group has mult=1e8 (mult only scales the kit's mismatch term, 1/sqrt(l*w*mult), so the
   circuit is unchanged and that group alone keeps its draw); sigma here divides by n, signoff's by
   n - 1. Offset sigma of the first design, tt, seeds 1 to 10: all devices 1.24 mV; input pair
-  0.74; pm/pn reset switches (W 1 L 0.15) 0.53; cross-coupled NMOS 0.43; om/op inverters 0.10; cross-coupled PMOS 0.05; om/op reset switches
-  0.03; tail, SR latch and buffers 0.004. The groups add sample by sample. ff models at 1.8 V and
-  27 C, seeds 1 to 20: all 1.29, input pair 0.65, pm/pn reset 0.61, cross-coupled NMOS 0.48. The
-  pm/pn switches act while they still conduct on the strobe's rising edge with the tail already on
-  (an ideal strobe with 0.1 ns edges gave less, above), and the input pair (W 8 L 10 behind a
-  strong tail, gm/Id low) integrates too little to bury that or the cross-coupled pair.
+  0.74; pm/pn reset switches (W 1 L 0.15) 0.53; cross-coupled NMOS 0.43; om/op inverters 0.10;
+  cross-coupled PMOS 0.05; om/op reset switches 0.03; tail, SR latch and buffers 0.004. The groups
+  add sample by sample. ff models at 1.8 V and 27 C, seeds 1 to 20: all 1.29, input pair 0.65,
+  pm/pn reset 0.61, cross-coupled NMOS 0.48. The pm/pn switches act while they still conduct on
+  the strobe's rising edge with the tail already on (an ideal strobe with 0.1 ns edges gave less,
+  above), and the input pair (W 8 L 10 behind a strong tail, gm/Id low) integrates too little to
+  bury that or the cross-coupled pair.
 - Not the bench: on sample 1 at tt the ramp gave -0.930 mV and the bisection -0.957 mV (first
   decision), -0.863 after a 0 decision and -1.059 after a 1: the 10 kOhm/2 pF sources keep about
   +-0.1 mV of memory of the last decision (none with ideal sources), and the ramp, always after a
