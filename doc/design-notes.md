@@ -408,6 +408,10 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
   draws now that the core's instances changed).
 - Every run counted 17.306 cycles; the nine codes were the same in all three (27, 36, 47, 48, 29,
   15, 34, 21, 20), and the offsets after calibration agreed within 0.00001 mV (-0.180 to +0.315 mV).
+- The cells at transistor level: `signoff sim build/scratch/f1.toml logic_tran lt_half lt_sparse
+  --corner ff --samples 3 -j 4` (lt_half: largest step 2.5 ns in place of 5 ns; lt_sparse: Sparse
+  in place of KLU; the breakpoints at the clock edges kept): every run gave DONE at the 18th edge,
+  code 19 and vector_ok 1, as logic_tran does at ff without mismatch.
 
 ## CI's CPU time: the whole-IP transients and the extracted core
 
