@@ -62,7 +62,7 @@ drc=$(awk '/DRT-0199\]   Number of violations =/ { v = $NF } END { sub(/\.$/, ""
 
 # logic bench on the routed netlist
 vvp=$out/tb_routed.vvp
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE -o "$vvp" tests/sar_trim_tb.sv "$res/6_final.v" \
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE -s sar_trim_tb -o "$vvp" tests/sar_trim_tb.sv model/shoal_trim_model.sv "$res/6_final.v" \
     "$kit/verilog/primitives.v" "$kit/verilog/sky130_fd_sc_hd.v" > "$out/tb_routed.log" 2>&1 \
     || fail "the routed netlist does not compile with the logic bench (see $out/tb_routed.log)"
 timeout 600 vvp -n "$vvp" >> "$out/tb_routed.log" 2>&1 || fail "the logic bench on the routed netlist did not finish"

@@ -431,14 +431,20 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
   merged into one device of the summed width, nf = the finger count (the kit draws one mismatch
   sample per instance and does not scale it by M), given to signoff by the cells' extracted key;
   cmrr at tt went from 33 to 15 s with the same figures to five digits. (2) cmrr reads its 15 DC
-  points from plateaus of one transient on a scale of seconds, as the z_mirror bench does.
+  points from 1-point and 2-point DC sweeps, with no reset between codes (alter on the code's
+  sources). Plateaus of one transient on a scale of seconds, as the z_mirror bench reads its
+  points, were tried next: `time bash .ci/run` on 6a588bb stopped 6 of 60 cmrr runs on a time
+  step too small in the latch (its tail node, in reset) while the code's sources ramped (tt
+  samples 3, 10, 18; ss 15; ff 3, 9), so the sweeps came back; they give those samples 67.5 to
+  78.4 dB (`signoff sim signoff/shoal-trim.toml cmrr --corner C --samples N`).
   (3) the gain bench measures over one period after one period of settling, at 200 points a
   period (23 to 8 s a run, gain_db equal to 0.0001 dB); the calibration bench raises EN at 0.1 us
   and reads the offset over DONE + 0.5 to 2.5 us and the gain step at 12 us (15 us in all,
   not 18.5): 124 s a run at ff, offsets equal to 0.00002 mV. The whole-IP calibration keeps the
   logic under d_cosim, so no flip-flop's capture rests on the time step; logic_tran and power keep
   the cells at transistor level. `time bash .ci/run` on a clean clone of 006f23d: 123
-  CPU-minutes, 24.6 minutes on 8 cores (two other workers running).
+  CPU-minutes, 24.6 minutes on 8 cores (two other workers running); on 6a588bb, with the latch
+  bench by bisection and the real-block z_mirror bench: 103 CPU-minutes, 16.5 minutes.
 - Met on the way: the merged netlist first kept Magic's junction areas of one finger and
   perimeters shorter than the merged width; bias_gen's start-up at tt and ss, 85 C then stopped
   on a time step too small 0.34 us after EN, with XP and XN pulled to -0.27 V by the enable's
@@ -473,3 +479,11 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
   model-check CORNER=tt` in a patched copy). `signoff run signoff/shoal-trim.toml --only =spec
   --items=dac_range -j 1`, the run that the fault check makes, gives the row dac_range 15.43 mV
   worst on the clean tree (ff, -40 C) and 12.44 mV with the fault (6 of 9 points under 15).
+
+## flow: the routed netlist's logic bench lost the model
+
+- Seen: `time bash .ci/run` on 6a588bb: bench flow exited 2, "the routed netlist does not
+  compile with the logic bench": tests/sar_trim_tb.sv now runs sar_trim around
+  shoal_analog_model, and flow/flow.sh compiled it without model/shoal_trim_model.sv.
+- Fix: flow.sh compiles the model too, with sar_trim_tb as the top. `make flow` on that run's
+  ORFS output: routed_failures 0, setup 47.457 ns, hold 0.107 ns, violations 0, LVS 0 mismatches.
