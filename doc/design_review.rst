@@ -3,7 +3,7 @@ Design review
 
 Each finding of the review of the plan (R1 to R11), of its second review (case 1) and of the review
 of the first cut (F1 to F9), the test or run that covers it, and its state. Figures are from
-``make test`` (``signoff run`` on every configuration in signoff/) of 2026-12-24 on a clean clone,
+``make test`` (``signoff run`` on every configuration in signoff/) of 2026-12-24 on a clean clone of d2fc87c,
 with fdccii_follower and z_mirror simulated as their extracted layouts, unless another run is
 named. The severity is high where a binding row of the specification fails without the fix,
 medium where an own row or budget does.
@@ -71,12 +71,12 @@ medium where an own row or budget does.
      - high
      - the CMFB senses Z on gates only
      - cmfb_amp schematic; bandwidth; z_mirror (z_rout) with the cmfb_amp in place
-     - handled: cmfb_amp has no resistor on ZP or ZN; bandwidth 4.54 MHz worst on the extracted core; Rout 3.81 MOhm least
+     - handled: cmfb_amp has no resistor on ZP or ZN; bandwidth 4.36 MHz worst on the extracted core; Rout 2.81 MOhm least (z_mirror bench on the IP's own blocks)
    * - Second review, case 1: follower CM loop
      - high
      - CM and DM margin at least 55 deg with 0 to 1 pF of wiring on XP and XN
      - follower_loop (follower_loop_cm, follower_loop_dm), broken between the follower's X-sense ports, on the real blocks and the extracted core
-     - handled: CM 64.6 deg worst (ff, 85 C), DM 81.8 deg worst (ss, -40 C)
+     - handled: CM 60.4 deg worst (ff, 85 C), DM 80.7 deg worst (ss, -40 C)
    * - F1 the sequencer stepped wrong in 2 of 30 runs
      - high
      - a count that does not depend on the time step or the solver
@@ -91,12 +91,12 @@ medium where an own row or budget does.
      - medium
      - gain over 20 samples at every corner; sigma under 1 %
      - gain (gain_mismatch, gain_sigma)
-     - handled: 19.83 to 20.10 dB over 20 samples at every corner; sigma 0.61 to 0.75 % (stretch row met). The spread came from the follower's pair tails, now W=2 L=8 units
+     - handled: 19.84 to 20.05 dB over 20 samples at every corner; sigma 0.54 to 0.71 % (stretch row met). The spread came from the follower's pair tails, now W=2 L=8 units
    * - F4 block rows at tt only
      - medium
      - every own row at every corner, temperatures and mismatch where they matter
      - signoff/shoal-trim.toml
-     - handled: every own row runs at tt, ss and ff; latch_offset (0.90 to 1.68 mV sigma against 0.8) and z_copy_3sigma miss and are listed
+     - handled: every own row runs at tt, ss and ff; latch_offset is met (0.667 to 0.689 mV sigma against 0.8, after the latch's tail and reset switches were resized); z_copy_3sigma misses (1.69 % at ss) and carries three records as out of reach
    * - F5 start-up at tt only; loop read through sources inside the leaf
      - high
      - startup bench at every corner and temperature; loop broken between ports on the real blocks
@@ -111,7 +111,7 @@ medium where an own row or budget does.
      - high
      - give the follower bandwidth back, then judge on the extracted core
      - bandwidth on the extracted core
-     - handled: Miller capacitors 12x12 um; 4.54 MHz worst on the extracted core (14 % margin)
+     - handled: Miller capacitors 12x12 um; 4.36 MHz worst on the extracted core (9 % margin; Magic's extraction with finger sets merged and their junction areas summed)
    * - F8 X stage and its Z copy in different leaves
      - medium
      - X stages in z_mirror, drawn as cross-quads

@@ -22,37 +22,37 @@ the IP is enabled.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24: fdccii_follower and z_mirror simulated as their extracted layouts in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
+From `signoff run signoff/shoal-trim.toml` (make test, in `bash .ci/run` on a clean clone of d2fc87c) of 2026-12-24: fdccii_follower and z_mirror simulated as their extracted layouts (Magic, finger sets merged) in every bench, the other cells as schematics (signoff's Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential gain, 100 Hz to 100 kHz, 20 mV peak differential input, extracted core | at least 19.5, at most 20.5 | 19.914 | dB | ff temp=85 vcm=0.8 | 19.914 | 19.96 | met on the schematic |
-| -3 dB differential bandwidth with 2 pF on each Z output, extracted core | at least 4 | 4.5432 | MHz | ss temp=85 vcm=0.8 | 4.5432 | 6.3378 | met on the schematic |
-| DC CMRR over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 60 | 68.343 | dB | ss sample 18 | 68.343 | 80.528 | met on the schematic |
-| Input-referred offset after start-up calibration, whole circuit, each of 10 seeds | at least -1.5, at most 1.5 | 0.30397 | mV | ss sample 3 | -0.28906 | 0.30397 | met on the schematic |
-| Clock cycles of 2 MHz from enable to calibration complete, whole circuit | at most 40 | 17.3 | cycles | ss sample 7 | 17.3 | 17.3 | met on the schematic |
-| CMFB loop phase margin with 2 pF on each Z output | at least 55 | 82.062 | deg | ff temp=85 | 82.062 | 86.044 | met on the schematic |
-| Supply power at typical, 1.8 V and 27 C, calibrated and running | at most 0.72 | 0.51754 | mW | tt | 0.51754 | 0.51754 | met on the schematic |
-| Whole circuit at typical: input-referred offset after start-up calibration, each of 10 seeds | at least -1.5, at most 1.5 | -0.28906 | mV | tt sample 2 | -0.28906 | 0.19667 | met on the schematic |
-| Phase margin of the follower's common-mode loop at XP/XN, wiring 0 to 1 pF a side | at least 55 | 64.576 | deg | ff temp=85 | 64.576 | 83.225 | met on the schematic |
-| Phase margin of the follower's differential loop, wiring 0 to 1 pF a side | at least 55 | 81.835 | deg | ss temp=-40 | 81.835 | 87.466 | met on the schematic |
-| Time from EN rising, after a VDD ramp with EN low, until XP, XN, ZP and ZN are each within 2 mV of their final values | at most 4 | 2.8242 | us | ss temp=27 | 2.2874 | 2.8242 | met on the schematic |
-| Differential gain of the real-number model against the transistors' at the same corner | at least -0.3, at most 0.3 |  | dB |  |  |  | not measured |
+| Differential gain, 100 Hz to 100 kHz, 20 mV peak differential input, extracted core | at least 19.5, at most 20.5 | 19.917 | dB | ss temp=-40 vcm=0.8 | 19.917 | 19.958 | met on the schematic |
+| -3 dB differential bandwidth with 2 pF on each Z output, extracted core | at least 4 | 4.358 | MHz | ss temp=85 vcm=0.8 | 4.358 | 6.0435 | met on the schematic |
+| DC CMRR over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 60 | 67.506 | dB | ss sample 5 | 67.506 | 79.631 | met on the schematic |
+| Input-referred offset after start-up calibration, whole circuit, each of 10 seeds | at least -1.5, at most 1.5 | 0.38154 | mV | ss sample 6 | -0.24111 | 0.38154 | met on the schematic |
+| Clock cycles of 2 MHz from enable to calibration complete, whole circuit | at most 40 | 17.307 | cycles | ss sample 7 | 17.306 | 17.307 | met on the schematic |
+| CMFB loop phase margin with 2 pF on each Z output | at least 55 | 82.183 | deg | ff temp=85 | 82.183 | 86.09 | met on the schematic |
+| Supply power at typical, 1.8 V and 27 C, calibrated and running | at most 0.72 | 0.51753 | mW | tt | 0.51753 | 0.51753 | met on the schematic |
+| Whole circuit at typical: input-referred offset after start-up calibration, each of 10 seeds | at least -1.5, at most 1.5 | 0.25653 | mV | tt sample 3 | -0.21031 | 0.25653 | met on the schematic |
+| Phase margin of the follower's common-mode loop at XP/XN, wiring 0 to 1 pF a side | at least 55 | 60.443 | deg | ff temp=85 | 60.443 | 81.611 | met on the schematic |
+| Phase margin of the follower's differential loop, wiring 0 to 1 pF a side | at least 55 | 80.684 | deg | ss temp=-40 | 80.684 | 87.043 | met on the schematic |
+| Time from EN rising, after a VDD ramp with EN low, until XP, XN, ZP and ZN are each within 2 mV of their final values | at most 4 | 2.8262 | us | ss temp=27 | 2.2885 | 2.8262 | met on the schematic |
+| Differential gain of the real-number model against the transistors' at the same corner | at least -0.3, at most 0.3 | 0.035646 | dB | ss | 0.018761 | 0.035646 | met on the schematic |
 | Failures of the self-checking logic bench, RTL and gate netlist, with a reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing DRC and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.629 | nV/rtHz | ss | 65.713 | 71.629 | missed on the schematic (stretch) |
-| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 68.343 | dB | ss sample 18 | 68.343 | 80.528 | missed on the schematic (stretch) |
-| Differential gain, 100 Hz to 100 kHz, each of 20 mismatch samples (the specification's gain limits) | at least 19.5, at most 20.5 | 19.83 | dB | ff sample 13 | 19.83 | 20.103 | met on the schematic |
-| Differential gain at 1 kHz, sigma over 20 mismatch samples, relative to the mean | at most 0.01 | 0.0074838 |  | ss, sigma/mean of 20 samples | 0.0060923 | 0.0074838 | met on the schematic (stretch) |
-| Clock cycles from EN to DONE, whole circuit: the sequence's 17.3 within a quarter cycle, each of 10 samples | at least 17.05, at most 17.55 | 17.3 | cycles | ss sample 7 | 17.3 | 17.3 | met on the schematic |
-| X intrinsic resistance at the least branch current (the architecture, Budgets, gain) | at most 15 | 13.502 | Ohm | ff temp=85 | 3.7939 | 13.502 | met on the schematic |
-| Least X-branch current at +-30 mV with the DAC's current all on one side (design review R8) | at least 4 | 22.242 | uA | ff temp=-40 | 22.242 | 28.359 | met on the schematic |
-| Input TG on-resistance at CM 0.8, 0.9 and 1.0 V (design review R7) | at most 5 | 1.1817 | kOhm | ss temp=-40 | 0.11163 | 1.1817 | met on the schematic |
-| X-to-Z copy error (the architecture, Budgets, gain; design review R9) | at least -1, at most 1 | -0.10964 | % | ss temp=85 | -0.10964 | 0.020514 | met on the schematic |
-| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.9838 | % | ss, 3sigma of 20 samples | -2.7995 | 1.9838 | missed on the schematic |
-| Z output resistance (the architecture, Budgets, gain; design review R9, R11) | at least 2 | 3.8095 | MOhm | ss temp=-40 | 3.8095 | 4.5709 | met on the schematic |
+| Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 47.457 | ns | tt | 47.457 | 47.457 | met |
+| Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.107 | ns | tt | 0.107 | 0.107 | met |
+| Detailed-routing DRC and antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.703 | nV/rtHz | ss | 65.805 | 71.703 | missed on the schematic (stretch) |
+| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.506 | dB | ss sample 5 | 67.506 | 79.631 | missed on the schematic (stretch) |
+| Differential gain, 100 Hz to 100 kHz, each of 20 mismatch samples (the specification's gain limits) | at least 19.5, at most 20.5 | 19.844 | dB | ff sample 13 | 19.844 | 20.05 | met on the schematic |
+| Differential gain at 1 kHz, sigma over 20 mismatch samples, relative to the mean | at most 0.01 | 0.0071067 |  | ss, sigma/mean of 20 samples | 0.0054388 | 0.0071067 | met on the schematic (stretch) |
+| Clock cycles from EN to DONE, whole circuit: the sequence's 17.3 within a quarter cycle, each of 10 samples | at least 17.05, at most 17.55 | 17.307 | cycles | ss sample 7 | 17.306 | 17.307 | met on the schematic |
+| X intrinsic resistance at the least branch current (the architecture, Budgets, gain) | at most 15 | 13.204 | Ohm | ff temp=85 | 3.7937 | 13.204 | met on the schematic |
+| Least X-branch current at +-30 mV with the DAC's current all on one side (design review R8) | at least 4 | 22.099 | uA | ff temp=-40 | 22.099 | 28.465 | met on the schematic |
+| Input TG on-resistance at CM 0.8, 0.9 and 1.0 V (design review R7) | at most 5 | 1.1645 | kOhm | ss temp=-40 | 0.11218 | 1.1645 | met on the schematic |
+| X-to-Z copy error (the architecture, Budgets, gain; design review R9) | at least -1, at most 1 | -0.15945 | % | ss temp=-40 | -0.15945 | 0.022127 | met on the schematic |
+| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.6932 | % | ss, 3sigma of 20 samples | -1.6703 | 1.6932 | missed on the schematic |
+| Z output resistance (the architecture, Budgets, gain; design review R9, R11) | at least 2 | 2.8136 | MOhm | ss temp=-40 | 2.8136 | 4.7533 | met on the schematic |
 | Trim range, input-referred, +- (the architecture, Budgets, offset and trim) | at least 15 | 15.431 | mV | ff temp=-40 | 15.431 | 19.894 | met on the schematic |
 | Trim step, input-referred (the architecture, Budgets, offset and trim) | at most 0.66 | 0.63155 | mV | ss temp=85 | 0.48986 | 0.63155 | met on the schematic |
 | Trim step, input-referred, each of 20 mismatch samples | at most 0.66 | 0.63262 | mV | ss sample 15 | 0.48015 | 0.63262 | met on the schematic |
@@ -61,18 +61,20 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24: fdccii_fol
 | Shift of the half-step cell while CAL = 1, in code steps (design review R3) | at least 0.45, at most 0.55 | 0.50396 | step | ff temp=85 | 0.50291 | 0.50396 | met on the schematic |
 | DAC output resistance per side, X at 0.8 to 1.0 V (the architecture, Budgets, CMRR) | at least 20 | 65.336 | MOhm | ff temp=85 | 65.336 | 137.26 | met on the schematic |
 | Rz/Rx over 20 mismatch samples, 3 sigma about the mean (the architecture, Budgets, gain: 0.3 %) | at most 0.3 | 0.15911 | % | ss, 3sigma of 20 samples | -0.18193 | 0.15911 | met on the schematic |
-| StrongARM latch offset sigma at its inputs, 20 mismatch samples (the architecture, Budgets, offset and trim) | at most 0.8 | 1.6847 | mV | ff, sigma of 20 samples | 0.89743 | 1.6847 | missed on the schematic |
-| Latch decision time at 1 mV input (within the 250 ns strobe) | at most 25 | 17.241 | ns | ss temp=85 | 6.0721 | 17.241 | met on the schematic |
-| Z common mode against VDD/2 with the loop closed (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 7.9074 | mV | ss temp=-40 | 0.50792 | 7.9074 | met on the schematic |
-| CMFB loop gain at 1 kHz (the architecture, Budgets, CMFB loop: at least 40 dB) | at least 40 | 41.91 | dB | ss temp=-40 | 41.91 | 47.103 | met on the schematic |
-| Z common mode at which the cmfb_amp gives its nominal VCTL current, against VDD/2 (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 7.8586 | mV | ss temp=85 | -5.6283 | 7.8586 | met on the schematic |
-| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.8777 | us | tt temp=27 | 1.1799 | 1.8777 | met on the schematic |
-| VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.85325 | uA | ff | 0.40295 | 0.85325 | met on the schematic |
-| VDD current with EN low again after an EN pulse with the clock stopped | at most 1 | 0.28422 | uA | ff | 0.011862 | 0.28422 | met on the schematic |
+| StrongARM latch offset sigma at its inputs, 20 mismatch samples (the architecture, Budgets, offset and trim) | at most 0.8 | 0.68872 | mV | ff, sigma of 20 samples | 0.66708 | 0.68872 | met on the schematic |
+| Latch decision time at 1 mV input (within the 250 ns strobe) | at most 25 | 8.966 | ns | ss temp=85 | 3.1563 | 8.966 | met on the schematic |
+| Z common mode against VDD/2 with the loop closed (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 8.0854 | mV | ss temp=-40 | 0.41735 | 8.0854 | met on the schematic |
+| CMFB loop gain at 1 kHz (the architecture, Budgets, CMFB loop: at least 40 dB) | at least 40 | 41.902 | dB | ss temp=-40 | 41.902 | 47.104 | met on the schematic |
+| Z common mode at which the cmfb_amp gives its nominal VCTL current, against VDD/2 (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 7.8456 | mV | ss temp=85 | -5.6454 | 7.8456 | met on the schematic |
+| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.8749 | us | tt temp=27 | 0.70293 | 1.8749 | met on the schematic |
+| VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.85543 | uA | ff | 0.40462 | 0.85543 | met on the schematic |
+| VDD current with EN low again after an EN pulse with the clock stopped | at most 1 | 0.28849 | uA | ff | 0.01401 | 0.28849 | met on the schematic |
 | IBIAS pin with EN low and the bench's 10 uA still forced (design review R5) | at most 0.2 | 0.010867 | V | ff | 0.0085375 | 0.010867 | met on the schematic |
-| DONE stays low while VDD ramps with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 0.00078125 | V | ff | 0.00018609 | 0.00078125 | met on the schematic |
-| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 0.00011034 | V | tt | 0.00010454 | 0.00011034 | met on the schematic |
+| DONE stays low while VDD ramps with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 0.00078126 | V | ff | 0.00018609 | 0.00078126 | met on the schematic |
+| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 0.0001104 | V | tt | 0.00010459 | 0.0001104 | met on the schematic |
 | The synthesised logic at transistor level gives the expected code and cycle count for one known vector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Cells of the routed logic's GDS (Magic's extraction) that Netgen finds unlike its routed gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Failures of the self-checking logic bench on the routed gate netlist (6_final.v) | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- results:end -->
 
 ## Datasheet

@@ -63,26 +63,26 @@ layouts. signoff's Status says "on the schematic" whenever any cell of a bench i
 `make datasheet` writes this table from the last `make test`.
 
 <!-- characteristics:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work tree at commit 006f23d, corners tt, ss and ff on signoff's fixed seeds.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work tree at commit d2fc87c, corners tt, ss and ff on signoff's fixed seeds.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Differential gain (Rz/Rx = 10), 100 Hz to 100 kHz, 20 mV peak | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 19.92 | 19.94 | 19.96 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
 | Differential gain over mismatch | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 19.84 | 19.94 | 20.05 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
-| -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.586 | 5.329 | 6.33 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
-| DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 67.51 | 75.67 | 79.64 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
-| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.13 | 0.5022 | 9.157 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
-| Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.2191 | -0.02882 | 0.3815 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.358 | 5.068 | 6.044 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
+| DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 67.51 | 75.67 | 79.63 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
+| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.13 | 0.5023 | 9.157 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
+| Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.2411 | -0.02884 | 0.3815 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 17.31 | 17.31 | 17.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | Supply power, calibrated, CLK running | tt | 0.5175 | 0.5175 | 0.5175 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
-| VDD current with EN low | tt, ss, ff | 0.4029 | 0.4874 | 0.8531 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
-| EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.287 | 2.534 | 2.822 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
-| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.04 | 83.53 | 86.03 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 64.8 | 75.57 | 83.31 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 81.67 | 85.57 | 87.45 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| VDD current with EN low | tt, ss, ff | 0.4046 | 0.4906 | 0.8554 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
+| EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.289 | 2.538 | 2.826 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
+| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.18 | 83.64 | 86.09 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 60.44 | 72.94 | 81.61 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 80.68 | 84.86 | 87.04 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Trim range, input-referred (+-) | tt, ss, ff; -40, 27, 85 C | 15.43 | 17.71 | 19.89 | mV | at least 15 | schematic | met on the schematic |
 | Trim step, input-referred | tt, ss, ff; -40, 27, 85 C | 0.4899 | 0.5622 | 0.6315 | mV | at most 0.66 | schematic | met on the schematic |
-| Input noise density at 10 kHz (.noise estimate) | tt, ss, ff | 65.81 | 67.35 | 71.7 | nV/rtHz | at most 40 | extracted core, other cells schematic | missed on the schematic (stretch) |
+| Input noise density at 10 kHz (.noise estimate) | tt, ss, ff | 65.8 | 67.35 | 71.7 | nV/rtHz | at most 40 | extracted core, other cells schematic | missed on the schematic (stretch) |
 
 <!-- characteristics:end -->
 
@@ -98,19 +98,13 @@ AC magnitude that bench/bandwidth.sp writes; the picture's footer names the comm
 These rows of the same run are missed or have no figure. A stretch row gates nothing.
 
 <!-- unmet:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work tree at commit 006f23d.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work tree at commit d2fc87c.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Differential gain of the real-number model against the transistors' at the same corner | at least -0.3, at most 0.3 |  | dB |  | not measured |
-| Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  | not measured |
-| Detailed-routing DRC and antenna violations of the routed logic | at most 0 |  |  |  | not measured |
 | Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.703 | nV/rtHz | ss | missed on the schematic (stretch) |
 | DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.506 | dB | ss sample 5 | missed on the schematic (stretch) |
-| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 2.0114 | % | ss, 3sigma of 20 samples | missed on the schematic |
-| StrongARM latch offset sigma at its inputs, 20 mismatch samples (the architecture, Budgets, offset and trim) | at most 0.8 | 1.6847 | mV | ff, sigma of 20 samples | missed on the schematic |
-| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 |  | us |  | not measured |
+| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.6932 | % | ss, 3sigma of 20 samples | missed on the schematic |
 
 <!-- unmet:end -->
 
