@@ -26,12 +26,12 @@ medium where an own row or budget does.
      - high
      - sign of a set bit; keep on COMP = 0; offsets of both signs
      - trim_dac (dac_sign), logic bench (logic_bench), fault sign_rule, calibration over 10 samples
-     - handled: dac_sign met at every corner; logic_bench 0 failures; the fault sign_rule is caught; calibration ends within -0.29 to +0.30 mV over 30 runs
+     - handled: dac_sign met at every corner; logic_bench 0 failures; the fault sign_rule is caught; calibration ends within -0.24 to +0.38 mV over 30 runs
    * - R3 residual a whole step
      - high
      - half-step cell on while CAL = 1
      - trim_dac (dac_half), calibration (offset_after_cal)
-     - handled: half_shift_lsb 0.503 to 0.504 step at every corner and temperature; offset after calibration within -0.29 to +0.30 mV
+     - handled: half_shift_lsb 0.503 to 0.504 step at every corner and temperature; offset after calibration within -0.24 to +0.38 mV
    * - R4 no reset but EN
      - high
      - logic from random states; VDD ramp with EN low
