@@ -1,7 +1,4 @@
-* bandwidth: -3 dB differential bandwidth of shoal_analog with 2 pF on each Z output (the
-* specification, Binding rows, bandwidth). AC, inputs driven +-0.5 about vcm, CAL = 0, LCLK = 0,
-* code 100000, gain_res placed, IBIAS 10 uA from VDD. f3db_mhz is where the gain falls 3 dB
-* below its value at 1 kHz.
+* bandwidth: -3 dB differential bandwidth of shoal_analog with 2 pF on each Z output
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9

@@ -1,7 +1,4 @@
-* calibration: the whole IP (bench/whole_ip.inc) from EN rising to a calibrated output, the
-* logic under d_cosim. DONE is due at cycle 17.3 (8.75 us). The offset window (DONE + 0.5 to
-* 2.5 us, four clock periods) must end before the gain step at 12 us, so the bench prints no
-* window figure when DONE comes after 9.5 us, and says why.
+* calibration: the whole IP from EN to a calibrated output, the logic under d_cosim
 .include $ROOT/bench/sar_trim_cosim.spice
 .include $ROOT/bench/whole_ip.inc
 .control

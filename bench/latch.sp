@@ -1,11 +1,6 @@
-* latch: strongarm_latch offset (trip point of this mismatch sample), decision time at 1 mV, input capacitance in reset
-* Inputs as the Z nodes drive them: 10 kOhm and 2 pF a side, common mode VDD/2.
-* Run 1, bisection on DC inputs: each trial starts from the reset operating point with the input
-* settled, strobes once (CLK rises at 100 ns) and reads COMP at 190 ns; 8 trials take +-6.4 mV
-* to 0.05 mV, and the trip point is the middle. A first decision has no kickback left on the
-* 2 pF from an earlier one (that memory moves the trip by about +-0.1 mV with the last decision).
-* Run 2: one cycle at trip - 3 mV, then trip + 1 mV: t_decide from the CLK edge to COMP at VDD/2.
-* Run 3: AC at 1 MHz into a second latch held in reset (CLK low): cin = Im(I)/(2 pi f).
+* latch: strongarm_latch offset, decision time at 1 mV, input capacitance in reset
+* Each bisection trial strobes once from reset: kickback left on the 2 pF by an earlier decision
+* moves the trip by about +-0.1 mV.
 * tight tolerances: at the default reltol the solver's error decides inputs within about 1 mV
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 VDD vdd 0 {vdd}
