@@ -41,7 +41,7 @@ proc model_check::spice {dir name body names} {
     variable root
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
-    write_text $deck "* model_check: $name\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[string map [list @ROOT@ $root] $body]\n.end\n"
+    write_text $deck "* model_check: $name\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[string map [list @ROOT@ $root @IP@ [string trim $model_check::ip_sources]] $body]\n.end\n"
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on $deck: $message (see $log)"
     }
@@ -73,10 +73,8 @@ proc model_check::model {dir parameters names} {
     return [figures [read_text [file join $dir model.log]] $names "the model's bench"]
 }
 
-set model_check::core_deck {
-.include @ROOT@/spice/fdccii_core.spice
-.include @ROOT@/spice/shoal_analog.spice
-.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+# shoal_analog's supplies and controls, CAL = 0 at code 100000, in both decks below
+set model_check::ip_sources {
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -88,6 +86,13 @@ VD3 d3 0 0
 VD2 d2 0 0
 VD1 d1 0 0
 VD0 d0 0 0
+}
+
+set model_check::core_deck {
+.include @ROOT@/spice/fdccii_core.spice
+.include @ROOT@/spice/shoal_analog.spice
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+@IP@
 * plateaus of one quasi-static transient, as bench z_mirror: (vd, vcm) = (0, 0.9) (-10m, 0.9)
 * (+10m, 0.9) (0, 0.8) (0, 1.0), read at 0.9, 2.9, 4.9, 6.9 and 8.9 s
 VVD vd 0 pwl(0 0 1 0 2 -10m 3 -10m 4 10m 5 10m 6 0 9 0)
@@ -220,17 +225,7 @@ print vos_latch_mv
 set model_check::gain_deck {
 .include @ROOT@/spice/fdccii_core.spice
 .include @ROOT@/spice/shoal_analog.spice
-VDD vdd 0 {vdd}
-IBIAS vdd ibias 10u
-VEN en 0 {vdd}
-VCAL cal 0 0
-VLCLK lclk 0 0
-VD5 d5 0 {vdd}
-VD4 d4 0 0
-VD3 d3 0 0
-VD2 d2 0 0
-VD1 d1 0 0
-VD0 d0 0 0
+@IP@
 * bench gain at 1 kHz: 20 mV peak differential about 0.9 V, fundamental over the second period
 VIP inps 0 dc 0.9 sin(0.9 10m 1k)
 VIN inns 0 dc 0.9 sin(0.9 -10m 1k)
