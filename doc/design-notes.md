@@ -487,3 +487,18 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
   shoal_analog_model, and flow/flow.sh compiled it without model/shoal_trim_model.sv.
 - Fix: flow.sh compiles the model too, with sar_trim_tb as the top. `make flow` on that run's
   ORFS output: routed_failures 0, setup 47.457 ns, hold 0.107 ns, violations 0, LVS 0 mismatches.
+
+## The logic under d_cosim: outputs unknown at time 0, and a step too small
+
+- Seen: the first whole-IP calibration with the logic under d_cosim (`signoff sim
+  signoff/shoal-trim.toml calibration --corner ff --samples 2 --seed 8`) stopped at 2.4 ns on a
+  time step too small; the operating point had TRIM5 and CAL at 0, not their reset level 1. With
+  the input bridges' band between in_low and in_high, the flip-flops also stored unknowns on
+  the clock's edges.
+- Cause: Icarus starts every net unknown and the reset reaches the outputs a few ns later, so the
+  operating point saw the outputs at the bridges' start value and the analog then took TRIM5 and
+  CAL's step with EN low. The band read as unknown, which the cell models store.
+- Fix: bench/sar_trim_cosim.v gives TRIM5 and CAL out inverted and the bench's kit inv_2 turns
+  them back, so every bridge output is 0 from time 0 and the operating point is the reset state;
+  the input bridges read at one threshold, VDD/2. The same calibration then counted 17.3 cycles
+  and trimmed to +0.12 and +0.27 mV.
