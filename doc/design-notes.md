@@ -501,4 +501,4 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
 - Fix: bench/sar_trim_cosim.v gives TRIM5 and CAL out inverted and the bench's kit inv_2 turns
   them back, so every bridge output is 0 from time 0 and the operating point is the reset state;
   the input bridges read at one threshold, VDD/2. The same calibration then counted 17.3 cycles
-  and trimmed to +0.12 and +0.27 mV.
+  and trimmed to -0.075 and +0.098 mV (signoff's own extraction of the core).
