@@ -14,7 +14,7 @@ BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower fol
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all netlist logic gds extract plots sim cal test tcl-tests logic-bench cal-stats results datasheet layout model-check flow clean check-corner check-seed
+.PHONY: all netlist logic gds extract plots sim cal distortion-ip test tcl-tests logic-bench cal-stats results datasheet layout model-check flow clean check-corner check-seed
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -60,6 +60,18 @@ cal: check-seed netlist logic extract
 	@signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/cal-$(SEED) \
 	  > build/cal-$(SEED).log || { cat build/cal-$(SEED).log; exit 1; }
 	@tclsh scripts/cal_summary.tcl build/signoff/cal-$(SEED)
+
+# the whole IP after its own calibration, 20 mV peak at 10 kHz (outside CI; results in
+# doc/records/distortion_ip.md): a scratch configuration that includes the project's adds the bench
+distortion-ip: check-corner check-seed netlist logic extract
+	@echo "make distortion-ip: corner $(CORNER), mismatch draw $(SEED) (its first two samples), the drawn cells extracted"
+	@mkdir -p build/distortion_ip
+	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "distortion_ip"\ndeck = "bench/distortion_ip.sp"\nminutes = 90\n' \
+	  > build/distortion_ip/distortion_ip.toml
+	@signoff sim build/distortion_ip/distortion_ip.toml distortion_ip --corner $(CORNER) --samples 2 --seed $(SEED) -j 2 \
+	  --out build/signoff/distortion-ip-$(CORNER)-$(SEED) > build/distortion-ip-$(CORNER)-$(SEED).log \
+	  || { cat build/distortion-ip-$(CORNER)-$(SEED).log; exit 1; }
+	@grep -h "trim_code\|hd2_db\|hd3_db" build/signoff/distortion-ip-$(CORNER)-$(SEED)/spec/distortion_ip/*/run.log
 
 tcl-tests:
 	@TMPDIR=/tmp tclsh tests/all.tcl
@@ -145,7 +157,7 @@ layout: netlist gds
 # The model's parameters and gain_transistors_db come from transistor decks at CORNER, the rest
 # from the model in Icarus (bench model_check, scripts/model_check.tcl).
 model-check: check-corner netlist extract
-	@echo "make model-check at $(CORNER): gain_model_db and offset_after_cal_model_mv from the model (Icarus); its parameters, gain_transistors_db and offset_pretrim_transistors_mv from the transistors, $(DRAWN) as their extracted layouts, the other cells as schematics"
+	@echo "make model-check at $(CORNER): gain_model_db, offset_after_cal_model_mv, model_trim_range_mv and model_trim_step_mv from the model (Icarus); its parameters, gain_transistors_db and offset_pretrim_transistors_mv from the transistors, $(DRAWN) as their extracted layouts, the other cells as schematics"
 	@signoff sim $(CONFIG) model_check --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model-check-$(CORNER)
 
 # ORFS (sky130hd, slow and fast) on the gate netlist, under build/flow; its run is reused while

@@ -18,7 +18,7 @@ VIP inps 0 dc {vcm} ac 0.5
 VIN inns 0 dc {vcm} ac 0.5 180
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p

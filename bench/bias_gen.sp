@@ -22,7 +22,7 @@ VCM cm 0 0.9
 RSP cm inp 1k
 RSN cm inn 1k
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
-xcore vdd 0 inp inn cal calb xp xn zp zn vctl vbn vbnc vbpc en fdccii_core
+xcore vdd 0 inp inn cal calb xp xn xp xn zp zn vctl vbn vbnc vbpc en fdccii_core
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
 * IREFD into the trim_dac, behind an ammeter
 VIR irefd ird 0

@@ -19,7 +19,7 @@ RSN cm inn 1k
 * shoal_analog written out, for an ammeter on the leaf's supply
 xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
-xcore vdd 0 inp inn cal calb xp xn zp zn vctlz vbn vbnc vbpc en fdccii_core
+xcore vdd 0 inp inn cal calb xp xn xp xn zp zn vctlz vbn vbnc vbpc en fdccii_core
 VAM vdd vddc 0
 xcmfb vddc 0 zp zn vctl vbn en enb cmfb_amp
 * VCTLPROBE swept -60 to +60 mV as a transient on a scale of seconds (0 V at 7 s). Workaround:

@@ -17,7 +17,9 @@ VIP inps 0 {vcm}
 VIN inns 0 {vcm}
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctlz shoal_analog
+* the loop's break, a wire at DC
+VBREAK vctlz vctl 0
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
@@ -26,10 +28,10 @@ set num_threads=1
 op
 let zcm_err_mv = 1000*((v(zp) + v(zn))/2 - v(vdd)/2)
 echo "zcm_err_mv = $&zcm_err_mv"
-* loop broken for AC only at VCTLPROBE, so the DC point is the product's
-alter @v.xa.vctlprobe[acmag] = 1
+* loop broken for AC only at VBREAK, so the DC point is the product's
+alter @vbreak[acmag] = 1
 ac dec 50 1k 1g
-let tl = -v(xa.vctl)/v(xa.vctlz)
+let tl = -v(vctl)/v(vctlz)
 let tdb = db(tl)
 let tph = 180*cph(tl)/pi
 meas ac dc_gain_db find tdb at=1e3

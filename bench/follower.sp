@@ -19,7 +19,7 @@ RSP inpd inp 1k
 RSN innd inn 1k
 xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
-XF vdd 0 inp inn cal calb xp xn xp xn gxp gxn vbn vbnc vbpc en fdccii_follower
+XF vdd 0 inp inn cal calb xp xn xpr xn gxp gxn vbn vbnc vbpc en fdccii_follower
 VAMZ vdd vddz 0
 XZ vddz 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp

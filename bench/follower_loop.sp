@@ -1,5 +1,5 @@
-* follower_loop: the follower's loop gains, on the real blocks
-.param vcm=0.9
+* follower_loop: the follower's loop gains, on the real blocks, with plain and 50 Ohm force lines
+.param vcm=0.9 rforce=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -18,16 +18,21 @@ xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
 XF vdd 0 inp inn cal calb xp xn xsp xsn gxp gxn vbn vbnc vbpc en fdccii_follower
 XZ vdd 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
-* loop breaks at the X-sense gates, a high impedance
-VPRP xsp xp 0
-VPRN xsn xn 0
+* force lines from the X pins to Rx; 1 mOhm stands for none, as ngspice makes 0 Ohm 1e-12 with a warning
+RFP xp rxp {max(rforce, 1m)}
+RFN xn rxn {max(rforce, 1m)}
+* loop breaks at the X-sense gates, a high impedance, joined to the force lines at Rx
+VPRP xsp rxp 0
+VPRN xsn rxn 0
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
 xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
 xlatch vdd 0 zp zn lclk comp strongarm_latch
-XR xp xn zp zn 0 gain_res
-* user's wiring
-CWP xp 0 1p
-CWN xn 0 1p
+XR rxp rxn zp zn 0 gain_res
+* user's wiring, at Rx (CW) or at the X pins (CP)
+CWP rxp 0 1p
+CWN rxn 0 1p
+CPP xp 0 0
+CPN xn 0 0
 CLP zp 0 2p
 CLN zn 0 2p
 .control
@@ -36,47 +41,85 @@ set pmdw = 999
 set pmcw = 999
 set udw = 0
 set ucw = 0
-foreach cw 0 0.5p 1p
-  alter cwp $cw
-  alter cwn $cw
-  foreach mode 1 0
-    alter @vprp[acmag] = 1
-    alter @vprn[acmag] = 1
-    if $mode = 1
-      alter @vprn[acphase] = 180
-      ac dec 50 1e3 3e9
-      let t = -(v(xp)-v(xn))/(v(xsp)-v(xsn))
+set pmdf = 999
+set pmcf = 999
+set udf = 0
+set ucf = 0
+* cases: 1 plain force lines; 50 Ohm in each with the wiring at Rx (2) or at the X pins (3)
+foreach case 1 2 3
+  if $case = 1
+    alterparam rforce=0
+  else
+    alterparam rforce=50
+  end
+  reset
+  foreach cw 0 0.5p 1p
+    if $case = 3
+      alter cwp 0
+      alter cwn 0
+      alter cpp $cw
+      alter cpn $cw
     else
-      alter @vprn[acphase] = 0
-      ac dec 50 1e3 3e9
-      let t = -(v(xp)+v(xn))/(v(xsp)+v(xsn))
+      alter cwp $cw
+      alter cwn $cw
     end
-    let tm = mag(t)
-    let tp = cph(t)*180/pi
-    let t0 = tm[0]
-    let t0db = 20*log10(t0)
-    meas ac fu when tm=1 fall=1
-    meas ac ph find tp at=fu
-    let pm = 180+ph
-    let fum = fu/1e6
-    echo "case loop $mode (1 dm, 0 cm) cwire $cw: t0_db $&t0db ugb_mhz $&fum pm_deg $&pm"
-    if $mode = 1
-      if pm < $pmdw
-        set pmdw = "$&pm"
-        set udw = "$&fum"
+    foreach mode 1 0
+      alter @vprp[acmag] = 1
+      alter @vprn[acmag] = 1
+      if $mode = 1
+        alter @vprn[acphase] = 180
+        ac dec 50 1e3 3e9
+        let t = -(v(rxp)-v(rxn))/(v(xsp)-v(xsn))
+      else
+        alter @vprn[acphase] = 0
+        ac dec 50 1e3 3e9
+        let t = -(v(rxp)+v(rxn))/(v(xsp)+v(xsn))
       end
-    else
-      if pm < $pmcw
-        set pmcw = "$&pm"
-        set ucw = "$&fum"
+      let tm = mag(t)
+      let tp = cph(t)*180/pi
+      let t0 = tm[0]
+      let t0db = 20*log10(t0)
+      meas ac fu when tm=1 fall=1
+      meas ac ph find tp at=fu
+      let pm = 180+ph
+      let fum = fu/1e6
+      echo "case $case loop $mode (1 dm, 0 cm) cwire $cw: t0_db $&t0db ugb_mhz $&fum pm_deg $&pm"
+      if $case = 1
+        if $mode = 1
+          if pm < $pmdw
+            set pmdw = "$&pm"
+            set udw = "$&fum"
+          end
+        else
+          if pm < $pmcw
+            set pmcw = "$&pm"
+            set ucw = "$&fum"
+          end
+        end
+      else
+        if $mode = 1
+          if pm < $pmdf
+            set pmdf = "$&pm"
+            set udf = "$&fum"
+          end
+        else
+          if pm < $pmcf
+            set pmcf = "$&pm"
+            set ucf = "$&fum"
+          end
+        end
       end
+      destroy all
     end
-    destroy all
   end
 end
 echo "pm_dm_deg = $pmdw"
 echo "ugb_dm_mhz = $udw"
 echo "pm_cm_deg = $pmcw"
 echo "ugb_cm_mhz = $ucw"
+echo "pm_dm_force50_deg = $pmdf"
+echo "ugb_dm_force50_mhz = $udf"
+echo "pm_cm_force50_deg = $pmcf"
+echo "ugb_cm_force50_mhz = $ucf"
 .endc
 .end

@@ -1,5 +1,6 @@
 * power: the whole IP from DONE to 5 us after it
 .include $ROOT/build/logic/sar_trim.spice
+.param dmstep=2m dmsin=0
 .include $ROOT/bench/whole_ip.inc
 .include $ROOT/bench/clock_breaks.inc
 .control

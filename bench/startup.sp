@@ -20,15 +20,16 @@ VD0 d0 0 0
 VCM cm 0 pwl(0 0 5u {vcm})
 RSP cm inp 1k
 RSN cm inn 1k
-xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
 .control
 set num_threads=1
-save v(en) v(xp) v(xn) v(zp) v(zn)
+save v(vdd) v(en) v(xp) v(xn) v(zp) v(zn)
 tran 2n 29u 0 10n
 let vh = v(en)[length(v(en))-1]/2
+let vddf = v(vdd)[length(v(vdd))-1]
 set worst = 0
 set bad = 0
 * settling to 2 mV of the value 8 to 10 us after each EN rise
@@ -54,6 +55,14 @@ foreach start 1 2
     meas tran tout when err=2m cross=LAST from=$&ten to=$&tfa
     let ts = (tout - ten)*1e6
     echo "case start $start $node: settle_us $&ts final_v $&vf"
+* extremes from EN rise until settled; a measure that fails leaves values that fail
+    let lo = -99
+    let hi = 99
+    meas tran lo min v($node) from=$&ten to=$&tfa
+    meas tran hi max v($node) from=$&ten to=$&tfa
+    let over = hi - vddf
+    echo "{$node}_vmin = $&lo"
+    echo "{$node}_vmax_over_vdd = $&over"
     if ts > $worst
       set worst = "$&ts"
     end

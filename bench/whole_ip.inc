@@ -14,12 +14,15 @@ VDDB vddb 0 {vdd}
 xclkdrv clks 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_2
 xendrv ens 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 VCM cm 0 {vcm}
-VDM dm 0 pwl(0 0 12u 0 12.001u 2m)
+* the differential input: a step of DMSTEP at 12 us (calibration, power) or a sine of DMSIN peak at
+* 10 kHz from 12 us (distortion_ip); each deck sets both before this file
+VDM dm dms pwl(0 0 12u 0 12.001u {dmstep})
+VDS dms 0 dc 0 sin(0 {dmsin} 10k 12u)
 EIP inps cm dm 0 0.5
 EIN inns cm dm 0 -0.5
 RSP inps inp 1k
 RSN inns inn 1k
-xdut vdd 0 inp inn xp xn zp zn ibias clk en done trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
+xdut vdd 0 inp inn xp xn xp xn zp zn ibias clk en done trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p

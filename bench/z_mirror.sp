@@ -24,7 +24,7 @@ EIP inps 0 vol='v(cm)+v(vd)/2'
 EIN inns 0 vol='v(cm)-v(vd)/2'
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn zpo zno ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xa vdd 0 inp inn xp xn xpr xn zpo zno ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 * ammeters: Rx, and each Z output
 VAX xp xpr 0
 VAZP zpo zp 0

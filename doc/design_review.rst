@@ -1,12 +1,17 @@
 Design review
 =============
 
-Each finding of the review of the plan (R1 to R11), of its second review (case 1) and of the review
-of the first cut (F1 to F9), the test or run that covers it, and its state. Figures are from
-``make test`` (``signoff run`` on every configuration in signoff/) of 2026-12-24 on a clean clone of d2fc87c,
-with fdccii_follower and z_mirror simulated as their extracted layouts, unless another run is
-named. The severity is high where a binding row of the specification fails without the fix,
-medium where an own row or budget does.
+Each finding of the review of the plan (R1 to R11), of its second review (case 1), of the review
+of the first cut (F1 to F9) and of the review of the modes plan (M1 to M6), and each later change
+to the IP's ports (the loop probe, SAT, X sense), the planted fault that moves a figure of the
+model, the extracted core's start-up and the second harmonic over mismatch, with the test or run that covers it and its state. Figures are from ``make test`` (``signoff run`` on every configuration in signoff/) of
+2026-12-24 on a clean clone of d2fc87c, with fdccii_follower and z_mirror simulated as their
+extracted layouts, unless another run is named. ``make test`` of 2026-12-25 in ``bash .ci/run``
+on a clean clone of 09fe8cc then ran every row on the pins of 74cffd8 (XSP/XSN, VCTL/VCTLZ), the
+X clamps, the model's trim rows and the distortion rows: SIGNOFF OPEN, with z_copy_3sigma and
+distortion_hd2 the only rows missed (README, Results).
+The severity is high where a binding row of the specification fails without the fix, medium where
+an own row or budget does.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +76,7 @@ medium where an own row or budget does.
      - high
      - the CMFB senses Z on gates only
      - cmfb_amp schematic; bandwidth; z_mirror (z_rout) with the cmfb_amp in place
-     - handled: cmfb_amp has no resistor on ZP or ZN; bandwidth 4.36 MHz worst on the extracted core; Rout 2.81 MOhm least (z_mirror bench on the IP's own blocks)
+     - handled: cmfb_amp has no resistor on ZP or ZN; bandwidth 4.57 MHz worst on the extracted core (make test of 09fe8cc); Rout 2.81 MOhm least (z_mirror bench on the IP's own blocks)
    * - Second review, case 1: follower CM loop
      - high
      - CM and DM margin at least 55 deg with 0 to 1 pF of wiring on XP and XN
@@ -81,7 +86,7 @@ medium where an own row or budget does.
      - high
      - a count that does not depend on the time step or the solver
      - rtl/sar_trim.sv (Gray count, no set flip-flop); the whole-IP calibration with the logic under d_cosim; breakpoints at the clock edges where the cells are transistors (logic_tran, power); cal_count; logic_tran; reruns at ff
-     - handled: 17.3 cycles on every calibration run (cal_count within a quarter cycle) and logic_tran right at every corner; ff samples 1 to 9 rerun with half the largest step and with Sparse in place of KLU gave the same count and codes, offsets within 0.00001 mV (doc/design-notes.md, F1 reruns)
+     - handled: 17.3 cycles on every calibration run (cal_count within a quarter cycle) and logic_tran right at every corner; ff samples 1 to 9 rerun with half the largest step and with Sparse in place of KLU gave the same count and codes, offsets within 0.00001 mV (doc/records/calibration_count.md, F1 reruns)
    * - F2 the calibration bench measures in the wrong window when DONE is late
      - high
      - windows after DONE; no figure when DONE is late or a measure fails
@@ -111,7 +116,7 @@ medium where an own row or budget does.
      - high
      - give the follower bandwidth back, then judge on the extracted core
      - bandwidth on the extracted core
-     - handled: Miller capacitors 12x12 um; 4.36 MHz worst on the extracted core (9 % margin; Magic's extraction with finger sets merged and their junction areas summed)
+     - handled: Miller capacitors 12x12 um; 4.57 MHz worst on the extracted core (make test of 09fe8cc, 14 % margin; Magic's extraction of every finger, each finger set merged with its fingers' junction areas summed; 4.36 MHz before the areas were summed finger by finger)
    * - F8 X stage and its Z copy in different leaves
      - medium
      - X stages in z_mirror, drawn as cross-quads
@@ -122,6 +127,66 @@ medium where an own row or budget does.
      - their own runs' results
      - this table
      - handled: rows R10 and R11 above
+   * - M1 Rx sensed inside the core
+     - high
+     - XSP/XSN as the IP's sense pins, joined to XP/XN at Rx's terminals (Kelvin)
+     - gain with 50 Ohm in each force line (gain_force50, within +-0.02 dB of the gain without, in the same run)
+     - handled: fdccii_core, shoal_analog and shoal_trim carry XSP/XSN (74cffd8), and every bench but follower_loop (which breaks the follower's loop there) joins them to XP/XN at gain_res's terminals. With 50 Ohm in each force line the gain moves by +0.0001 to +0.0003 dB at tt, ss and ff (see X sense below)
+   * - M2 tracking step 0.78 of a step, not 1.5
+     - medium
+     - a three-unit (0.87 uA) step into XP; TRIM moves one or two codes the right way within 2N + 1 slots, N at most 4; a planted fault that clears the votes every slot
+     - the tracking bench and that fault
+     - not built: background recalibration is not built (sar_trim has no TRACK inputs and no slots), so neither the tracking bench nor the fault exists
+   * - M3 SAT said nothing that TRIM does not
+     - medium
+     - a clamp test in one more cycle (19 cycles): at 000000 strobe again, at 111111 steer the half-step cell to XP (HALFP)
+     - the logic bench and the whole IP with an offset just inside and just beyond the range, each sign
+     - not built: the clamp test, HALFP and the SAT pin are not built (trim_dac has no HALFP, the sequence ends at 18 cycles); listed in signoff/pending as sat
+   * - M4 a GAIN change with the clock stopped left DONE high
+     - medium
+     - the DONE pin as the DONE register gated by GAIN = G20, with no high pulse at the restart; the path declared unclocked
+     - GAIN toggled with CLK stopped in the logic bench and on transistors
+     - not built: the second gain setting is not built (no GAIN pin, no G20), so neither test exists
+   * - M5 the new whole-IP runs overran CI
+     - medium
+     - tracking for 2N + 1 slots only; no-step and drift records on the model; distortion on shoal_analog at a code found in the same deck; whole-IP distortion a make target; CI within 30 minutes and 180 CPU-minutes
+     - the CI run's printed wall and CPU time
+     - partly built: bench distortion runs on shoal_analog at the code that its own search finds (30 runs in CI), and the whole-IP distortion is ``make distortion-ip``, outside CI; tracking is not built. ``bash .ci/run`` on a clean clone of 09fe8cc printed 14 min 35 s of wall time and 99.5 CPU-minutes (doc/records/ci_cpu_time.md)
+   * - M6 the x20 bandwidth taken to equal x10's
+     - medium
+     - GX's load cut or its drive raised; the CMFB's range covering x20
+     - bandwidth_x20, gain_x20, cmfb_zcm in x20 and power_x20
+     - not built: the second Z copies and G20 are not built, so none of these rows exists; x10's bandwidth is 4.57 MHz worst on the extracted core (make test of 09fe8cc)
+   * - Loop probe inside shoal_analog
+     - medium
+     - no source inside the IP: a 0 V source between the cmfb_amp's VCTL and the core's VCTLZ stood inside shoal_analog for the cmfb_loop bench
+     - cmfb_loop, which breaks the loop at VCTL/VCTLZ with the DC point kept; every other bench that places shoal_analog or shoal_trim joins them
+     - fixed: VCTL and VCTLZ are pins of shoal_analog and the source is gone (74cffd8); shoal_trim joins them. The cmfb_amp bench writes the blocks out and keeps a source of its own between them, which is the bench's, not the IP's
+   * - sar_trim's sat drives nothing
+     - medium
+     - a SAT pin that says whether the null lies beyond the range
+     - the clamp test's runs of M3
+     - not built: the internal sat (set when DONE comes at code 000000 or 111111) drives no pin; it becomes the SAT pin together with the clamp test that makes it exact. Listed in signoff/pending as sat
+   * - X sense
+     - high
+     - XSP/XSN pins, joined to XP/XN at Rx's own terminals, so that the wiring to Rx sits inside the follower's loop
+     - bench gain with 50 Ohm in each force line and the sense at Rx (gain_force50, within +-0.02 dB of the gain without, in the same run, at each corner, -40, 27 and 85 C, CM 0.8 and 1.0 V, 100 Hz to 100 kHz); follower_loop with the same resistance and 0 to 1 pF of wiring at Rx or at the pins (follower_loop_cm_force50, follower_loop_dm_force50, 55 deg)
+     - handled: the follower's X pair and CMFF gates are XSP/XSN (74cffd8), brought out through fdccii_core, shoal_analog and shoal_trim. gain_force50 is +0.00012 to +0.00027 dB (worst ss, 85 C, CM 1.0 V), and -0.41 to -0.43 dB at tt with a copy of the deck that joins the sense at the IP's pins. The follower's margins with 50 Ohm are at least 60.37 deg in common mode (ff, 85 C) and 79.93 deg differentially (ss, -40 C). ``signoff sim signoff/shoal-trim.toml gain --corner C --samples 0`` and the same for follower_loop, C = tt, ss and ff, on 078a27b, core extracted, no mismatch; gain, follower_loop_cm and follower_loop_dm print the same figures as before the change
+   * - No circuit fault moved a figure of the model
+     - medium
+     - a circuit fault, a slip that a designer could make, that fails a row on a figure of the model; dac_reference moves the model's IUNIT_UA but is caught by the block row dac_range
+     - fault dac_msb_length (tests/faults/dac_msb_length.patch, the MSB group's 32 units at the reference's L 18.4 in place of 20) against row model_trim_step of bench model_check; rows model_trim_range and model_trim_step; tests/model_check.test, cases model-2 and model-3
+     - handled: clean, the model's range 15.52 mV least (ff, -40 C) and step 0.636 mV largest (ss, 85 C) at tt, ss and ff and -40, 27 and 85 C (``signoff sim signoff/shoal-trim.toml model_check --corner C``); with the fault the step is 1.84 to 2.34 mV at all 9 points (``signoff run signoff/shoal-trim.toml --only =spec --items=model_trim_step -j 1`` on a patched copy, the fault check's own run; doc/records/model_check.md)
+   * - Second harmonic over mismatch
+     - high
+     - a load current mismatch at GX is cancelled by the weak-inversion pairs off their centre: about 0.5 % of second harmonic on real samples, against the architecture's linear input range (-60 dB); the trim nulls the offset and leaves it
+     - bench distortion (shoal_analog, 20 mV peak differential at 10 kHz, CAL = 0 at the nulling code found in the deck, 10 samples at each corner; rows distortion_hd2 and distortion_hd3); scripts/hd2_sensitivity.py for the mechanism; make distortion-ip for the whole IP after its own calibration
+     - open, out of reach here: HD2 -48.2, -45.4 and -49.9 dB worst at tt, ss and ff (make test of 09fe8cc, core extracted), HD3 met (-75.7 dB worst). Three attempts (degenerated pairs, larger loads, standard-threshold loads) each break follower_rx, the bandwidth, the common-mode margin or the CMFF's headroom (doc/records/distortion-1.md to -3.md); listed in signoff/pending with its figures
+   * - Start-up: XP and XN below VSS when EN rises
+     - medium
+     - no junction forward-biased while the IP starts: XP, XN, ZP and ZN within -0.1 V and VDD + 0.1 V from EN rising until settled, every corner
+     - startup (startup_xp_min, startup_xp_max, startup_xn_min, startup_xn_max, startup_zp_min, startup_zp_max, startup_zn_min, startup_zn_max)
+     - handled: a clamp a side in z_mirror (design notes, z_mirror: XP and XN below VSS when EN rises); X at -0.007 V least, -0.102 V before (tt, -40 C), Z at +0.002 V least, every node at least 0.21 V under VDD, every corner and temperature (``signoff sim signoff/shoal-trim.toml startup --corner C --samples 0``)
 
 Second review of the plan
 -------------------------
@@ -136,7 +201,7 @@ with what the shortest run showed.
   it, and the user's wiring to Rx adds capacitance at XP/XN. It held for the plan: the first cut
   of the follower, compensated for its differential loop, had -6 to -14 deg of common-mode phase
   margin (bench follower_loop, tt). The follower's X-sense gates are now ports of their own (XSP/XSN,
-  joined to XP/XN in fdccii_core), and the bench
+  since 74cffd8 the IP's sense pins, joined to XP/XN at Rx's terminals), and the bench
   follower_loop reads both loops over 0, 0.5 and 1 pF of wiring on each of XP and XN, at every
   corner and -40, 27 and 85 C, breaking the loops between those ports; the locked rows
   follower_loop_cm and follower_loop_dm ask for 55 deg.

@@ -139,6 +139,9 @@ set cascode_bottom 13.0
 set row_b_bottom 22.0
 set row_a_bottom 28.8
 set substrate_ring {-29.34 0.0 29.34 19.6}
+# start-up clamps beyond the cascode row's end dummy (u 20.22); a via1 in the VBN plate's end
+set clamp_u 22.6
+set clamp_vbn_u 20.3
 set well_ring {-31.82 20.6 31.82 35.3}
 
 # track offsets from each row's bottom
@@ -238,6 +241,31 @@ foreach side {P N} {
     }
     label_at X$side metal3 [expr {$sign * 2.0}] [expr {$row_b_bottom + 3.0}]
     label_at Z$side metal3 [expr {$sign * 3.5}] [expr {$row_b_bottom + 3.0}]
+
+    # X start-up clamp: X on the inner stripe from the X track, VDD on the outer one up to the well
+    # ring, its gate by metal3 from the sink row's VBN plate; stripes half a pitch (L 2 + 0.29)
+    # either side of the gate
+    set inner [expr {$clamp_u - 1.145}]
+    set outer [expr {$clamp_u + 1.145}]
+    set x_track [expr {$cascode_bottom + [dict get $cascode_tracks X%]}]
+    set gate_y [expr {$cascode_bottom - 0.6}]
+    set vbn_y [expr {$sink_bottom - 0.6}]
+    device MCL$side nfet_01v8 [expr {$sign * $clamp_u}] [expr {$cascode_bottom + 2.0}] 4 2 1
+    # the X track, which ends at the dummy, carried on to the inner stripe
+    paint_area metal2 [expr {$sign * 19.5}] [expr {$x_track - 0.2}] [expr {$sign * ($inner + 0.2)}] [expr {$x_track + 0.2}]
+    via via1 [expr {$sign * $inner}] $x_track 0.26
+    paint_area metal2 [expr {$sign * ($outer - 0.2)}] [expr {$x_track - 0.2}] [expr {$sign * ($outer + 0.2)}] [expr {[lindex $well_ring 1] + 0.2}]
+    via via1 [expr {$sign * $outer}] $x_track 0.26
+    via via1 [expr {$sign * $outer}] [lindex $well_ring 1] 0.26
+    paint_area metal1 [expr {$sign * ($clamp_u - 0.98)}] [expr {$cascode_bottom - 1.09}] [expr {$sign * ($clamp_u + 0.98)}] [expr {$cascode_bottom - 0.16}]
+    foreach {u y} [list $clamp_u $gate_y $clamp_vbn_u $vbn_y] {
+        paint_area metal2 [expr {$sign * $u - 0.3}] [expr {$y - 0.3}] [expr {$sign * $u + 0.3}] [expr {$y + 0.3}]
+        via via1 [expr {$sign * $u}] $y 0.26
+    }
+    paint_area metal3 [expr {$sign * ($clamp_vbn_u - 0.3)}] [expr {$vbn_y - 0.3}] [expr {$sign * ($clamp_vbn_u + 0.3)}] [expr {$gate_y + 0.3}]
+    paint_area metal3 [expr {$sign * ($clamp_vbn_u - 0.3)}] [expr {$gate_y - 0.3}] [expr {$sign * ($clamp_u + 0.3)}] [expr {$gate_y + 0.3}]
+    via via2 [expr {$sign * $clamp_vbn_u}] $vbn_y 0.3
+    via via2 [expr {$sign * $clamp_u}] $gate_y 0.3
 }
 
 # ---- nets shared by both sides ----

@@ -8,6 +8,7 @@ namespace eval datasheet {
     variable rows {
         gain              "Differential gain (Rz/Rx = 10), 100 Hz to 100 kHz, 20 mV peak"
         gain_mismatch     "Differential gain over mismatch"
+        gain_force50      "Gain change with 50 Ohm in each force line, sense at Rx"
         bandwidth         "-3 dB bandwidth, 2 pF on each Z"
         cmrr              "DC CMRR, input common mode 0.8 to 1.0 V"
         offset_before     "Input-referred offset before calibration (code 100000, at the first strobe)"
@@ -19,9 +20,13 @@ namespace eval datasheet {
         cmfb_pm           "CMFB loop phase margin"
         follower_loop_cm  "Follower common-mode loop phase margin"
         follower_loop_dm  "Follower differential loop phase margin"
+        follower_loop_cm_force50 "Follower common-mode loop phase margin, 50 Ohm in each force line"
+        follower_loop_dm_force50 "Follower differential loop phase margin, 50 Ohm in each force line"
         dac_range         "Trim range, input-referred (+-)"
         dac_step          "Trim step, input-referred"
         noise             "Input noise density at 10 kHz (.noise estimate)"
+        distortion_hd2    "Second harmonic, 20 mV peak differential at 10 kHz, at the nulling code"
+        distortion_hd3    "Third harmonic, 20 mV peak differential at 10 kHz, at the nulling code"
     }
 }
 

@@ -101,7 +101,7 @@ EIP inps 0 vol='v(cm)+v(vd)/2'
 EIN inns 0 vol='v(cm)-v(vd)/2'
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn zpo zno ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xa vdd 0 inp inn xp xn xpr xn zpo zno ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 VAX xp xpr 0
 VAZP zpo zp 0
 VAZN zno zn 0
@@ -182,7 +182,8 @@ let rx = 0.02/(-i(vrxp)[0])
 let rz = 0.2/(-i(vrzp)[0])
 let rx_ohm = rx
 let rz_rx = rz/rx
-let unit = ixp[3]/63
+* the model's unit is that of the lower 31; the MSB group is 32 + DNL_MSB of them
+let unit = ixp[1]/31
 let iunit_ua = unit*1e6
 let dnl_msb = (ixp[2]-ixp[1])/unit - 1
 let ihalf_ua = ixn[4]*1e6
@@ -231,7 +232,7 @@ VIP inps 0 dc 0.9 sin(0.9 10m 1k)
 VIN inns 0 dc 0.9 sin(0.9 -10m 1k)
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp shoal_analog
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
@@ -277,7 +278,8 @@ proc model_check::main {} {
                          RX_OHM dac IUNIT_UA dac DNL_MSB dac IHALF_UA dac VOS_LATCH_MV latch} {
         dict set parameters $name [dict get [set $from] [string tolower $name]]
     }
-    set model [model $dir $parameters {gain_model_db offset_after_cal_model_mv trim_model}]
+    set model [model $dir $parameters {gain_model_db offset_after_cal_model_mv trim_model
+                                       model_trim_range_mv model_trim_step_mv}]
 
     dict for {name value} $parameters {
         puts "[string tolower $name] = $value"
@@ -289,6 +291,8 @@ proc model_check::main {} {
     puts "gain_err_db = [expr {$gain_model - $gain_transistors}]"
     puts "offset_after_cal_model_mv = [dict get $model offset_after_cal_model_mv]"
     puts "trim_model = [dict get $model trim_model]"
+    puts "model_trim_range_mv = [dict get $model model_trim_range_mv]"
+    puts "model_trim_step_mv = [dict get $model model_trim_step_mv]"
     puts "offset_pretrim_transistors_mv = [dict get $core vos_pre_mv]"
 }
 

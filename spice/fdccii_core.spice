@@ -1,6 +1,5 @@
 * fdccii_core: the follower and the X and Z stages (the drawn core)
-.subckt fdccii_core VDD VSS INP INN CAL CALB XP XN ZP ZN VCTL VBN VBNC VBPC EN
-* X-sense gates joined to X here, so that a bench can break the loops between ports
-XF VDD VSS INP INN CAL CALB XP XN XP XN GXP GXN VBN VBNC VBPC EN fdccii_follower
+.subckt fdccii_core VDD VSS INP INN CAL CALB XP XN XSP XSN ZP ZN VCTL VBN VBNC VBPC EN
+XF VDD VSS INP INN CAL CALB XP XN XSP XSN GXP GXN VBN VBNC VBPC EN fdccii_follower
 XZ VDD VSS GXP GXN XP XN ZP ZN VCTL VBN VBNC VBPC z_mirror
 .ends fdccii_core

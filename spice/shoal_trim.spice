@@ -1,6 +1,6 @@
 * shoal_trim: the IP, shoal_analog with the logic sar_trim
-.subckt shoal_trim VDD VSS INP INN XP XN ZP ZN IBIAS CLK EN DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xana VDD VSS INP INN XP XN ZP ZN IBIAS EN CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LCLK COMP shoal_analog
+.subckt shoal_trim VDD VSS INP INN XP XN XSP XSN ZP ZN IBIAS CLK EN DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xana VDD VSS INP INN XP XN XSP XSN ZP ZN IBIAS EN CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 LCLK COMP VCTL VCTL shoal_analog
 * CLK comes from the microcontroller with edges of a few ns, and the kit's Liberty caps a clock
 * pin's transition at 1.5 ns: a clock buffer gives the logic its own sharp edge.
 xclkbuf CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4

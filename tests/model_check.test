@@ -34,4 +34,35 @@ test model-1 {the model's gain is its equation's, and one calibration ends where
     removeDirectory model_check_test
 } -result {20.0000 0.1000 26}
 
+# The same 0.5 mV step: range 31.5 steps a side. DNL_MSB of +1 makes the step from 011111 to
+# 100000 two steps and the span 64; -0.5 leaves the ordinary step the largest.
+test model-2 {the model's trim range and largest step, with the MSB step large and small} -setup {
+    set dir [makeDirectory model_check_test]
+} -body {
+    set out {}
+    foreach dnl {1.0 -0.5} {
+        set figures [model_check::model $dir [list FOL_RATIO 1.0 COPY_RATIO 1.0 RZ_RX 10.0 \
+            RX_OHM 2000.0 IUNIT_UA 0.25 DNL_MSB $dnl IHALF_UA 0.25 VOS_PRE_MV 3.1 \
+            VOS_LATCH_MV 0.0 CMRR_DB 120.0 VCM_REF 0.9] {model_trim_range_mv model_trim_step_mv}]
+        lappend out [format %.4f [dict get $figures model_trim_range_mv]] \
+            [format %.4f [dict get $figures model_trim_step_mv]]
+    }
+    set out
+} -cleanup {
+    removeDirectory model_check_test
+} -result {16.0000 1.0000 15.6250 0.5000}
+
+# Half the follower ratio doubles the input-referred trim.
+test model-3 {the trim figures are referred to the input through the follower} -setup {
+    set dir [makeDirectory model_check_test]
+} -body {
+    set figures [model_check::model $dir {FOL_RATIO 0.5 COPY_RATIO 1.0 RZ_RX 10.0 RX_OHM 2000.0
+        IUNIT_UA 0.25 DNL_MSB 0.0 IHALF_UA 0.25 VOS_PRE_MV 0.0 VOS_LATCH_MV 0.0 CMRR_DB 120.0
+        VCM_REF 0.9} {model_trim_range_mv model_trim_step_mv}]
+    list [format %.4f [dict get $figures model_trim_range_mv]] \
+        [format %.4f [dict get $figures model_trim_step_mv]]
+} -cleanup {
+    removeDirectory model_check_test
+} -result {31.5000 1.0000}
+
 cleanupTests

@@ -8,7 +8,8 @@ T {z_mirror: the class-A X output stages of the FDCCII and their copies into ZP/
 X stage and its Z copy are drawn as a cross-quad. MXP/MXN (gates GXP/GXN from the follower) drive XP/XN; MZP/MZN are
 the same devices again under the same std-Vt cascode at VBPC, so the copy sees the X stage Vds. The fixed sinks at VBN
 (cascoded at VBNC) remove the X-branch common mode, 40 uA + the DAC 9.15 uA less the 5 uA that VCTL sets, and a
-control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. Nothing resistive loads Z but Rz.} -600 -900 0 0 0.30 0.30 {}
+control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. Nothing resistive loads Z but Rz.
+MCLP/MCLN, followers from VDD at VBN, hold XP/XN off VSS while EN rises.} -600 -900 0 0 0.30 0.30 {}
 C {iopin.sym} -560 -800 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -560 -780 0 0 {name=p_VSS lab=VSS}
 C {ipin.sym} -560 -760 0 0 {name=p_GXP lab=GXP}
@@ -159,3 +160,15 @@ C {lab_pin.sym} 1020 640 0 0 {name=l208 lab=VBNC}
 C {lab_pin.sym} 1060 670 0 0 {name=l209 lab=NXN}
 C {lab_pin.sym} 1060 640 0 0 {name=l210 lab=VSS}
 T {MSNC: as MSPC} 1080 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MCLP L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 450 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} 1280 480 0 0 {name=l212 lab=VBN}
+C {lab_pin.sym} 1320 510 0 0 {name=l213 lab=XP}
+C {lab_pin.sym} 1320 480 0 0 {name=l214 lab=VSS}
+T {MCLP: start-up clamp: when EN rises, GX falls through the X stage's dead zone and the Miller capacitor pulls the undriven X below VSS; this follower from VDD sources into X while X is below VBN less a threshold. W/L of the VBN diode: IBIAS at X = 0, several times the Miller current; body effect keeps it off (fA) with X at 0.77 V or above} 1340 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MCLN L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 610 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 1280 640 0 0 {name=l216 lab=VBN}
+C {lab_pin.sym} 1320 670 0 0 {name=l217 lab=XN}
+C {lab_pin.sym} 1320 640 0 0 {name=l218 lab=VSS}
+T {MCLN: as MCLP} 1340 680 0 0 0.15 0.15 {}

@@ -19,39 +19,78 @@ the IP is enabled.
  bias_gen (IBIAS, EN) ─► every bias; EN low turns every branch off
 ```
 
+## Ports
+
+shoal_trim, the IP (spice/shoal_trim.spice):
+
+| Port | Direction | What it is |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, and ground |
+| INP, INN | input | differential input, common mode 0.8 to 1.0 V |
+| XP, XN | analog, force | the X stages' outputs, wired to Rx's terminals in gain_res |
+| XSP, XSN | input, sense | the follower's X sense inputs, each joined to its force line at Rx's own terminal |
+| ZP, ZN | output | the Z outputs, into Rz in gain_res; the output is V(ZP) - V(ZN) |
+| IBIAS | input | 10 uA bias current from a source at VDD |
+| CLK | input | 2 MHz calibration clock |
+| EN | input | enable and reset, active high, low while VDD ramps |
+| DONE | output | high when the output is calibrated and valid |
+| TRIM5 to TRIM0 | output | the trim code in use |
+
+The user places gain_res beside the IP, with Rx between XP and XN and Rz between ZP and ZN, and
+joins XSP to XP and XSN to XN at Rx's own terminals. The follower regulates the sense points, so
+the force lines from the IP to Rx may carry wire resistance without adding to Rx, and no current
+flows in the sense lines, which are routed beside their force lines. The benches join sense and
+force at gain_res's terminals. With 50 Ohm in each force line and the sense pins still joined at
+Rx, the gain moves by 0.0001 to 0.0003 dB at every corner, temperature and input common mode
+(row gain_force50, limit +-0.02 dB), and the follower's loop margins stay at 60.4 deg or more in
+common mode and 79.9 deg or more differentially. These figures are from `signoff sim
+signoff/shoal-trim.toml gain --corner C --samples 0` and the same for follower_loop, C = tt, ss
+and ff, on commit 078a27b with the core extracted and no mismatch.
+
+shoal_analog (spice/shoal_analog.spice), on which the DC, AC and noise benches run, has the same
+analog ports (VDD, VSS, INP, INN, XP, XN, XSP, XSN, ZP, ZN, IBIAS, EN), the logic's signals CAL,
+D5 to D0, LCLK and COMP as ports, and both ends of the CMFB loop: VCTL, which cmfb_amp drives,
+and VCTLZ, the core's control input. shoal_trim joins VCTL to VCTLZ, and so does every bench
+but cmfb_loop, which breaks the loop there.
+
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test, in `bash .ci/run` on a clean clone of d2fc87c) of 2026-12-24: fdccii_follower and z_mirror simulated as their extracted layouts (Magic, finger sets merged) in every bench, the other cells as schematics (signoff's Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
+From `signoff run signoff/shoal-trim.toml` (make test, in `bash .ci/run` on a clean clone of 09fe8cc) of 2026-12-25: fdccii_follower and z_mirror simulated as their extracted layouts (Magic, finger sets merged) in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Differential gain, 100 Hz to 100 kHz, 20 mV peak differential input, extracted core | at least 19.5, at most 20.5 | 19.917 | dB | ss temp=-40 vcm=0.8 | 19.917 | 19.958 | met on the schematic |
-| -3 dB differential bandwidth with 2 pF on each Z output, extracted core | at least 4 | 4.358 | MHz | ss temp=85 vcm=0.8 | 4.358 | 6.0435 | met on the schematic |
-| DC CMRR over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 60 | 67.506 | dB | ss sample 5 | 67.506 | 79.631 | met on the schematic |
-| Input-referred offset after start-up calibration, whole circuit, each of 10 seeds | at least -1.5, at most 1.5 | 0.38154 | mV | ss sample 6 | -0.24111 | 0.38154 | met on the schematic |
+| -3 dB differential bandwidth with 2 pF on each Z output, extracted core | at least 4 | 4.5683 | MHz | ss temp=85 vcm=0.8 | 4.5683 | 6.299 | met on the schematic |
+| DC CMRR over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 60 | 67.513 | dB | ss sample 5 | 67.513 | 79.584 | met on the schematic |
+| Input-referred offset after start-up calibration, whole circuit, each of 10 seeds | at least -1.5, at most 1.5 | -0.38458 | mV | ss sample 9 | -0.38458 | 0.3173 | met on the schematic |
 | Clock cycles of 2 MHz from enable to calibration complete, whole circuit | at most 40 | 17.307 | cycles | ss sample 7 | 17.306 | 17.307 | met on the schematic |
-| CMFB loop phase margin with 2 pF on each Z output | at least 55 | 82.183 | deg | ff temp=85 | 82.183 | 86.09 | met on the schematic |
+| CMFB loop phase margin with 2 pF on each Z output | at least 55 | 82.102 | deg | ff temp=85 | 82.102 | 86.067 | met on the schematic |
 | Supply power at typical, 1.8 V and 27 C, calibrated and running | at most 0.72 | 0.51753 | mW | tt | 0.51753 | 0.51753 | met on the schematic |
-| Whole circuit at typical: input-referred offset after start-up calibration, each of 10 seeds | at least -1.5, at most 1.5 | 0.25653 | mV | tt sample 3 | -0.21031 | 0.25653 | met on the schematic |
-| Phase margin of the follower's common-mode loop at XP/XN, wiring 0 to 1 pF a side | at least 55 | 60.443 | deg | ff temp=85 | 60.443 | 81.611 | met on the schematic |
-| Phase margin of the follower's differential loop, wiring 0 to 1 pF a side | at least 55 | 80.684 | deg | ss temp=-40 | 80.684 | 87.043 | met on the schematic |
-| Time from EN rising, after a VDD ramp with EN low, until XP, XN, ZP and ZN are each within 2 mV of their final values | at most 4 | 2.8262 | us | ss temp=27 | 2.2885 | 2.8262 | met on the schematic |
-| Differential gain of the real-number model against the transistors' at the same corner | at least -0.3, at most 0.3 | 0.035646 | dB | ss | 0.018761 | 0.035646 | met on the schematic |
+| Whole circuit at typical: input-referred offset after start-up calibration, each of 10 seeds | at least -1.5, at most 1.5 | 0.3173 | mV | tt sample 7 | -0.30437 | 0.3173 | met on the schematic |
+| Phase margin of the follower's common-mode loop at XP/XN, wiring 0 to 1 pF a side | at least 55 | 64.327 | deg | ff temp=85 | 64.327 | 82.974 | met on the schematic |
+| Phase margin of the follower's differential loop, wiring 0 to 1 pF a side | at least 55 | 81.647 | deg | ss temp=-40 | 81.647 | 87.439 | met on the schematic |
+| Time from EN rising, after a VDD ramp with EN low, until XP, XN, ZP and ZN are each within 2 mV of their final values | at most 4 | 2.8286 | us | ss temp=27 | 2.2905 | 2.8286 | met on the schematic |
+| Differential gain of the real-number model against the transistors' at the same corner | at least -0.3, at most 0.3 | 0.035646 | dB | ss | 0.018764 | 0.035646 | met on the schematic |
 | Failures of the self-checking logic bench, RTL and gate netlist, with a reset test that fails on any unknown output | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 47.457 | ns | tt | 47.457 | 47.457 | met |
 | Worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 | 0.107 | ns | tt | 0.107 | 0.107 | met |
 | Detailed-routing DRC and antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.703 | nV/rtHz | ss | 65.805 | 71.703 | missed on the schematic (stretch) |
-| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.506 | dB | ss sample 5 | 67.506 | 79.631 | missed on the schematic (stretch) |
-| Differential gain, 100 Hz to 100 kHz, each of 20 mismatch samples (the specification's gain limits) | at least 19.5, at most 20.5 | 19.844 | dB | ff sample 13 | 19.844 | 20.05 | met on the schematic |
-| Differential gain at 1 kHz, sigma over 20 mismatch samples, relative to the mean | at most 0.01 | 0.0071067 |  | ss, sigma/mean of 20 samples | 0.0054388 | 0.0071067 | met on the schematic (stretch) |
+| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.513 | dB | ss sample 5 | 67.513 | 79.584 | missed on the schematic (stretch) |
+| Differential gain, 100 Hz to 100 kHz, each of 20 mismatch samples (the specification's gain limits) | at least 19.5, at most 20.5 | 19.84 | dB | ss sample 13 | 19.84 | 20.058 | met on the schematic |
+| Differential gain at 1 kHz, sigma over 20 mismatch samples, relative to the mean | at most 0.01 | 0.0073297 |  | ss, sigma/mean of 20 samples | 0.0056135 | 0.0073297 | met on the schematic (stretch) |
+| Gain with 50 Ohm in each force line and the sense pins at Rx, less the gain without, 100 Hz to 100 kHz, in the same run (the architecture, X sense) | at least -0.02, at most 0.02 | 0.00027055 | dB | ss force50=1 temp=85 vcm=1.0 | 0.00011737 | 0.00027055 | met on the schematic |
 | Clock cycles from EN to DONE, whole circuit: the sequence's 17.3 within a quarter cycle, each of 10 samples | at least 17.05, at most 17.55 | 17.307 | cycles | ss sample 7 | 17.306 | 17.307 | met on the schematic |
-| X intrinsic resistance at the least branch current (the architecture, Budgets, gain) | at most 15 | 13.204 | Ohm | ff temp=85 | 3.7937 | 13.204 | met on the schematic |
-| Least X-branch current at +-30 mV with the DAC's current all on one side (design review R8) | at least 4 | 22.099 | uA | ff temp=-40 | 22.099 | 28.465 | met on the schematic |
+| X intrinsic resistance at the least branch current (the architecture, Budgets, gain) | at most 15 | 13.203 | Ohm | ff temp=85 | 3.7937 | 13.203 | met on the schematic |
+| Least X-branch current at +-30 mV with the DAC's current all on one side (design review R8) | at least 4 | 22.099 | uA | ff temp=-40 | 22.099 | 28.466 | met on the schematic |
 | Input TG on-resistance at CM 0.8, 0.9 and 1.0 V (design review R7) | at most 5 | 1.1645 | kOhm | ss temp=-40 | 0.11218 | 1.1645 | met on the schematic |
-| X-to-Z copy error (the architecture, Budgets, gain; design review R9) | at least -1, at most 1 | -0.15945 | % | ss temp=-40 | -0.15945 | 0.022127 | met on the schematic |
-| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.6932 | % | ss, 3sigma of 20 samples | -1.6703 | 1.6932 | missed on the schematic |
+| Phase margin of the follower's common-mode loop with 50 Ohm in each force line, wiring 0 to 1 pF a side at Rx or at the X pins (the locked follower_loop_cm's limit) | at least 55 | 64.256 | deg | ff temp=85 | 64.256 | 82.911 | met on the schematic |
+| Phase margin of the follower's differential loop with 50 Ohm in each force line, wiring 0 to 1 pF a side at Rx or at the X pins (the locked follower_loop_dm's limit) | at least 55 | 80.824 | deg | ss temp=-40 | 80.824 | 87.202 | met on the schematic |
+| X-to-Z copy error (the architecture, Budgets, gain; design review R9) | at least -1, at most 1 | -0.15945 | % | ss temp=-40 | -0.15945 | 0.022136 | met on the schematic |
+| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.7052 | % | ss, 3sigma of 20 samples | -1.6778 | 1.7052 | missed on the schematic |
+| Second harmonic of ZP - ZN at 20 mV peak differential, 10 kHz, CAL = 0 at the nulling code, each of 10 samples (the architecture, Budgets, linear input range) | at most -60 | -45.406 | dB | ss sample 7 | -85.983 | -45.406 | missed on the schematic |
+| Third harmonic of ZP - ZN, as distortion_hd2 | at most -60 | -75.724 | dB | ff sample 5 | -92.609 | -75.724 | met on the schematic |
 | Z output resistance (the architecture, Budgets, gain; design review R9, R11) | at least 2 | 2.8136 | MOhm | ss temp=-40 | 2.8136 | 4.7533 | met on the schematic |
 | Trim range, input-referred, +- (the architecture, Budgets, offset and trim) | at least 15 | 15.431 | mV | ff temp=-40 | 15.431 | 19.894 | met on the schematic |
 | Trim step, input-referred (the architecture, Budgets, offset and trim) | at most 0.66 | 0.63155 | mV | ss temp=85 | 0.48986 | 0.63155 | met on the schematic |
@@ -60,18 +99,28 @@ From `signoff run signoff/shoal-trim.toml` (make test, in `bash .ci/run` on a cl
 | A set bit sinks from XP (the architecture, Sign rule; design review R2) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Shift of the half-step cell while CAL = 1, in code steps (design review R3) | at least 0.45, at most 0.55 | 0.50396 | step | ff temp=85 | 0.50291 | 0.50396 | met on the schematic |
 | DAC output resistance per side, X at 0.8 to 1.0 V (the architecture, Budgets, CMRR) | at least 20 | 65.336 | MOhm | ff temp=85 | 65.336 | 137.26 | met on the schematic |
+| Trim range of the real-number model, input-referred, +-, half the span of codes 000000 to 111111 (the architecture, Budgets, offset and trim) | at least 15 | 15.523 | mV | ff temp=-40 | 15.523 | 20.009 | met on the schematic |
+| Largest step between adjacent codes of the real-number model, input-referred (the architecture, Budgets, offset and trim) | at most 0.66 | 0.63568 | mV | ss temp=85 | 0.49294 | 0.63568 | met on the schematic |
 | Rz/Rx over 20 mismatch samples, 3 sigma about the mean (the architecture, Budgets, gain: 0.3 %) | at most 0.3 | 0.15911 | % | ss, 3sigma of 20 samples | -0.18193 | 0.15911 | met on the schematic |
 | StrongARM latch offset sigma at its inputs, 20 mismatch samples (the architecture, Budgets, offset and trim) | at most 0.8 | 0.68872 | mV | ff, sigma of 20 samples | 0.66708 | 0.68872 | met on the schematic |
 | Latch decision time at 1 mV input (within the 250 ns strobe) | at most 25 | 8.966 | ns | ss temp=85 | 3.1563 | 8.966 | met on the schematic |
-| Z common mode against VDD/2 with the loop closed (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 8.0854 | mV | ss temp=-40 | 0.41735 | 8.0854 | met on the schematic |
-| CMFB loop gain at 1 kHz (the architecture, Budgets, CMFB loop: at least 40 dB) | at least 40 | 41.902 | dB | ss temp=-40 | 41.902 | 47.104 | met on the schematic |
+| Z common mode against VDD/2 with the loop closed (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 8.0854 | mV | ss temp=-40 | 0.41786 | 8.0854 | met on the schematic |
+| CMFB loop gain at 1 kHz (the architecture, Budgets, CMFB loop: at least 40 dB) | at least 40 | 41.903 | dB | ss temp=-40 | 41.903 | 47.105 | met on the schematic |
 | Z common mode at which the cmfb_amp gives its nominal VCTL current, against VDD/2 (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 7.8456 | mV | ss temp=85 | -5.6454 | 7.8456 | met on the schematic |
-| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.8749 | us | tt temp=27 | 0.70293 | 1.8749 | met on the schematic |
-| VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.85543 | uA | ff | 0.40462 | 0.85543 | met on the schematic |
-| VDD current with EN low again after an EN pulse with the clock stopped | at most 1 | 0.28849 | uA | ff | 0.01401 | 0.28849 | met on the schematic |
+| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.8784 | us | tt temp=27 | 1.0981 | 1.8784 | met on the schematic |
+| Least XP from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | -0.0068207 | V | tt temp=85 | -0.0068207 | 0.69933 | met on the schematic |
+| Greatest XP less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.40334 | V | ff temp=85 | -0.74518 | -0.40334 | met on the schematic |
+| Least XN from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | -0.0067455 | V | tt temp=85 | -0.0067455 | 0.69933 | met on the schematic |
+| Greatest XN less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.40336 | V | ff temp=85 | -0.74518 | -0.40336 | met on the schematic |
+| Least ZP from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | 0.0025088 | V | ff temp=-40 | 0.0025088 | 0.9957 | met on the schematic |
+| Greatest ZP less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.21276 | V | ss temp=-40 | -0.50378 | -0.21276 | met on the schematic |
+| Least ZN from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | 0.0025023 | V | ff temp=-40 | 0.0025023 | 0.99575 | met on the schematic |
+| Greatest ZN less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.21272 | V | ss temp=-40 | -0.50372 | -0.21272 | met on the schematic |
+| VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.85356 | uA | ff | 0.40305 | 0.85356 | met on the schematic |
+| VDD current with EN low again after an EN pulse with the clock stopped | at most 1 | 0.28463 | uA | ff | 0.012034 | 0.28463 | met on the schematic |
 | IBIAS pin with EN low and the bench's 10 uA still forced (design review R5) | at most 0.2 | 0.010867 | V | ff | 0.0085375 | 0.010867 | met on the schematic |
-| DONE stays low while VDD ramps with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 0.00078126 | V | ff | 0.00018609 | 0.00078126 | met on the schematic |
-| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 0.0001104 | V | tt | 0.00010459 | 0.0001104 | met on the schematic |
+| DONE stays low while VDD ramps with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 0.00078126 | V | ff | 0.00019385 | 0.00078126 | met on the schematic |
+| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 0.0001104 | V | tt | 0.00010458 | 0.0001104 | met on the schematic |
 | The synthesised logic at transistor level gives the expected code and cycle count for one known vector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Cells of the routed logic's GDS (Magic's extraction) that Netgen finds unlike its routed gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failures of the self-checking logic bench on the routed gate netlist (6_final.v) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -80,8 +129,9 @@ From `signoff run signoff/shoal-trim.toml` (make test, in `bash .ci/run` on a cl
 ## Datasheet
 
 doc/datasheet.md gives the pins, operating conditions, electrical characteristics (min, typical
-and max over the corners, each row with the run and the netlist that made it), what is not met,
-the calibration sequence and the main curves. `make datasheet` writes its tables from the last
+and max over the corners, each row with the run and the netlist that made it), what is not met
+(as signoff/pending lists it), the calibration sequence, the main curves, how to wire Rx's force
+and sense lines, and an application note on the trim range and step over the resistor spread. `make datasheet` writes its tables from the last
 `make test` (build/signoff/shoal-trim/spec; `SPEC=` names another run's spec folder) with
 scripts/datasheet_table.tcl. `make plots` redraws doc/*.png: the drawn cells through KLayout's
 Python module (`PYTHON_EXE`), and the curves through scripts/plot_curves.py: gain against
@@ -107,7 +157,12 @@ cells as schematics, and says so. Other targets, each saying where its figures c
 - `make cal SEED=7`: the calibration at tt on mismatch draw 7 (offset before and after, code,
   cycles), on transistors.
 - `make model-check CORNER=ss`: the real-number model (model/shoal_trim_model.sv) with its
-  parameters measured on the blocks at the corner, against the transistors' gain.
+  parameters measured on the blocks at the corner, against the transistors' gain, with the
+  model's own trim range and largest step.
+- `make distortion-ip CORNER=tt SEED=7`: the whole IP after its own calibration, then 20 mV
+  peak differential at 10 kHz: the code found and the second and third harmonics, for the first
+  two samples of mismatch draw 7 (results kept in doc/records/distortion_ip.md). The distortion
+  rows themselves come from bench distortion on shoal_analog, in `make test`.
 - `make cal-stats`: the model calibrated over 1000 mismatch draws at each corner (offset before
   and after, as percentiles).
 - `make flow`: the logic through the kit's stock OpenROAD flow (flow/), with slack at the slow and
@@ -151,5 +206,5 @@ every miss is on the pending list, `signoff/pending`, which CI prints with each 
               calibration statistics; plot_layout.py for doc/*.png
     tests/    tcltest cases, the logic bench and its cases (tests/cases/), planted faults
     signoff/  configurations, locked limits, pending list
-    doc/      datasheet, design_review.rst (review table), design-notes.md, records of rows out
-              of reach, pictures
+    doc/      datasheet, design_review.rst (review table), design-notes.md (the design and its
+              failures), records/ (the runs, one file a subject), pictures

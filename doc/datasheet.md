@@ -26,7 +26,8 @@ by `make plots` in KLayout's colours. The other cells are schematics.*
 | VDD | supply | analog and logic supply | 1.62 to 1.98 V |
 | VSS | supply | ground | 0 V |
 | INP, INN | input | differential input, through the input transmission gates | common mode 0.8 to 1.0 V; +-30 mV differential at most |
-| XP, XN | analog | the X terminals; Rx between them | at the input common mode; nothing but Rx and at most 1 pF of wiring a side |
+| XP, XN | analog | the X force terminals: the X stages' outputs, wired to Rx's terminals | at the input common mode; nothing but Rx and at most 1 pF of wiring a side; the force line may carry wire resistance (50 Ohm a side characterised) |
+| XSP, XSN | input | the X sense inputs of the follower, each joined to its force line at Rx's own terminal | MOS gates: no current flows in the sense lines |
 | ZP, ZN | output | the Z outputs, currents into Rz; the output is V(ZP) - V(ZN) | VDD/2 common mode, +-150 mV a side at +-30 mV input; undriven with EN low |
 | IBIAS | input | bias current, sunk by a diode-connected NMOS | 10 uA from a source at VDD; pulled to VSS with EN low |
 | CLK | input | calibration clock | VDD logic, 2 MHz, 50 % duty |
@@ -63,26 +64,31 @@ layouts. signoff's Status says "on the schematic" whenever any cell of a bench i
 `make datasheet` writes this table from the last `make test`.
 
 <!-- characteristics:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work tree at commit d2fc87c, corners tt, ss and ff on signoff's fixed seeds.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 09fe8cc, corners tt, ss and ff on signoff's fixed seeds.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Differential gain (Rz/Rx = 10), 100 Hz to 100 kHz, 20 mV peak | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 19.92 | 19.94 | 19.96 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
-| Differential gain over mismatch | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 19.84 | 19.94 | 20.05 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
-| -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.358 | 5.068 | 6.044 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
-| DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 67.51 | 75.67 | 79.63 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
-| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.13 | 0.5023 | 9.157 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
-| Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.2411 | -0.02884 | 0.3815 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| Differential gain over mismatch | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 19.84 | 19.92 | 20.06 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
+| Gain change with 50 Ohm in each force line, sense at Rx | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 0.0001174 | 0.0001318 | 0.0002705 | dB | at least -0.02, at most 0.02 | extracted core, other cells schematic | met on the schematic |
+| -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.568 | 5.3 | 6.299 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
+| DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 67.51 | 75.67 | 79.58 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
+| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.03 | 0.4639 | 8.575 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
+| Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.3846 | 0.01973 | 0.3173 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 17.31 | 17.31 | 17.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | Supply power, calibrated, CLK running | tt | 0.5175 | 0.5175 | 0.5175 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
-| VDD current with EN low | tt, ss, ff | 0.4046 | 0.4906 | 0.8554 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
-| EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.289 | 2.538 | 2.826 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
-| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.18 | 83.64 | 86.09 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 60.44 | 72.94 | 81.61 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 80.68 | 84.86 | 87.04 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| VDD current with EN low | tt, ss, ff | 0.4031 | 0.4868 | 0.8536 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
+| EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.291 | 2.539 | 2.829 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
+| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.1 | 83.58 | 86.07 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 64.33 | 75.16 | 82.97 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 81.65 | 85.55 | 87.44 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower common-mode loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 64.26 | 75.09 | 82.91 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower differential loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 80.82 | 85.11 | 87.2 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Trim range, input-referred (+-) | tt, ss, ff; -40, 27, 85 C | 15.43 | 17.71 | 19.89 | mV | at least 15 | schematic | met on the schematic |
 | Trim step, input-referred | tt, ss, ff; -40, 27, 85 C | 0.4899 | 0.5622 | 0.6315 | mV | at most 0.66 | schematic | met on the schematic |
-| Input noise density at 10 kHz (.noise estimate) | tt, ss, ff | 65.8 | 67.35 | 71.7 | nV/rtHz | at most 40 | extracted core, other cells schematic | missed on the schematic (stretch) |
+| Input noise density at 10 kHz (.noise estimate) | tt, ss, ff | 65.81 | 67.35 | 71.7 | nV/rtHz | at most 40 | extracted core, other cells schematic | missed on the schematic (stretch) |
+| Second harmonic, 20 mV peak differential at 10 kHz, at the nulling code | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -85.98 | -57.45 | -45.41 | dB | at most -60 | extracted core, other cells schematic | missed on the schematic |
+| Third harmonic, 20 mV peak differential at 10 kHz, at the nulling code | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -92.61 | -83.94 | -75.72 | dB | at most -60 | extracted core, other cells schematic | met on the schematic |
 
 <!-- characteristics:end -->
 
@@ -98,35 +104,31 @@ AC magnitude that bench/bandwidth.sp writes; the picture's footer names the comm
 These rows of the same run are missed or have no figure. A stretch row gates nothing.
 
 <!-- unmet:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-24 in a work tree at commit d2fc87c.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 09fe8cc.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.703 | nV/rtHz | ss | missed on the schematic (stretch) |
-| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.506 | dB | ss sample 5 | missed on the schematic (stretch) |
-| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.6932 | % | ss, 3sigma of 20 samples | missed on the schematic |
+| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.513 | dB | ss sample 5 | missed on the schematic (stretch) |
+| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.7052 | % | ss, 3sigma of 20 samples | missed on the schematic |
+| Second harmonic of ZP - ZN at 20 mV peak differential, 10 kHz, CAL = 0 at the nulling code, each of 10 samples (the architecture, Budgets, linear input range) | at most -60 | -45.406 | dB | ss sample 7 | missed on the schematic |
 
 <!-- unmet:end -->
 
-- StrongARM latch offset. Its sigma is above the 0.8 mV that the offset budget gives it, and a
-  larger input pair or cross-coupled pair did not lower it, so the dominant device has not been
-  found yet. The offset after calibration includes it: see its row above and the offset figure
-  below.
-- X-to-Z copy error over mismatch. Its 3 sigma is about twice the 1 % of the gain budget. Three
-  sizes were tried, and the one that meets it costs the bandwidth (design notes, z_mirror: the
-  X-to-Z copy over mismatch). The gain over mismatch (its row above, 20 samples a corner)
-  includes its spread.
-- The real-number model against the transistors (row model_gain) has no bench yet. Any other
-  row without a figure was not measured in that run: its bench was not built yet at the run's
-  commit, or its runs stopped, as the run's log says.
-- Input noise at 10 kHz (stretch). The follower pairs are small and run 4.5 uA each; 40 nV/rtHz
-  needs much larger pairs and more current. ngspice has no periodic noise analysis, so the figure
-  is an estimate from .noise with the logic at rest.
-- CMRR of 80 dB (stretch). Each of the four conversion paths would have to stay near 5 uV over
-  the common-mode range; the design aims at 60 dB.
-- Outside the three corners, at crossings of process, supply and resistor corner, the trim range
-  falls just short of +-15 mV and the step exceeds 0.66 mV, because the DAC's unit current follows
-  the transistors while Rx follows the poly (design notes, The crossings of the ranges).
+The pending list, signoff/pending, which CI prints after each run, holds every one of these with
+its reason, and also the cases run outside CI and the parts not built yet. It reads as follows.
+
+| Pending key | What | Figure | Against | Reason |
+|---|---|---|---|---|
+| shoal-trim:spec:distortion_hd2 | Second harmonic at 20 mV peak differential, 10 kHz, over 10 samples (make test of 09fe8cc, core extracted) | -48.2 dB (tt), -45.4 dB (ss), -49.9 dB (ff) worst | -60 dB | A load current mismatch that the curved weak-inversion pairs cancel off their centre. Degenerated pairs fail follower_rx and the bandwidth, larger loads the common-mode margin and ff headroom, standard-threshold loads the CMFF headroom at ss; the best of the three attempts, -63.3 dB at ss on the schematic, had the bandwidth at 2.5 MHz. The row carries its three records (doc/records/distortion-1.md to -3.md); HD3 is met. |
+| shoal-trim:spec:z_copy_3sigma | X-to-Z copy error, 3 sigma over 20 samples (bench z_mirror on the IP's own blocks, make test of 09fe8cc) | 1.71 % worst (ss) | 1 % | The copy's area loads GX, and four times the area that would meet it takes the bandwidth to 2.83 MHz. The row carries its three records (doc/records/), and the gain over 20 samples (gain_mismatch) holds at every corner. |
+| crossing-dac-range | Trim range at ss with the resistors low, 1.62 V, -40 C, outside the specification's corners | 14.25 mV (14.99 mV at ff, 1.62 V, 85 C, in its -40 C sweep) | 15 mV | The unit current is a copy of the fixed IBIAS while the step is that current times Rx, so the step spreads as the poly does (325 +-45 Ohm/sq, 1.32, times its temperature coefficient over -40 to 85 C, about 1.06), wider than the 1.39 that a 15 mV range and a 0.66 mV step allow together. Only a unit current of the IP's own that tracks the poly would close it, a reference block that the architecture does not have. Not attempted. |
+| crossing-dac-step | Trim step at ff with the resistors high, 1.98 V, 85 C | 0.674 mV | 0.66 mV | The same spread. |
+| stretch-noise | Input noise density at 10 kHz (stretch) | 65.8 to 71.7 nV/rtHz (worst ss) | 40 nV/rtHz | The follower pairs run 4.5 uA each in small devices, and the noise budget asks for large W*L pairs and more current. |
+| stretch-cmrr_80 | CMRR, worst of 20 samples (stretch) | 67.5 dB (ss, sample 5) | 80 dB | Each conversion path would need 5 uV. Not designed for yet. |
+| sat | The SAT pin | none | | sar_trim's internal sat drives nothing. It becomes the SAT pin together with the clamp test that makes it exact (the architecture, Calibration sequence). Not built yet. |
+
+The crossings are the subject of the application note at the end.
 
 ## Calibration
 
@@ -155,7 +157,9 @@ rises 0.15 us before the first edge.
 
 EN low at any time resets the logic (TRIM = 100000, CAL = 1, DONE = 0) and turns every analog
 branch off; the next EN calibrates afresh. A stopped clock leaves DONE low. A search that ends at
-code 0 or 63 ran out of range; no pin flags it, so TRIM is the place to look.
+code 0 or 63 may have run out of range, or may have found the null within half a step of the
+end, since the search never tests code 0 and never sees code 64. No pin tells the two apart yet:
+the SAT pin, with the clamp test that decides it, is not built (pending key sat).
 
 ![Calibration transient](calibration.png)
 
@@ -193,3 +197,85 @@ gain setting has been characterised. Rz also sets the bandwidth, through the pol
 against the load on each Z output, and Rx sets the trim step, since the DAC's currents flow
 through it. Nothing resistive may load the Z outputs, since a load in parallel with Rz lowers
 the gain.
+
+Linearity is not yet what the architecture asks for. The second harmonic at 20 mV peak
+differential reaches -45 dB (ss) on some of 10 mismatch samples, against a designed -60 dB, and is
+-101 to -108 dB without mismatch (bench distortion on the schematic, `signoff sim
+signoff/shoal-trim.toml distortion --corner C --samples 0 --schematic`; the samples from make test of
+09fe8cc, as in signoff/pending, distortion_hd2). It is a static,
+even-order error that the calibration does not remove, and it grows with the signal: in
+proportion to its amplitude it is 20 dB lower at 2 mV peak. The third harmonic stays below -75 dB.
+For a bridge whose signal uses the whole input range, budget about 0.6 % of second harmonic.
+
+XP and XN are the force terminals and XSP and XSN the sense terminals of Rx. Join XSP to XP and
+XSN to XN at Rx's own terminals in gain_res, not at the IP's pins. The follower then holds the
+sense points at the input voltages, so whatever resistance the force lines have between the IP
+and Rx sits inside its loop and does not add to Rx. The sense lines end on MOS gates and carry
+no current, so their own resistance does not matter. Route each sense line beside its force
+line, and keep each X node within 1 pF of wiring, for which the follower's loop margins are
+shown. Joined at the IP's pins instead, 200 um of 0.5 um met2 and a via a side (about 59 Ohm)
+would take about 7 % off the gain at ff, -40 C (shoal-trim architecture, X sense). The benches
+join sense and force at gain_res's terminals with no wire between them, and the gain bench also
+runs with 50 Ohm in each force line, between the IP's pins and Rx, with the sense pins still
+joined at Rx. The gain then differs from the gain without the resistance by +0.0001 to +0.0003
+dB at every corner, temperature and input common mode, against a limit of +-0.02 dB. The same
+bench with the sense pins joined at the IP's pins instead gives -0.41 to -0.43 dB at tt. With 50
+Ohm in each force line and 0 to 1 pF of wiring at either end of it, the follower's loop margins
+are at least 60.4 deg in common mode and 79.9 deg differentially, against 55. These figures are
+from `signoff sim signoff/shoal-trim.toml gain --corner C --samples 0` and the same for
+follower_loop, C = tt, ss and ff, on commit 078a27b with the core extracted and no mismatch. The
+figure with the sense at the pins is from a copy of that gain bench with XSP and XSN moved, run
+the same way at tt.
+
+## Application note: the trim range and step over the resistor spread
+
+The trim acts at X, so its range and step referred to the input are currents times Rx. The DAC's
+unit current is a copy of IBIAS, the fixed 10 uA that the user supplies, through the mirrors of
+the bias generator and a length ratio in the DAC. It follows the transistors and not the poly. A
+code step moves one unit from XN to XP, and referred to the input it is the unit current times
+Rx, about 0.29 uA x 2.0 kOhm (0.562 mV typical in the characteristics table). The range, a fixed
+number of steps either side of mid-scale, is +-17.71 mV typical. Rx itself follows the
+res_high_po sheet resistance, 325 +-45 Ohm/sq over the resistor corners (a ratio of 1.32), and
+its temperature coefficient adds about 1.06 over -40 to 85 C. The gain does not move with it,
+since Rz and Rx are alike and track, but the trim's range and step do.
+
+At the specification's three corners the range is at least +-15.43 mV (ff, -40 C) and the step
+at most 0.632 mV (ss, 85 C), as the characteristics table gives. At crossings of process,
+supply and resistor corner outside those corners, the pending list (crossing-dac-range and
+crossing-dac-step) gives what a user sees at the two ends of the poly:
+
+| Poly | Corner | Figure | Limit |
+|---|---|---|---|
+| low | ss, 1.62 V, -40 C, resistors low | range +-14.25 mV | +-15 mV |
+| low | ff, 1.62 V, 85 C, resistors low, in its -40 C sweep | range +-14.99 mV | +-15 mV |
+| high | ff, 1.98 V, 85 C, resistors high | step 0.674 mV | 0.66 mV |
+
+With the poly low the steps are small, and an offset of the IP beyond about 14.25 mV at the
+input is not reached. With the poly high the steps are large, so the half step that the search
+leaves grows to 0.337 mV, 0.007 mV over the 0.33 mV that the residual budget counts. Over the
+crossings the step spans 0.45 to 0.67 mV, a ratio of 1.43, wider than the 1.39 that a 15 mV
+range and a 0.66 mV step allow together. Only a unit current that tracks the poly would close
+both, and the IP has none.
+
+How to place Rx:
+
+- Place gain_res beside the IP and keep it near, so that each X node stays within 1 pF of
+  wiring.
+- Keep gain_res whole, with all nineteen units in one orientation and interleaved as the cell
+  has them. Rz/Rx then matches to 0.16 % at 3 sigma. Rx and Rz split apart, or turned at right
+  angles to each other, match less well, and the gain moves with their ratio.
+- Join each sense pin to its force line at Rx's own terminal, and route it beside the force line
+  (see Using the IP).
+- Use Rx and Rz as gain_res gives them. A larger Rx, with Rz scaled to hold the gain, would widen
+  the trim range in proportion, but Rz/2 against the load on each Z output sets the bandwidth,
+  which has 9 % of margin at its worst corner, and no other values have been characterised.
+
+If an offset is near the range: the trim nulls the IP's own offset, since both Y inputs see INP
+during calibration. Over 30 mismatch samples that offset was -10.13 to +9.16 mV before
+calibration (at the first strobe, with the half-step cell on), within the +-14.25 mV of the
+worst crossing. A sensor's own offset is not trimmed. It is amplified with the signal and takes
+its share of the +-30 mV linear input range, so null it at the sensor, for example by balancing
+the bridge, or subtract it from the output after DONE. A final TRIM of 000000 or 111111 means
+that the IP's offset lay within half a step of the end of the range or beyond it, and no pin
+tells which yet (the pending key sat). Where that matters, treat such a code as a calibration
+that may have clipped, and check the output with a known zero at the input.

@@ -1,347 +1,125 @@
 # Design notes
 
-Each design failure met while building shoal-trim: what failed, its cause, and the fix. Figures
-name the run that made them (command, corner, seed or samples); all are on the schematic.
+These notes give the design of shoal-trim block by block, with the reasons for its sizes, and one
+short note on each design failure met while building it: what was seen, its cause and its fix.
+The runs behind them, with their tables and the attempts one by one, are kept in doc/records/,
+one file a subject (listed at the end). A bench named with a corner is `signoff sim
+signoff/shoal-trim.toml BENCH --corner C` on the schematic, on signoff's fixed seeds where it
+has mismatch samples; "tt", "ss" and "ff" are the corners of the locked limits.
 
-## gain_res: one Rx unit matched Rz/Rx to 0.62 % at 3 sigma
+## The design
 
-- Seen: `signoff sim signoff/shoal-trim.toml gain_res --corner tt --samples 20` gave Rz/Rx
-  within 0.62 % at 3 sigma about the mean, against the 0.3 % of the architecture (Budgets, gain),
-  with Rx one res_high_po unit (w 5.73 um, L 34 um) and Rz ten such units in series.
-- Cause: the single Rx unit carries the ratio's spread (0.17 % sigma per unit in the kit's
-  mismatch model; Rz's ten units average theirs down to about 0.05 %).
-- Fix: Rx as nine units, three strings of three in parallel (still 2.0 kOhm); the same run gives
-  0.16 % at 3 sigma.
+The input voltage is copied onto the X terminals by a follower, so the differential input sits
+across Rx. The X stages carry that current, z_mirror copies it to the Z outputs, and Rz turns it
+back into a voltage, ten times larger. Rx carries no common-mode current, and a CMFB loop holds
+Z at VDD/2. A 6-bit current DAC at X trims the offset, a StrongARM latch reads Z, and sar_trim
+runs the search at every enable. Every current is a copy of IBIAS, 10 uA from outside.
 
-The notes below come from block benches run with `signoff sim` on the bench named, at the
-corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked limits.
+### fdccii_follower
 
-## fdccii_follower: differential loop gain of about 13
+Two nfet_01v8_lvt pairs, the Y pair and the X pair (W 20 L 1), work into shared lvt PMOS loads
+and drive GXP and GXN, the gates of the X stages. They run 4.5 uA a side in weak inversion, so
+each pair's gm follows its tail and Vx/Vy is the ratio of the Y and X tails. Every tail and CMFF
+tail is therefore the same unit, four W=2 L=8 devices in parallel. W=2 makes the kit's width
+bins scale them alike, which holds X's common mode on Y, and the area holds the gain's sigma to
+0.8 %. lvt cascodes (W 10 L 0.5) on the pair drains keep the GX nodes' resistance, biased from a
+narrow, long diode on each tail so that they follow the input common mode. The loads' lvt
+cascodes (L 2) are biased from their own diode PC, which leaves the loads 0.2 to 0.25 V and
+holds rx within 15 Ohm on the weak branch at ff.
 
-- Seen: bench follower, tt: Vx/Vy 0.927 with uncascoded pair drains.
-- Cause: two pair drains and a load on each GX node gave about 300 kOhm there.
-- Fix: lvt cascodes on the pairs, biased from a diode on each tail so that they follow the input
-  common mode, and cascoded loads: Vx/Vy 0.9987 at tt.
+The CMFF pairs (W 20 L 1, 5 uA a side) hold the common mode of the loads and of X. Their 170 kOhm
+of degeneration puts the common-mode loop's unity gain at 3 to 5 MHz, below the X node's pole
+with 1 pF of wiring. The 12x12 um Miller capacitors are cross-coupled (GXP to XN, GXN to XP)
+with 9 kOhm nulling resistors, so they act as Miller capacitors in common mode while the
+differential loop stays fast. The input transmission gates are lvt (n W 10 L 0.15, p W 20
+L 0.35), since standard devices would both be in weak inversion at ss, 1.62 V, -40 C. The X
+pair's and the CMFF's X-side gates are the sense ports XSP and XSN.
 
-## fdccii_follower: load cascodes at VBPC in triode on the weak branch
+### z_mirror
 
-- Seen: bench follower, tt and ss: rx 19 to 45 Ohm.
-- Cause: VBPC follows a standard pfet threshold (about 1 V) while GX follows the lvt X stage.
-- Fix: a local lvt bias PC for the load cascodes, from the CMFF pairs' Y-side current.
+Each side has a class-A X stage, pfet_01v8_lvt W 40 L 1 (eight fingers), on a 40 uA sink at VBN
+(two W=8 L=2, 0.4 um per uA) with its cascode at VBNC. lvt gives the main device about 0.2 V of
+saturation voltage under the 0.3 to 0.4 V that its standard cascode (W 40 L 0.5 at VBPC) leaves
+it, and L 1 keeps its Vsg at the least branch current (0.41 V at ff) above the GX load stack.
+The Z copy has the same size and fingers and sits with its X stage in a cross-quad, so the copy
+error stays within -0.16 to +0.02 % without mismatch. Over mismatch its 3 sigma reaches 1.71 %
+(ss, make test of 09fe8cc), above the budget's 1 %, because larger gates would load GX (see
+"z_mirror: the X-to-Z copy over mismatch"). The common-mode remover takes a fixed 44.15 uA (the
+X-branch 40 uA plus the DAC's 9.15 uA less the 5 uA left to the CMFB) and a control sink the
+size of the cmfb_amp's VCTL diode, both under one cascode, so the Z output resistance stays
+above 2 MOhm.
 
-## fdccii_follower: the common-mode loop unstable (second review, case 1)
+### trim_dac
 
-- Seen: bench follower_loop, tt: common-mode phase margin -6 to -14 deg once the differential
-  loop was fast; later 44 deg at ff.
-- Cause: in common mode Rx carries no current, so the X node sees only the cascoded stage's
-  output resistance, and its pole falls on top of the GX pole, as the second review predicted.
-- Fix: degenerate the CMFF pairs (about 170 kOhm between their sources), a larger Miller
-  capacitor with a nulling resistor, and the Miller capacitors cross-coupled (GXP to XN, GXN to
-  XP), which are ordinary Miller capacitors in common mode but speed the differential loop. Now
-  62.5 deg worst (ff, 85 C, 0 to 1 pF of wiring a side) with a real break at the X-pair gates.
+63 unit nfet_01v8 sinks of W 1.2 L 20 in binary groups 1 to 32, each group steered to XP (bit 1)
+or XN (bit 0), with a cascode (W 8 L 0.5) on each X line for an output resistance above 20 MOhm.
+The reference is 32 devices of W 1.2 L 18.4 fed by IREFD, 10 uA. The ratio is set by length
+because the kit's width bins break a W ratio, and the kit has no nfet_01v8 model above L 20.
+The unit is 10 uA x (1/20)/(32/18.4), 0.29 uA (0.281 uA measured at tt by the model check),
+which gives a step of about 0.56 mV at the input with Rx at 2.0 kOhm and a range of about
++-17.7 mV at tt. L 18.4 rather than 18.8 keeps the step under 0.66 mV at ss, 1.98 V, 85 C with
+the resistors high. Thirty-two reference devices and 10 uA charge the 64 unit gates (about
+12 pF) within the start-up budget. The half-step cell is one whole unit, sunk from XN while
+CAL = 1. A code step moves one unit from XN to XP, which changes I(XP) - I(XN) by two units, so
+one unit on one side is half a step. The code inverters are at L 0.5 for low leakage with the
+reference off.
 
-## fdccii_follower: X common-mode offset and gain error from unequal tails
+### cmfb_amp
 
-- Seen: bench follower, tt and ss: X 47 to 106 mV above Y, 1 - Vx/Vy 1.2 to 2 %.
-- Cause: the kit's width bins: W=4 tails and W=2 CMFF tails gave different current per um
-  (9.73 uA against 2 x 4.51 uA at tt); the degenerated CMFF turned the shortfall into offset.
-- Fix: every tail from the same W=2 L=2 unit; offset -12 to -22 mV, Vx/Vy 0.997 to 0.999.
+Two lvt pairs (W 10 L 0.5, weak inversion) sense ZP and ZN on their gates against VREF, the
+midpoint of eight identical res_high_po units (75 kOhm each, 3 uA). Nothing resistive loads Z.
+Each pair is degenerated by 140 kOhm (7.7 uS, linear over +-0.15 V). The split tails come from a
+local moderate-inversion diode and need about 0.1 V, so the pairs keep working with Z down to
+0.66 V at ss. The loads are lvt, and a cascoded x4 copy feeds the VCTL diode (W 2 L 2, 5 uA at
+balance), which z_mirror's control sinks copy. It draws 11.6 uA plus 3.0 uA for the divider.
 
-## fdccii_follower and z_mirror: X stage at the edge of saturation
+### strongarm_latch
 
-- Seen: bench z_mirror, ss: Z output resistance 1.95 MOhm (limit 2); bench follower, ff: rx
-  17 Ohm on the 23 uA branch.
-- Cause: the standard cascode left the main PMOS 0.27 to 0.36 V against a saturation voltage of
-  0.23 to 0.33 V; the load cascode had about 0.2 V.
-- Fix: X stage and Z copy lvt W=40 L=1 with W=40 cascodes; load cascodes W=80 L=2. Rout 3.8 to
-  4.6 MOhm, rx 11.3 Ohm at ff. An X stage at L=0.5 was tried and dropped: at ff hot its Vsg fell
-  to 0.36 V and rx rose to 141 Ohm.
+The input pair is nfet_01v8 W 40 L 2 (80 um2) behind a weak tail (W 1 L 0.5), so the pair sits
+near weak inversion and integrates with a high gm/Id. Its own threshold mismatch is then the
+offset: 0.67 to 0.69 mV sigma against the budget's 0.8. The cross-coupled NMOS are W 8 L 1 and
+the PMOS W 4 L 1. The reset switches on pm and pn are W 1 L 1, since they still conduct on the
+strobe's rising edge, and at L 0.15 their mismatch gave 0.53 mV of offset sigma. Equal inverters
+on both outputs feed a NOR SR latch, so neither output is loaded by the latch's state. A larger
+input pair would exceed the 0.15 pF that the latch may put on Z.
 
-## bias_gen: IREFD 19 % low, and the bias collapsing at ss
+### bias_gen
 
-- Seen: bench bias_gen, tt: IREFD 2.02 uA (2.5 wanted); ss: IREFD 1.53 uA, VBNC -97 mV.
-- Cause: the kit's width bins break a W-ratio mirror away from W=4; and IREFD and the VBNC feed
-  were copies of the VBPC diode, which has no headroom at ss.
-- Fix: W=2 L=4.15 for the IREFD copy (2.51 uA at every corner); a separate low-overdrive PMOS
-  diode (W=4 L=4) for IREFD and the VBNC feed.
+IBIAS flows into a W=4 L=2 NMOS diode, VBN. IREFD, 10 uA, is four copies of a W 4 L 4 PMOS
+mirror. VBNC comes from a W 1 L 8.3 diode at 2.5 uA, and VBPC from four W 2 L 15 diodes fed with
+5 uA, so that VBPC drives 160 um of cascode gates and settles within 2 us. The 2.5 uA sink is
+W=2 L=4.15 because that size gives 2.51 uA at every corner. With EN low a switch shunts the
+forced IBIAS to VSS and every bias gate is clamped to its off rail.
 
-## bias_gen: VBPC as defined cannot be built at ss
+### gain_res
 
-- Seen: bench bias_gen, ss: VBPC 0.089 V where its definition (a pfet_01v8 W=2 L=2 diode at
-  10 uA) gives 0.021 V: Vsg 1.60 V of a 1.62 V supply, so no current source can feed it.
-- Cause: the definition, not the circuit. The core does not rest on VBPC's exact value (the
-  follower makes its own lvt cascode bias).
-- Left as it is; the row that would bind it does not exist, and the core meets its figures at ss.
+Rx is nine res_high_po units (w 5.73 um, L 34 um), three strings of three in parallel, 2.0 kOhm.
+Rz is ten such units in series, 20.0 kOhm. All nineteen are alike and interleaved, so Rz/Rx
+matches to 0.16 % at 3 sigma against the budget's 0.3 %. The user places gain_res beside the IP.
 
-## cmfb_amp: inputs in triode and a skewed VCTL current
+### sar_trim
 
-- Seen: bench cmfb_amp, ss: node A at 0.40 V and the pairs in triode; differential error of the
-  VCTL current 8 to 10 % at +-0.3 V; VCTL current at balance +15 % (tt) and +30 % (ff).
-- Cause: standard-Vt PMOS loads need 1.23 V at ss; the VBN-mirrored tails went into triode with
-  ZN at 0.66 V; channel-length modulation in the x4 copy.
-- Fix: lvt loads, wider lvt inputs (W=10 L=0.5), tails from a local moderate-inversion diode, a
-  cascode on the x4 copy: 4.77 to 5.01 uA at balance, 0.5 to 0.8 % error.
+SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd and routed by the kit's stock OpenROAD
+flow. The cycle count is a Gray code reset to zero, and TRIM[5] and CAL are stored inverted, so
+every flip-flop resets to 0 (17 dfrtp and one dfrtn) and each step changes one bit. LCLK is the
+XOR of two flip-flops clocked on opposite edges, so it has no glitch. Its internal sat flag
+drives nothing yet (signoff/pending, sat).
 
-## trim_dac: unit 27 % low; no model above L 20; leakage with the reference off
+### The levels above
 
-- Seen: bench trim_dac, tt: unit 0.212 uA (0.29 wanted); a reference at L 21.1: "could not find a
-  valid modelname"; ff: 366 nA with IREFD stopped.
-- Cause: one wide reference device against W=1 units (width bins); the kit has no nfet_01v8
-  model above L 20; fourteen minimum-length inverters leaking.
-- Fix: the reference as eight unit-width devices, the ratio set by length (L 18.8 against 20);
-  inverters at L 0.5 (0.11 nA off at ff).
+fdccii_core is the follower and z_mirror, the drawn core. shoal_analog adds bias_gen, cmfb_amp,
+trim_dac and the latch, with CAL, D[5:0], LCLK and COMP as pins, so that DC, AC and noise
+benches set CAL = 0, LCLK = 0 and a code directly. It brings out both ends of the CMFB loop,
+VCTL (the cmfb_amp's output) and VCTLZ (the core's control input). shoal_trim joins them, and so
+does every bench but cmfb_loop, which breaks the loop there, so no source stands inside the IP.
+XSP and XSN are the follower's sense inputs. The user joins each to its force pin, XP or XN, at
+the Rx terminal of gain_res, so the wiring between the X stages and Rx sits inside the
+follower's loop and adds nothing to Rx. With 50 Ohm in each force line the gain moves by at most
+0.0003 dB (row gain_force50), where the same wire with the sense at the IP's pins takes 0.41 to
+0.43 dB off it at tt, and the follower's differential margin loses at most 0.75 deg
+(doc/records/force50.md). shoal_trim is shoal_analog with sar_trim and a kit clock buffer.
 
-## trim_dac: the half-unit cell is half a step only at one unit
-
-- Seen: bench trim_dac, tt: a 0.145 uA cell on XN shifts the search by a quarter step.
-- Cause: a code step moves one unit from XN to XP, so it changes I(XP) - I(XN) by two units;
-  a sink on one side alone moves the difference by its own current.
-- Fix: the cell sinks one whole unit (0.29 uA) from XN while CAL = 1: half_shift_lsb 0.503 at tt.
-  The architecture's text still says 0.145 uA (on the pending list).
-
-## strongarm_latch: systematic offset and offset sigma
-
-- Seen: bench latch, tt: 3.2 mV systematic offset; then 0.89 mV sigma over 20 samples.
-- Cause: the NAND SR latch loaded the two outputs differently with its state; small
-  cross-coupled devices.
-- Fix: equal inverters on both outputs into a NOR SR latch (0.075 mV systematic); input devices
-  of 80 um2 and L 1 in the cross-coupled pair: 0.788 mV sigma (limit 0.8).
-- The latch bench runs at reltol 1e-5: at the default the solver's own error decided inputs
-  within about 1 mV.
-
-## The logic at transistor level: missed flip-flop captures at the default tolerances
-
-- Seen: bench logic_tran, ff, and bench calibration, tt: LCLK pulsed only in the first bit
-  cycle, the latch never re-evaluated, and the search ran to code 7 from an offset of 0.
-- Cause: ngspice's default reltol (1e-3) steps over the sky130 flip-flops' internal transitions.
-- Fix: reltol 1e-4, vntol 1e-7 in the benches that simulate the cells (logic_tran, calibration,
-  power, powerdown); the calibration then ends at code 32 with 0.28 mV at tt.
-- Seen again in `signoff run`: at ff, 7 of 10 seeds gave no DONE, or DONE two cycles early; a
-  debug copy of the calibration bench (ff, no mismatch) showed the cycle counter stepping from 13
-  to 16. The same copy with the largest time step at 2 ns failed the same way, and at 1 ns and
-  0.5 ns counted 17.3 cycles and ended at code 32.
-- First fix: the calibration bench's transient with a largest step of 1 ns. It held at ff
-  without mismatch, but `signoff sim signoff/shoal-trim.toml calibration --corner ff` (10 seeds)
-  still gave 13.3 or 15.3 cycles on 3 seeds: the counter stepped by 3 from counts ending in 01
-  (5 to 8, 9 to 12, 13 to 16). A clock buffer (kept: the kit's Liberty caps a clock pin's
-  transition at 1.5 ns and the bench's clock has 2 ns edges) made it no better (5 of 10 with no
-  DONE). On seed 2 at ff a largest step of 0.25 ns stopped on "timestep too small" at the first
-  clock edge; Gear integration at 1 ns counted 17.3 cycles on seeds 1 and 2. The logic alone
-  (logic_tran, ff, 10 seeds, trapezoidal) counts right, so no hold race was found in the cells.
-- Fix: Gear integration (method=gear) at a largest step of 1 ns in the calibration and powerdown
-  benches.
-
-## powerdown: DONE at 0.29 V early in the VDD ramp
-
-- Seen: bench powerdown, tt: the highest DONE over the ramp 0.29 V, at 2.7 us (VDD 0.48 V).
-- Cause: below about 1 V the cells are not logic yet; the output is undefined, not a DONE.
-- Fix: none to the circuit; the row judges DONE from VDD = 1.0 V on and the bench prints the
-  whole-ramp figure (done_ramp_v) beside it.
-
-## Benches: ngspice control-language traps
-
-- `let` vectors live in the plot of the analysis that was current, so a value is lost at the
-  next analysis or `reset`: carry values in `set` strings. `>` in a `let` is an output
-  redirection: compare with `gt`.
-
-## fdccii_follower: a start-up deadlock at ss
-
-- Seen: `signoff sim signoff/shoal-trim.toml calibration --corner ss`, every one of 10 seeds:
-  after EN rose, XP and XN fell to about 10 mV and crept up at about 30 mV/us, so the search ran
-  on a dead amplifier (codes 0 or 63, gains from -134 to 136). The DC benches at ss were fine:
-  their operating point starts from the solver, not from power-down.
-- Cause: the sinks at VBN pull X down before the follower's loop runs. With X low the X-side CMFF
-  devices are off, so the load diode PL carries nothing; the pair cascodes' bias diodes (MB1,
-  MB2) were fed from PL too, so the cascodes went off and the pairs lost their hold on GX.
-- Fix: MPB1 and MPB2 mirror PC, the Y-side CMFF diode, which carries current whenever the input
-  is there (at balance PL and PC carry the same current, so the normal operating point stays):
-  W=4 at L=8 for about 1 uA. X now reaches Y within 1 us of EN at ss (no mismatch), the Z outputs
-  within 3 us; follower at ss: Vx/Vy 0.996, rx 4.3 Ohm, X common mode 5.5 mV above Y; follower_loop
-  common-mode margin 71.6 deg worst (ff, 85 C).
-
-## The logic at transistor level: a time step across a clock edge (closed)
-
-- Seen: `signoff run signoff/shoal-trim.toml` of the first cut, calibration at ff: sample 9
-  gave DONE at cycle 29.3, sample 8 DONE two cycles early (15.3); a count ending in 01 stepped
-  by 3. Scratch reruns of the same ten ff samples moved the failures to samples 4 and 8 with KLU,
-  and cleared them all with a largest step of 0.5 ns: the simulation decided it.
-- Cause: a 1 ns time step that straddled a clock edge failed to converge and was retried from its
-  last iterate, which left a flip-flop's master latch flipped with its clock still high (found
-  with the logic alone at ff over mismatch samples, bench logic_tran). The binary count made it
-  worse: its one set flip-flop (count reset to 2) and its two-bit steps turned one late bit into a
-  wrong count.
-- Fix, in two parts. The sequence: a Gray-code count reset to zero, TRIM[5] and CAL stored
-  inverted, so every flip-flop resets to 0 (17 dfrtp and one dfrtn, no set flip-flop) and each
-  step changes one bit. The transient: Gear, KLU, and a 0 V PWL source whose breakpoints crowd
-  every clock edge (every 50 ps from 0.6 to 3.4 ns after it), so no step crosses an edge, with a
-  largest step of 5 ns elsewhere (calibration, logic_tran). logic_tran counts right at ff,
-  nominal and samples 1 to 10; the calibration bench at ff without mismatch (`signoff sim
-  signoff/shoal-trim.toml calibration --corner ff --samples 0`) counts 17.3 cycles and ends at
-  +0.24 mV, in 357 s of CPU with the extracted core. The own row cal_count holds every run to
-  17.3 cycles within a quarter cycle.
-
-## fdccii_follower: gain spread over mismatch from the pair tails
-
-- Seen: a DC differential gain deck on shoal_analog (±1 mV at 0.9 V, code 100000) through
-  `signoff sim ... --corner ss --samples 20`: 19.64 to 20.32 dB, sigma 0.172 dB (2.0 %). The
-  cmrr bench's gains of the last `signoff run` spread the same way.
-- Cause: not the X-stage PMOS against its Z copy, as the later review supposed. The same run with
-  the four X and Z PMOS at W=40 L=2, W=80 L=2 or W=60 L=1.5 gave sigma 0.167 to 0.169 dB. The Y
-  and X pairs run in weak inversion, where each pair's gm follows its tail current, so Vx/Vy is
-  the ratio of the two tails; each tail was two W=2 L=2 devices at VBN.
-- Fix: every tail and CMFF tail unit as four W=2 L=8 devices in parallel (the same current, 16
-  times the area a unit). The same deck: 19.86 to 20.14 dB, sigma 0.070 dB (0.8 %).
-
-## z_mirror: the X-to-Z copy over mismatch (three attempts, out of reach here)
-
-- Seen: bench z_mirror, `signoff sim ... z_mirror --corner ss --samples 20`: copy error -1.74 to
-  +0.92 %, sigma 0.66 %, so 3 sigma is 2.0 % against the 1 % of the gain budget.
-- Cause: the Vth and beta mismatch of MXP against MZP (and MXN against MZN), lvt W=40 L=1.
-- Attempts, all at ss with 20 samples, bandwidth from bench bandwidth at ss (worst of -40/27/85 C
-  and CM 0.8/1.0 V) on the schematic without wire loads:
-  1. W=40 L=1 (drawn): copy sigma 0.66 %, 3 sigma 2.0 %; bandwidth 4.84 MHz (4.55 MHz on the
-     extracted core).
-  2. W=56 L=1.4, twice the area at the same W/L: sigma 0.53 %, 3 sigma 1.6 %; bandwidth 4.30 MHz.
-  3. W=80 L=2, four times the area: sigma 0.33 %, 3 sigma 0.98 %; bandwidth 2.83 MHz, which misses
-     the specification's 4 MHz.
-- The four X and Z gates load GX, where the follower's loop sets the bandwidth, so at the present
-  pair current the copy's 3 sigma and the bandwidth cannot both be met. A follower with about four
-  times the pair current could drive the larger gates; it was not tried. The X stages stay at
-  W=40 L=1. The gain over 20 samples at every corner (row gain_mismatch) carries the copy's spread
-  with margin, and the own row z_copy_3sigma stays unmet and listed.
-
-## fdccii_follower: bandwidth margin before drawing
-
-- Seen: bench bandwidth with 80 fF more on each GX node and 100 fF more on each Z output (a scratch
-  copy of the deck), ss: 4.21 MHz at 85 C and CM 0.8 V, 5 % over the limit.
-- Cause: the follower's differential loop sets the bandwidth when hot, and it was overcompensated
-  (bench follower_loop, ff: 88 to 90 deg).
-- Fix: Miller capacitors 12x12 um in place of 14x14: the same scratch bench gives 4.42 MHz, and
-  the common-mode loop keeps 63.9 deg worst (ff, 85 C). 10x10 gave 4.60 MHz but 48.2 deg.
-  On the extracted core (bench bandwidth, ss): 4.55 MHz worst.
-
-## trim_dac: the DAC gates settled in 3 us after EN
-
-- Seen: bench startup, tt, 85 C: ZP and ZN within 2 mV only 4.01 us after EN (limit 4); the DAC's
-  gate node rose to 0.55 V in 1.5 us and to its final 0.73 V in 4 us, and Z sat at 0.2 V until
-  the DAC current came up (the Z removers are sized for the DAC's common-mode current).
-- Cause: the reference diode charges the 64 unit gates (about 12 pF) from IREFD alone, 2.5 uA.
-- Fix: IREFD 10 uA (bias_gen: four copies of MPM), 32 reference devices and RCB at a quarter of
-  its length (the same 0.37 V): the same bench gives 2.64 us at tt, 85 C. Supply +7.5 uA.
-
-## bias_gen: VBPC settled in 2.0 us with its real loads
-
-- Seen: bench bias_gen, now loaded by the blocks it feeds, ss, 85 C: every bias within 1 % after
-  2.0007 us (row bias_settle, limit 2 us); VBPC was the last.
-- Cause: VBPC drives 160 um of cascode gates from 1.25 uA.
-- Fix: MNP and MPD as four devices each, 5 uA: 1.27 us at ss, 85 C.
-
-## Benches: faults of the benches themselves
-
-- The latch bench found its trip point where COMP crossed 0.9 V, half the supply at tt only.
-- bias_gen and cmfb_amp carried `.param vdd=1.8` beside the supply that signoff gives.
-- The bias_gen bench stopped on a too small time step at ss, 85 C just after EN rose (node of
-  the latch's clock source): Gear integration.
-- tests/layout_summary.test did not source (a brace inside a quoted string in a braced body), and
-  tests/all.tcl still reported every test passed: all.tcl now counts such files as failures.
-- The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
-  loop gain and Z common mode first, and says why there is no margin.
-
-## Benches: z_mirror and cmfb_amp on the IP's own blocks
-
-- Seen: both benches took their biases from bench diodes, and stood ideal sinks and sources in
-  for the trim_dac, the CMFB and the Z loads. ngspice 45's DC sweep then re-solved points from
-  scratch on the whole IP: the second and third points of a z_mirror sweep, and every point of a
-  VCTLPROBE sweep in the cmfb_amp bench, each with dynamic gmin stepping (about 1500 iterations,
-  where one continued point takes about 30).
-- Fix: both decks run shoal_analog's blocks (bias_gen, trim_dac at 100000 with CAL = 0, cmfb_amp,
-  latch, gain_res, 2 pF a Z side, inputs through 1 kOhm). The Z copy reads the Z current into a
-  0 V differential short with the common mode left to the CMFB loop, and the Z output resistance
-  is each side's with ZP and ZN moved 0.3 V in antiphase, so VCTL stays where the loop put it.
-  The cmfb_amp balance point is read in the closed loop: VCTLPROBE moves the current that the
-  z_mirror asks of VCTL, and the Z common mode where the VCTL diode carries 5 uA is the figure.
-  Both sweeps are one transient on a scale of seconds (every capacitance settled), which continues
-  from each step: copy error -0.0326931 % against -0.0326934 % from the DC sweep, Z output
-  resistance equal to six figures (tt, 27 C).
-- Runs: `signoff sim signoff/shoal-trim.toml z_mirror --corner C --samples 20 -j 1` and
-  `... cmfb_amp --corner C --samples 0 -j 1` at tt, ss and ff, on the parent commit (before)
-  and on these decks (after), signoff's fixed seeds, worst of -40, 27 and 85 C:
-
-  | row | tt before / after | ss before / after | ff before / after |
-  |---|---|---|---|
-  | z_copy (%) | -0.0375 / -0.0341 | -0.1096 / -0.1538 | +0.0205 / +0.0210 |
-  | z_rout (MOhm) | 3.91 / 3.90 | 3.81 / 2.82 | 3.88 / 4.06 |
-  | z_copy_3sigma (%, 20 samples) | 1.61 / 1.39 | 1.98 / 1.35 | 1.39 / 1.20 |
-  | cmfb_amp_balance (mV) | 3.39 / 3.38 | 7.86 / 7.85 | -5.63 / -5.65 |
-
-- z_rout moved at ss, -40 C, from 3.81 to 2.82 MOhm (limit 2, met): the real bias_gen gives
-  VBPC = 88.6 mV there against the 19.9 mV of the interface's bench diode (VBNC 0.998 V against
-  1.012 V; an op of each deck at ss, -40 C). The likely path is less headroom for the Z PMOS
-  cascodes at the top of the 0.3 V swing; it was not checked device by device, nor was the
-  copy error's move at ss (-0.110 to -0.154 %, limit 1 %). The figures are the product's.
-- z_copy_3sigma moved with the biases and with the draws (the deck's instance order sets the
-  kit's mismatch draws); 20 samples estimate sigma to about 15 %, and the row is still over 1 %
-  as listed.
-- CPU time, `/usr/bin/time signoff sim signoff/shoal-trim.toml z_mirror --corner tt --samples 0
-  -j 1` (three temperatures), one after the other on the shared machine: 43.9 s before, 12.3 s
-  after (about 14.6 and 4.1 s a run); the 20-sample tt run took 391 s before and 70 s after.
-
-## strongarm_latch: offset sigma above its budget with the real strobe driver
-
-- Seen: bench latch with LCLK from a kit xor2_1 (the cell that drives LCLK in the logic),
-  `signoff sim signoff/shoal-trim.toml latch --corner tt` (20 samples): sigma 1.27 mV; 40 samples
-  1.06 mV; ff 1.18 mV (with a clkbuf_2 driver); limit 0.8 mV (the architecture, Budgets, offset
-  and trim).
-- Cause: not the driver. A deck with the driver's instance placed after the latches gives 0.787 mV
-  on 20 samples, the first cut's figure exactly, and an ideal strobe with 0.1 ns edges 0.74 mV:
-  the driver's devices shift the kit's mismatch draws, and 20 samples estimate sigma only to
-  about 15 %. The latch's own sigma is about 0.9 mV. Twice the input-pair area gave 1.03 mV and
-  four times the cross-coupled pairs' 1.47 mV (with the driver first, 20 samples, tt), so the
-  dominant mismatch is elsewhere (reset devices or the SR stage's W=0.5 inverters on the latch's
-  outputs are next to try).
-- Left open and listed at first; the offset after calibration (whole circuit, every corner, 10
-  samples) carried it: 0.09 mV at Z in 3 sigma referred to the input becomes 0.33 mV against
-  0.25 mV in the residual budget.
-- Cause found: the reset switches on pm, pn and the weak integration gain. Method: a copy of the
-  bench deck that finds the trip point by bisection on DC inputs, in which every device outside
-  one group has mult=1e8 (mult only scales the kit's mismatch term, 1/sqrt(l*w*mult), so the
-  circuit is unchanged and that group alone keeps its draw); sigma here divides by n, signoff's by
-  n - 1. Offset sigma of the first design, tt, seeds 1 to 10: all devices 1.24 mV; input pair
-  0.74; pm/pn reset switches (W 1 L 0.15) 0.53; cross-coupled NMOS 0.43; om/op inverters 0.10;
-  cross-coupled PMOS 0.05; om/op reset switches 0.03; tail, SR latch and buffers 0.004. The groups
-  add sample by sample. ff models at 1.8 V and 27 C, seeds 1 to 20: all 1.29, input pair 0.65,
-  pm/pn reset 0.61, cross-coupled NMOS 0.48. The pm/pn switches act while they still conduct on
-  the strobe's rising edge with the tail already on (an ideal strobe with 0.1 ns edges gave less,
-  above), and the input pair (W 8 L 10 behind a strong tail, gm/Id low) integrates too little to
-  bury that or the cross-coupled pair.
-- Not the bench: on sample 1 at tt the ramp gave -0.930 mV and the bisection -0.957 mV (first
-  decision), -0.863 after a 0 decision and -1.059 after a 1: the 10 kOhm/2 pF sources keep about
-  +-0.1 mV of memory of the last decision (none with ideal sources), and the ramp, always after a
-  0, reads that side within its 0.1 mV step. Ideal sources move a sample by up to 0.15 mV
-  (sample 2: -1.85 against -1.70). The new bench on the first design, `signoff sim
-  signoff/shoal-trim.toml latch --corner tt --samples 20`: 1.27 mV (ff: 1.59 mV, the ramp 1.68).
-- Fix: tail MT W 1 L 0.5 in place of W 8 L 0.15 (the pair near weak inversion: higher gm/Id),
-  input pair W 40 L 2 (80 um2 as before), cross-coupled NMOS W 8 L 1, pm/pn reset switches W 1
-  L 1. Same groups, ff models at 1.8 V and 27 C, seeds 1 to 20: all 0.66, input pair 0.63,
-  cross-coupled NMOS 0.10, each other group 0.015 or less: the pair's own Vth mismatch is now the
-  offset. With the strong tail, larger or longer cross-coupled NMOS (W 32 L 1, W 16 L 2) took
-  their part from 0.23 to 0.12 and 0.16 mV (tt, seeds 1 to 10) but slowed the decision at ss,
-  1.62 V, -40 C to 19 and 34 ns; the weak tail takes it to 0.09 mV at 9 ns. A larger input pair
-  would exceed the latch's 0.15 pF in the Z budget (the architecture, Bandwidth): W 40 L 4 gave
-  256 to 264 fF at ss.
-- `signoff sim signoff/shoal-trim.toml latch --corner C --samples 20 -j 2` (seeds 1 to 20):
-  latch_offset 0.681 mV at tt, 0.667 at ss, 0.689 at ff (limit 0.8); latch_decision at -40, 27,
-  85 C: tt 4.70 to 5.85 ns, ss 8.51 to 8.97, ff 3.16 to 4.23 (limit 25; 17.2 ns worst before);
-  cin in reset 130 to 139 fF (122 to 131 before). Power, `signoff sim signoff/shoal-trim.toml
-  power --corner tt --schematic`: 0.5181 mW (0.5175 before). With ideal sources the trip of samples
-  1 and 2 moves by 0.008 mV or less, and the memory is +-0.06 mV.
-- Bench: the trip point now comes from 8 bisection trials of one strobe each from the reset
-  operating point (0.05 mV bracket), in place of a 100-cycle ramp. `/usr/bin/time signoff sim
-  signoff/shoal-trim.toml latch --corner tt --samples 0 -j 1` (3 runs): 78.6 CPU-s before, 15.4
-  after. At reltol 1e-6 and a 0.1 ns step it gives the same trips (samples 1 and 5 at tt: -0.725,
-  1.175 mV); the old ramp bench on the new latch gives -0.729 and 1.181.
-
-## The drawn core
+### The drawn core
 
 - layout/fdccii_follower.tcl and layout/z_mirror.tcl (make layout): the Y and X pairs in one
   common-centroid row M1 M2 M3 M4 M4 M3 M2 M1 with dummies, the CMFF devices the same way, the 32
@@ -353,134 +131,330 @@ corner named, on the schematic; "tt", "ss", "ff" are the corners of the locked l
 - The extracted follower carries 86 to 165 fF on its inner nets (PC 165, PL 113, GXP 99) against
   the 20 fF wire loads of the schematic; bench bandwidth on the extracted core at ss: 4.55 MHz at
   85 C and CM 0.8 V, against 4.84 MHz on the schematic without wire loads.
+- The benches simulate the drawn cells as written by scripts/extract_merged.tcl (make extract),
+  each finger set merged into one device.
 
-## The crossings of the ranges
+### The model
 
-`signoff sim build/crossings/crossings.toml BENCH --corner C --samples 0` (a scratch
-configuration under build/ that includes signoff/shoal-trim.toml and adds four corners), for
-follower, follower_loop, z_mirror, trim_dac, cmfb_amp, cmfb_loop, bias_gen, gain_res, startup,
-latch, gain, bandwidth and cmrr, with each row's own temperature sweep:
+model/shoal_trim_model.sv is a real-number model of shoal_analog, run with the RTL search. Bench
+model_check (`make model-check CORNER=C`) sets its parameters at the corner from four short decks
+on the blocks, then runs the model in Icarus beside bench gain's 1 kHz point on the transistors.
+The model reads 0.02 to 0.04 dB high, about what the Z output resistance takes from Rz, which it
+leaves out (doc/records/model_check.md).
 
-| crossing | corner | misses |
-|---|---|---|
-| slow and cold at high supply | ss, 1.98 V, -40 C, R and C high | trim step 0.6606 mV at 85 C (limit 0.66) before the reference was shortened to L 18.4; 0.647 mV after |
-| fast and hot at low supply | ff, 1.62 V, 85 C, R and C low | trim range 14.99 mV at -40 C (limit 15) |
-| slow transistors, low passives | ss, 1.62 V, -40 C, R and C low | trim range 14.25 mV at -40 C |
-| fast transistors, high passives | ff, 1.98 V, 85 C, R and C high | trim step 0.674 mV at 85 C |
+The same bench sweeps the model over the 64 codes and prints its own trim range and largest step,
+which the rows model_trim_range and model_trim_step hold to the DAC's limits. The dac deck takes
+the unit from code 011111, the lower 31 units, so that an MSB group out of weight shows in
+DNL_MSB and in the model's step at 100000. With `signoff sim signoff/shoal-trim.toml model_check
+--corner C` at tt, ss and ff and -40, 27 and 85 C, no mismatch, the model reads 0.5 to 0.9 %
+above bench trim_dac: 15.52 mV least range (ff, -40 C) and 0.636 mV largest step (ss, 85 C). The
+planted fault dac_msb_length, the MSB group's units drawn at the reference's length, fails the
+model's step row at every point (doc/records/model_check.md).
 
-Every other row held at all four. The trim range and step miss because the unit current follows
-the transistors (through IBIAS's mirrors) while the step is that current times Rx, which follows
-the poly: over the crossings the step spans 0.45 to 0.67 mV, a ratio of 1.43, wider than the 1.39
-that a 15 mV range and a 0.66 mV step allow together. A unit current set by a voltage across a
-res_high_po resistor would track Rx; it is not built, and the two cases are listed. The
-trim_dac runs at the other three crossings were made with the reference at L 18.4.
+## Design failures
 
-## sar_trim's flow: LCLK lost its falling-edge output budget
+### gain_res: one Rx unit matched Rz/Rx to 0.62 % at 3 sigma
+
+- Seen: `signoff sim signoff/shoal-trim.toml gain_res --corner tt --samples 20` gave Rz/Rx
+  within 0.62 % at 3 sigma about the mean, against the 0.3 % of the architecture (Budgets, gain),
+  with Rx one res_high_po unit (w 5.73 um, L 34 um) and Rz ten such units in series.
+- Cause: the single Rx unit carries the ratio's spread (0.17 % sigma per unit in the kit's
+  mismatch model; Rz's ten units average theirs down to about 0.05 %).
+- Fix: Rx as nine units, three strings of three in parallel (still 2.0 kOhm); the same run gives
+  0.16 % at 3 sigma.
+
+### fdccii_follower: differential loop gain of about 13
+
+- Seen: bench follower, tt: Vx/Vy 0.927 with uncascoded pair drains.
+- Cause: two pair drains and a load on each GX node gave about 300 kOhm there.
+- Fix: lvt cascodes on the pairs, biased from a diode on each tail so that they follow the input
+  common mode, and cascoded loads: Vx/Vy 0.9987 at tt.
+
+### fdccii_follower: load cascodes at VBPC in triode on the weak branch
+
+- Seen: bench follower, tt and ss: rx 19 to 45 Ohm.
+- Cause: VBPC follows a standard pfet threshold (about 1 V) while GX follows the lvt X stage.
+- Fix: a local lvt bias PC for the load cascodes, from the CMFF pairs' Y-side current.
+
+### fdccii_follower: the common-mode loop unstable (second review, case 1)
+
+- Seen: bench follower_loop, tt: common-mode phase margin -6 to -14 deg once the differential
+  loop was fast; later 44 deg at ff.
+- Cause: in common mode Rx carries no current, so the X node sees only the cascoded stage's
+  output resistance, and its pole falls on top of the GX pole, as the second review predicted.
+- Fix: degenerate the CMFF pairs (about 170 kOhm between their sources), a larger Miller
+  capacitor with a nulling resistor, and the Miller capacitors cross-coupled (GXP to XN, GXN to
+  XP), which are ordinary Miller capacitors in common mode but speed the differential loop. Now
+  62.5 deg worst (ff, 85 C, 0 to 1 pF of wiring a side) with a real break at the X-pair gates.
+
+### fdccii_follower: X common-mode offset and gain error from unequal tails
+
+- Seen: bench follower, tt and ss: X 47 to 106 mV above Y, 1 - Vx/Vy 1.2 to 2 %.
+- Cause: the kit's width bins: W=4 tails and W=2 CMFF tails gave different current per um
+  (9.73 uA against 2 x 4.51 uA at tt); the degenerated CMFF turned the shortfall into offset.
+- Fix: every tail from the same W=2 L=2 unit; offset -12 to -22 mV, Vx/Vy 0.997 to 0.999.
+
+### fdccii_follower and z_mirror: X stage at the edge of saturation
+
+- Seen: bench z_mirror, ss: Z output resistance 1.95 MOhm (limit 2); bench follower, ff: rx
+  17 Ohm on the 23 uA branch.
+- Cause: the standard cascode left the main PMOS 0.27 to 0.36 V against a saturation voltage of
+  0.23 to 0.33 V; the load cascode had about 0.2 V.
+- Fix: X stage and Z copy lvt W=40 L=1 with W=40 cascodes; load cascodes W=80 L=2. Rout 3.8 to
+  4.6 MOhm, rx 11.3 Ohm at ff. An X stage at L=0.5 was tried and dropped: at ff hot its Vsg fell
+  to 0.36 V and rx rose to 141 Ohm.
+
+### fdccii_follower: a start-up deadlock at ss
+
+- Seen: bench calibration at ss, every one of 10 seeds: after EN rose, XP and XN fell to about
+  10 mV and crept up, so the search ran on a dead amplifier. The DC benches at ss were fine,
+  since their operating point starts from the solver, not from power-down.
+- Cause: the sinks at VBN pull X down before the follower's loop runs. With X low the X-side CMFF
+  devices are off, so the load diode PL carries nothing, and the pair cascodes' bias diodes (MB1,
+  MB2) were fed from PL too, so the cascodes went off and the pairs lost their hold on GX.
+- Fix: MPB1 and MPB2 (W=4 L=8, about 1 uA) mirror PC, the Y-side CMFF diode, which carries
+  current whenever the input is there. At balance PL and PC carry the same current, so the
+  operating point stays. X now reaches Y within 1 us of EN at ss
+  (doc/records/follower_startup.md).
+
+### fdccii_follower: gain spread over mismatch from the pair tails
+
+- Seen: a DC differential gain deck on shoal_analog at ss over 20 samples: 19.64 to 20.32 dB,
+  sigma 0.172 dB (2.0 %).
+- Cause: the Y and X pairs run in weak inversion, where each pair's gm follows its tail current,
+  so Vx/Vy is the ratio of the two tails; each tail was two W=2 L=2 devices at VBN. Larger X and
+  Z PMOS did not help (doc/records/gain_spread.md).
+- Fix: every tail and CMFF tail unit as four W=2 L=8 devices in parallel: 19.86 to 20.14 dB,
+  sigma 0.070 dB (0.8 %).
+
+### fdccii_follower: bandwidth margin before drawing
+
+- Seen: bench bandwidth with 80 fF more on each GX node and 100 fF more on each Z output (a
+  scratch copy of the deck), ss: 4.21 MHz at 85 C and CM 0.8 V, 5 % over the limit.
+- Cause: the follower's differential loop sets the bandwidth when hot, and it was overcompensated
+  (bench follower_loop, ff: 88 to 90 deg).
+- Fix: Miller capacitors 12x12 um in place of 14x14: the same scratch bench gives 4.42 MHz, and
+  the common-mode loop keeps 63.9 deg worst (ff, 85 C). 10x10 gave 4.60 MHz but 48.2 deg.
+  On the extracted core (bench bandwidth, ss): 4.55 MHz worst.
+
+### z_mirror: the X-to-Z copy over mismatch (three attempts, out of reach here)
+
+- Seen: bench z_mirror, `signoff sim ... z_mirror --corner ss --samples 20`: copy error -1.74 to
+  +0.92 %, sigma 0.66 %, so 3 sigma is 2.0 % against the 1 % of the gain budget.
+- Cause: the Vth and beta mismatch of MXP against MZP (and MXN against MZN), lvt W=40 L=1. The
+  four X and Z gates load GX, where the follower's loop sets the bandwidth, so at the present
+  pair current the copy's 3 sigma and the bandwidth cannot both be met: four times the area
+  meets 1 % and takes the bandwidth to 2.83 MHz.
+- Not fixed: the X stages stay at W=40 L=1. A follower with about four times the pair current
+  could drive the larger gates; it was not tried. The gain over 20 samples at every corner (row
+  gain_mismatch) carries the copy's spread with margin, and the own row z_copy_3sigma stays
+  unmet and listed, with its three attempts in doc/records/z_copy_3sigma-1.md, -2.md and -3.md.
+
+### fdccii_follower: second harmonic over mismatch (three attempts, out of reach here)
+
+- Seen: bench distortion (shoal_analog, 1 kOhm a side, 2 pF loads, 20 mV peak differential at
+  10 kHz, CAL = 0 at the code that nulls the sample's offset, found in the deck). Without mismatch
+  the schematic reads HD2 -107.7, -104.1 and -101.2 dB and HD3 -82.9, -80.6 and -76.4 dB at tt, ss
+  and ff (`signoff sim signoff/shoal-trim.toml distortion --corner C --samples 0 --schematic`): a
+  step of one 2000th of a period and reltol 1e-5 are fine enough for figures far below the -60 dB
+  of the row. Over 10 samples HD2 is -61.2 to -43.5 dB at ss on the schematic (the same command
+  with `--samples 10`, on 93d592b); the extracted
+  figures are in the pending list. HD3 stays below -76 dB.
+- Cause: `python3 scripts/hd2_sensitivity.py build/signoff/dist-tt-sch/spec/distortion/tt` (3 mV
+  on the gates of one group at a time, tt, no mismatch): either load ML1 or ML2 -49.1 dB; the
+  load cascodes -71.7, the X stages -70.7, the Z copies -71.0 dB; the X and Z cascodes -86.0 and
+  -85.6; the Y pair -92.9 and -96.2, its cascodes -98; the X pair -116.1; every other group
+  -99 dB or less. A load mismatch is a current offset at GX, which the Y and X pairs, in weak
+  inversion, can only cancel at a point of their curved transfer: with vXd = f^-1(f(vYd) - d), the
+  even term is 3 a3 d / a1^2, the pair's curvature times the offset referred to its input. The
+  trim acts at X, after the follower, and nulls the offset, not this. The kit gives pfet_01v8_lvt
+  10.9 mV um of threshold mismatch, so ML1 and ML2 (W=36 L=1) differ by 2.6 mV at one sigma.
+- Not fixed: three attempts (doc/records/distortion-1.md, -2.md, -3.md). Degenerating the pairs
+  divides their Gm, and with it the follower's loop gain (follower_rx over 15 Ohm at ff) and its
+  crossover (bandwidth 3.5 MHz at ss with 20 kOhm). Larger loads need headroom that the load stack
+  does not have at ff (all it has is the lvt X stage's 0.5 V source-gate voltage) and load PL,
+  where the common-mode margin falls under 55 degrees. Standard-threshold loads (5.86 mV um) meet
+  the row on the schematic but leave the CMFF pairs under PL no headroom at ss, -40 C. Running
+  the pairs at more current is what the power left for the x20 setting would have to pay for. The
+  row distortion_hd2 stays unmet and listed with its best figures; closing it needs a change to
+  the architecture with a review of its own, for example the trim current taken to the folding
+  node, where it would null the load mismatch at its source, or a common-mode feed-forward that
+  does not hang below the loads' gate.
+- The whole IP after its own calibration (`make distortion-ip CORNER=tt SEED=7`, outside CI,
+  doc/records/distortion_ip.md): HD2 -47.0 and -56.6 dB, HD3 -84.7 and -91.7 dB on its two
+  samples: the same error, which the calibration leaves.
+
+### z_mirror: XP and XN below VSS when EN rises
+
+- Seen: bench startup on the extracted core, with the least and greatest XP, XN, ZP and ZN from
+  each EN rise until settled (rows startup_xp_min to startup_zn_max), before the fix: XP and XN
+  fell to -0.07 to -0.10 V at the second start of the bench (EN low for 1 us, then high) at every
+  corner and temperature, -0.102 V at tt, -40 C, past the rows' -0.1 V. At the first start, after
+  the VDD ramp, X starts near 1.1 V (tt) and stays above 0.17 V. bias_gen's bench had shown -0.27
+  V with an earlier extraction (Extraction: junction areas of one finger on a merged device).
+- Cause: with EN low nothing drives X, and it leaks to VSS. When EN rises, VBN is up within about
+  0.2 us and the follower's tails pull GXP and GXN down from VDD. Until GX is a threshold below VDD
+  the X stage sources nothing, and the Miller capacitor (GXP to XN, GXN to XP) carries that fall
+  into an X that nothing holds, until the n+ drains on X conduct. Reordering the biases does not
+  help: a scratch copy of the tt, 27 C deck with VBPC held at VSS in power-down, so that the X
+  stages' cascodes were already on at EN, still gave -0.088 V (-0.097 V without), since the dead
+  zone is the X stage's own threshold.
+- Fix: a clamp on each X node in z_mirror, nfet_01v8 W=4 L=2 (the VBN diode's size) with drain at
+  VDD, gate at VBN and source at X. From VBN's rise it sources up to IBIAS into X while X is below
+  VBN less a threshold, several times the Miller current. In the same scratch deck W=1, 2 and 4
+  gave -0.010, -0.005 and -0.005 V. With X at 0.77 V or above its body effect holds it off: 0.3 aA
+  at -40 C, 0.3 fA at 27 C and 16 to 20 fA at 85 C, every corner (the clamps' drain current at the
+  operating point of a scratch copy of the startup deck with EN high and the input common mode at
+  0.77 V, X at 0.776 to 0.784 V, on the extracted core). Drawn beyond the ends of the cascode row,
+  one a side, mirrored: `signoff run signoff/z_mirror.toml` gives DRC zero in KLayout's and
+  Magic's rules, LVS matched (26 devices), 2,314 um2 as before and 421.7 fF of wiring (412 fF
+  before).
+- Runs: `signoff sim signoff/shoal-trim.toml startup --corner C --samples 0` on 31e39a5 (no mismatch), the
+  least of each node and its greatest less VDD, over -40, 27 and 85 C and both starts:
+
+  | corner | XP, XN least | before | ZP, ZN least | greatest less VDD (every node) |
+  |---|---|---|---|---|
+  | tt | -0.007 V | -0.102 V | +0.003 V | -0.221 V (-0.221 before) |
+  | ss | -0.004 V | -0.096 V | +0.005 V | -0.213 V (-0.210 before) |
+  | ff | -0.007 V | -0.094 V | +0.002 V | -0.215 V (-0.223 before) |
+
+  X now stops where it stood when EN rose. At ff, 85 C X's first start reaches VDD less 0.215 V
+  (0.42 V under VDD before): X floats in power-down, and the clamp's leakage from VDD lifts it to
+  1.45 V during the VDD ramp. Settling is unchanged (2.68, 2.84 and 2.59 us worst).
+- The other benches before and after (gain, bandwidth, noise, follower_loop, powerdown,
+  calibration) are in doc/records/startup_clamp.md: none moved beyond its fourth digit, and the
+  offsets after calibration moved only as every mismatch sample became a new draw.
+
+### bias_gen: IREFD 19 % low, and the bias collapsing at ss
+
+- Seen: bench bias_gen, tt: IREFD 2.02 uA (2.5 wanted); ss: IREFD 1.53 uA, VBNC -97 mV.
+- Cause: the kit's width bins break a W-ratio mirror away from W=4; and IREFD and the VBNC feed
+  were copies of the VBPC diode, which has no headroom at ss.
+- Fix: W=2 L=4.15 for the IREFD copy (2.51 uA at every corner); a separate low-overdrive PMOS
+  diode (W=4 L=4) for IREFD and the VBNC feed.
+
+### bias_gen: VBPC as defined cannot be built at ss
+
+- Seen: bench bias_gen, ss: VBPC 0.089 V where its definition (a pfet_01v8 W=2 L=2 diode at
+  10 uA) gives 0.021 V: Vsg 1.60 V of a 1.62 V supply, so no current source can feed it.
+- Cause: the definition, not the circuit. The core does not rest on VBPC's exact value (the
+  follower makes its own lvt cascode bias).
+- Left as it is; the row that would bind it does not exist, and the core meets its figures at ss.
+
+### bias_gen: VBPC settled in 2.0 us with its real loads
+
+- Seen: bench bias_gen, now loaded by the blocks it feeds, ss, 85 C: every bias within 1 % after
+  2.0007 us (row bias_settle, limit 2 us); VBPC was the last.
+- Cause: VBPC drives 160 um of cascode gates from 1.25 uA.
+- Fix: MNP and MPD as four devices each, 5 uA: 1.27 us at ss, 85 C.
+
+### cmfb_amp: inputs in triode and a skewed VCTL current
+
+- Seen: bench cmfb_amp, ss: node A at 0.40 V and the pairs in triode; differential error of the
+  VCTL current 8 to 10 % at +-0.3 V; VCTL current at balance +15 % (tt) and +30 % (ff).
+- Cause: standard-Vt PMOS loads need 1.23 V at ss; the VBN-mirrored tails went into triode with
+  ZN at 0.66 V; channel-length modulation in the x4 copy.
+- Fix: lvt loads, wider lvt inputs (W=10 L=0.5), tails from a local moderate-inversion diode, a
+  cascode on the x4 copy: 4.77 to 5.01 uA at balance, 0.5 to 0.8 % error.
+
+### trim_dac: unit 27 % low; no model above L 20; leakage with the reference off
+
+- Seen: bench trim_dac, tt: unit 0.212 uA (0.29 wanted); a reference at L 21.1: "could not find a
+  valid modelname"; ff: 366 nA with IREFD stopped.
+- Cause: one wide reference device against W=1 units (width bins); the kit has no nfet_01v8
+  model above L 20; fourteen minimum-length inverters leaking.
+- Fix: the reference as eight unit-width devices, the ratio set by length (L 18.8 against 20);
+  inverters at L 0.5 (0.11 nA off at ff). The reference later became 32 devices at L 18.4.
+
+### trim_dac: the half-unit cell is half a step only at one unit
+
+- Seen: bench trim_dac, tt: a 0.145 uA cell on XN shifts the search by a quarter step.
+- Cause: a code step moves one unit from XN to XP, so it changes I(XP) - I(XN) by two units;
+  a sink on one side alone moves the difference by its own current.
+- Fix: the cell sinks one whole unit (0.29 uA) from XN while CAL = 1: half_shift_lsb 0.503 at tt.
+  The architecture (Blocks and ports) now gives the cell as one unit.
+
+### trim_dac: the DAC gates settled in 3 us after EN
+
+- Seen: bench startup, tt, 85 C: ZP and ZN within 2 mV only 4.01 us after EN (limit 4); the DAC's
+  gate node rose to 0.55 V in 1.5 us and to its final 0.73 V in 4 us, and Z sat at 0.2 V until
+  the DAC current came up (the Z removers are sized for the DAC's common-mode current).
+- Cause: the reference diode charges the 64 unit gates (about 12 pF) from IREFD alone, 2.5 uA.
+- Fix: IREFD 10 uA (bias_gen: four copies of MPM), 32 reference devices and RCB at a quarter of
+  its length (the same 0.37 V): the same bench gives 2.64 us at tt, 85 C. Supply +7.5 uA.
+
+### The crossings of the ranges: the trim range and step
+
+- Seen: each block's shortest bench at four crossings of process, supply and resistor corner
+  (doc/records/crossings.md): trim range 14.25 mV at ss, 1.62 V, -40 C with R and C low, and
+  trim step 0.674 mV at ff, 1.98 V, 85 C with R and C high. Every other row held.
+- Cause: the unit current follows the transistors (through IBIAS's mirrors) while the step is
+  that current times Rx, which follows the poly. Over the crossings the step spans 0.45 to
+  0.67 mV, a ratio of 1.43, wider than the 1.39 that a 15 mV range and a 0.66 mV step allow
+  together.
+- Not fixed: a unit current set by a voltage across a res_high_po resistor would track Rx. It is
+  not built, and the two cases are listed (crossing-dac-range, crossing-dac-step).
+
+### strongarm_latch: systematic offset and offset sigma
+
+- Seen: bench latch, tt: 3.2 mV systematic offset, then 0.89 mV sigma over 20 samples, and
+  1.27 mV once LCLK came from the logic's kit xor2_1 (limit 0.8 mV).
+- Cause: the NAND SR latch loaded the two outputs differently with its state. The sigma came
+  from the pm/pn reset switches, which still conduct on the strobe's rising edge, and from an
+  input pair (W 8 L 10 behind a strong tail) that integrated too little to bury them.
+- Fix: equal inverters on both outputs into a NOR SR latch (0.075 mV systematic). Tail W 1 L 0.5,
+  input pair W 40 L 2, cross-coupled NMOS W 8 L 1, pm/pn reset switches W 1 L 1: 0.667 to
+  0.689 mV sigma at tt, ss and ff. The bench runs at reltol 1e-5, since at the default the
+  solver's own error decided inputs within about 1 mV, and finds the trip point by bisection.
+  The runs, the split of the sigma by device group and the sizes tried are in
+  doc/records/latch_offset.md.
+
+### The logic at transistor level: flip-flop captures decided by the time step
+
+- Seen: the whole-IP calibration miscounted. At the default tolerances LCLK pulsed only once and
+  the search ran to code 7. Later, at ff, some samples gave no DONE or DONE two cycles early,
+  and the failing samples moved with the largest step and the solver.
+- Cause: ngspice's default reltol (1e-3) steps over the sky130 flip-flops' internal transitions.
+  Then a 1 ns step that straddled a clock edge failed to converge and was retried from its last
+  iterate, which left a flip-flop's master latch flipped with its clock still high. The binary
+  count, with a set flip-flop and two-bit steps, turned one late bit into a wrong count.
+- Fix: reltol 1e-4 and vntol 1e-7 where cells are simulated. A Gray-code count reset to zero,
+  with TRIM[5] and CAL stored inverted, so that no flip-flop is set. Gear, KLU and breakpoints
+  every 50 ps around each clock edge where the cells are transistors, and the whole-IP
+  calibration with the logic under d_cosim. The row cal_count holds every run to 17.3 cycles
+  within a quarter cycle (doc/records/calibration_count.md).
+
+### The logic under d_cosim: outputs unknown at time 0, and a step too small
+
+- Seen: the first whole-IP calibration with the logic under d_cosim stopped at 2.4 ns on a time
+  step too small, with TRIM5 and CAL at 0 in the operating point, and the flip-flops stored
+  unknowns on the clock's edges.
+- Cause: Icarus starts every net unknown, so the operating point saw the outputs at the bridges'
+  start value and the analog then took TRIM5 and CAL's step. The input bridges' band between
+  in_low and in_high read as unknown, which the cell models store.
+- Fix: bench/sar_trim_cosim.v gives TRIM5 and CAL out inverted and the bench's kit inv_2 turns
+  them back, so every bridge output is 0 from time 0. The input bridges read at one threshold,
+  VDD/2 (doc/records/calibration_count.md).
+
+### powerdown: DONE at 0.29 V early in the VDD ramp
+
+- Seen: bench powerdown, tt: the highest DONE over the ramp 0.29 V, at 2.7 us (VDD 0.48 V).
+- Cause: below about 1 V the cells are not logic yet; the output is undefined, not a DONE.
+- Fix: none to the circuit; the row judges DONE from VDD = 1.0 V on and the bench prints the
+  whole-ramp figure (done_ramp_v) beside it.
+
+### sar_trim's flow: LCLK lost its falling-edge output budget
 
 - Seen: the SDC of the first ORFS run (flow/sar_trim.sdc) gave LCLK a 40 % output delay against
-  both clock edges, but the flow's written constraints (6_final.sdc) kept only the rising-edge one.
+  both clock edges, but the flow's written constraints (6_final.sdc) kept only the rising-edge
+  one.
 - Cause: a set_output_delay without -add_delay replaces the port's delays for other edges: the
   plain `-min 0` line after the `-clock_fall -max` line removed the latter.
 - Fix: -add_delay on every LCLK line after the first. `make flow` (slow ss_100C_1v60 and fast
   ff_n40C_1v95, derate 0.95/1.05): the worst setup path is now the falling-edge lk_n flip-flop to
   LCLK, 47.457 ns of slack at slow within its 50 ns budget.
 
-## Model benches: the first calibration unknown without an EN falling edge
-
-- Seen: make cal-stats, first draw at tt: code x and an offset of -20.7 mV after calibration,
-  counted as the one draw outside +-1.5 mV.
-- Cause: the bench held EN low from time 0 without a falling edge; in simulation the RTL's
-  asynchronous reset acts on EN's falling edge, so lk_n stayed x and with it LCLK. The circuit
-  is not at fault: EN is low while VDD ramps, and the cells' reset is a level.
-- Fix: tests/cal_stats_tb.sv starts with EN high and drops it at 1 ns; the model's header says
-  that EN must fall once before the first calibration. The logic bench's reset test does the same
-  on purpose and fails on any unknown output.
-- Workaround in tests/sar_trim_tb.sv: $isunknown of a concatenation returned 1 on known values
-  in Icarus Verilog 13; the bench tests the XOR reduction against x instead.
-
-## The calibration's count against the numerics (F1 reruns)
-
-- Run: `signoff sim build/scratch/f1.toml calibration cal_half cal_sparse --corner ff --samples 9
-  -j 4` (2026-12-24; a scratch configuration that includes signoff/shoal-trim.toml and adds two
-  copies of the calibration deck: cal_half with the largest step 5 ns in place of 10 ns, cal_sparse
-  with Sparse in place of KLU), the logic under d_cosim, the core extracted and merged, ff samples
-  1 to 9 (4, 8 and 9 are the numbers of the samples that miscounted in the first cut, on other
-  draws now that the core's instances changed).
-- Every run counted 17.306 cycles; the nine codes were the same in all three (27, 36, 47, 48, 29,
-  15, 34, 21, 20), and the offsets after calibration agreed within 0.00001 mV (-0.180 to +0.315 mV).
-- The cells at transistor level: `signoff sim build/scratch/f1.toml logic_tran lt_half lt_sparse
-  --corner ff --samples 3 -j 4` (lt_half: largest step 2.5 ns in place of 5 ns; lt_sparse: Sparse
-  in place of KLU; the breakpoints at the clock edges kept): every run gave DONE at the 18th edge,
-  code 19 and vector_ok 1, as logic_tran does at ff without mismatch.
-
-## CI's CPU time: the whole-IP transients and the extracted core
-
-- Seen: `time bash .ci/run` on a clean clone of d1d06e8: 391 CPU-minutes (user) against about
-  180. Per-run CPU at tt, one bench at a time (`/usr/bin/time signoff sim signoff/shoal-trim.toml
-  BENCH --corner tt --samples 0 -j 1`, machine shared with other runs): calibration about 415 s,
-  cmrr 32 s, latch 28 s, gain 23 s, z_mirror 15 s, with 30, 60, 69, 78 and 69 runs in CI.
-- Not the cause: the logic's cells. With the logic as its gate netlist under d_cosim
-  (bench/sar_trim_cosim.spice) the calibration at ff still took 415 s a run: the analog core took
-  the time, 13 Newton iterations a time point. XSPICE also sets trtol to 1 (ngspice says so in
-  the log).
-- Causes: (1) signoff's extraction writes every finger of the drawn cells as its own device: 313
-  devices in the core against 95 in the schematic; (2) benches that solve many operating points
-  from scratch, each with gmin stepping here (every DC point, even in a sweep, re-solves: about
-  1500 iterations); (3) transients longer than their figures need.
-- Fixes: (1) scripts/extract_merged.tcl (make extract): Magic's extraction with each finger set
-  merged into one device of the summed width, nf = the finger count (the kit draws one mismatch
-  sample per instance and does not scale it by M), given to signoff by the cells' extracted key;
-  cmrr at tt went from 33 to 15 s with the same figures to five digits. (2) cmrr reads its 15 DC
-  points from 1-point and 2-point DC sweeps, with no reset between codes (alter on the code's
-  sources). Plateaus of one transient on a scale of seconds, as the z_mirror bench reads its
-  points, were tried next: `time bash .ci/run` on 6a588bb stopped 6 of 60 cmrr runs on a time
-  step too small in the latch (its tail node, in reset) while the code's sources ramped (tt
-  samples 3, 10, 18; ss 15; ff 3, 9), so the sweeps came back; they give those samples 67.5 to
-  78.4 dB (`signoff sim signoff/shoal-trim.toml cmrr --corner C --samples N`).
-  (3) the gain bench measures over one period after one period of settling, at 200 points a
-  period (23 to 8 s a run, gain_db equal to 0.0001 dB); the calibration bench raises EN at 0.1 us
-  and reads the offset over DONE + 0.5 to 2.5 us and the gain step at 12 us (15 us in all,
-  not 18.5): 124 s a run at ff, offsets equal to 0.00002 mV. The whole-IP calibration keeps the
-  logic under d_cosim, so no flip-flop's capture rests on the time step; logic_tran and power keep
-  the cells at transistor level. `time bash .ci/run` on a clean clone of 006f23d: 123
-  CPU-minutes, 24.6 minutes on 8 cores (two other workers running); on 6a588bb, with the latch
-  bench by bisection and the real-block z_mirror bench: 103 CPU-minutes, 16.5 minutes.
-- Met on the way: the merged netlist first kept Magic's junction areas of one finger and
-  perimeters shorter than the merged width; bias_gen's start-up at tt and ss, 85 C then stopped
-  on a time step too small 0.34 us after EN, with XP and XN pulled to -0.27 V by the enable's
-  edge. Summing the areas and perimeters over the fingers, as M means them, and reltol 1e-4 in
-  bias_gen's bench cleared it at every corner; the larger junction capacitance takes bandwidth at
-  ss, 85 C from 4.54 to 4.36 MHz (`signoff sim signoff/shoal-trim.toml bandwidth --corner ss`).
-  X below ground at start-up is not designed out yet: the sinks come up before the X stages
-  source.
-
-## The model check
-
-- Bench model_check (`make model-check CORNER=C`, scripts/model_check.tcl) sets the model's
-  parameters from four short decks at the corner: shoal_analog with Z in a differential short
-  (follower Vx/Vy, X-to-Z copy, pre-trim offset and CMRR at code 100000, one quasi-static
-  transient as in bench z_mirror), trim_dac with bias_gen and gain_res (one DC sweep over the
-  codes 0, 31, 32, 63 and 63 with CAL = 1), and the latch's trip point over 50 strobes. It then
-  runs the model in Icarus and bench gain's 1 kHz point on the transistors.
-- Seen: the model's first bench gave no DONE. EN started low, so it never fell, and the logic's
-  asynchronous reset never acted: every flip-flop stayed unknown.
-- Fix: the bench starts EN unknown and takes it low, as a power-up does.
-- Runs: `make model-check CORNER=C` at tt, ss and ff, no mismatch. The model reads 0.02 to 0.04 dB
-  above the transistors, about what the Z output resistance takes from Rz (Rz/2 against 3 to
-  4 MOhm a side), which the model leaves out:
-
-  | corner | gain_model_db | gain_transistors_db | gain_err_db | offset_after_cal_model_mv | CPU s |
-  |---|---|---|---|---|---|
-  | tt | 19.967 | 19.945 | +0.021 | +0.274 (code 32) | 20.7 |
-  | ss | 19.979 | 19.943 | +0.036 | +0.294 (code 32) | 17.9 |
-  | ff | 19.941 | 19.922 | +0.019 | +0.244 (code 32) | 13.5 |
-- The planted fault dac_reference (tests/faults/dac_reference.patch: the trim_dac reference at
-  L 14.8 in place of 18.4) moves the model's IUNIT_UA from 0.281 to 0.227 uA at tt (`make
-  model-check CORNER=tt` in a patched copy). `signoff run signoff/shoal-trim.toml --only =spec
-  --items=dac_range -j 1`, the run that the fault check makes, gives the row dac_range 15.43 mV
-  worst on the clean tree (ff, -40 C) and 12.44 mV with the fault (6 of 9 points under 15).
-
-## flow: the routed netlist's logic bench lost the model
+### flow: the routed netlist's logic bench lost the model
 
 - Seen: `time bash .ci/run` on 6a588bb: bench flow exited 2, "the routed netlist does not
   compile with the logic bench": tests/sar_trim_tb.sv now runs sar_trim around
@@ -488,17 +462,96 @@ trim_dac runs at the other three crossings were made with the reference at L 18.
 - Fix: flow.sh compiles the model too, with sar_trim_tb as the top. `make flow` on that run's
   ORFS output: routed_failures 0, setup 47.457 ns, hold 0.107 ns, violations 0, LVS 0 mismatches.
 
-## The logic under d_cosim: outputs unknown at time 0, and a step too small
+### Model benches: the first calibration unknown without an EN falling edge
 
-- Seen: the first whole-IP calibration with the logic under d_cosim (`signoff sim
-  signoff/shoal-trim.toml calibration --corner ff --samples 2 --seed 8`) stopped at 2.4 ns on a
-  time step too small; the operating point had TRIM5 and CAL at 0, not their reset level 1. With
-  the input bridges' band between in_low and in_high, the flip-flops also stored unknowns on
-  the clock's edges.
-- Cause: Icarus starts every net unknown and the reset reaches the outputs a few ns later, so the
-  operating point saw the outputs at the bridges' start value and the analog then took TRIM5 and
-  CAL's step with EN low. The band read as unknown, which the cell models store.
-- Fix: bench/sar_trim_cosim.v gives TRIM5 and CAL out inverted and the bench's kit inv_2 turns
-  them back, so every bridge output is 0 from time 0 and the operating point is the reset state;
-  the input bridges read at one threshold, VDD/2. The same calibration then counted 17.3 cycles
-  and trimmed to -0.075 and +0.098 mV (signoff's own extraction of the core).
+- Seen: make cal-stats, first draw at tt: code x and an offset of -20.7 mV after calibration,
+  counted as the one draw outside +-1.5 mV. The model_check bench's first run gave no DONE.
+- Cause: both benches held EN low from time 0, and in simulation the RTL's asynchronous reset
+  acts on EN's falling edge, so every flip-flop stayed unknown. The circuit is not at fault: EN
+  is low while VDD ramps, and the cells' reset is a level.
+- Fix: tests/cal_stats_tb.sv starts with EN high and drops it at 1 ns, and the model_check bench
+  starts EN unknown and takes it low, as a power-up does. The model's header says that EN must
+  fall once before the first calibration.
+- Workaround in tests/sar_trim_tb.sv: $isunknown of a concatenation returned 1 on known values
+  in Icarus Verilog 13; the bench tests the XOR reduction against x instead.
+
+### CI's CPU time: fingers, re-solved operating points and long transients
+
+- Seen: `time bash .ci/run` on a clean clone of d1d06e8: 391 CPU-minutes (user) against about
+  180, most of it in the whole-IP calibration (about 415 s a run at tt).
+- Cause: not the logic's cells (under d_cosim the analog core still took the time). signoff's
+  extraction wrote every finger of the drawn cells as its own device (313 devices in the core
+  against 95), benches solved many operating points from scratch with gmin stepping, and
+  transients ran longer than their figures need.
+- Fix: the merged extraction (scripts/extract_merged.tcl), cmrr from short DC sweeps with no reset
+  between codes, and shorter gain and calibration transients: 103 CPU-minutes, 16.5 minutes on
+  6a588bb. The per-bench figures and the plateau trial that stopped 6 of 60 cmrr runs are in
+  doc/records/ci_cpu_time.md.
+
+### Extraction: junction areas of a merged device
+
+- Seen: with the first merged netlist, bias_gen's start-up at tt and ss, 85 C stopped on a time
+  step too small 0.34 us after EN, with XP and XN pulled to -0.27 V by the enable's edge. Then,
+  with Magic's line multiplied by the finger count, z_mirror's merged netlist carried 52.2 um2 of
+  diffusion on XP against 20.9 on XN, and 104 to 128 um2 on internal nodes of about 15.
+- Cause: Magic's own merge (ext2spice merge conservative) writes a set's areas as one line, which
+  holds one finger's share on some sets and the node's whole diffusion on others, so neither
+  keeping it nor scaling it by the count is right.
+- Fix: Magic writes every finger as its own device (merge none), each with its own areas, and
+  scripts/extract_merged.tcl merges each finger set itself, summing the fingers' areas and
+  perimeters (a finger written source-first counts its areas to the set's other side). z_mirror's
+  X and Z nodes now carry 11.6 to 13.3 um2, and the widths per device type and length equal the
+  schematic's. Bandwidth at ss, 85 C, CM 0.8 V: 4.36 MHz before, 4.57 MHz after (`signoff sim
+  signoff/shoal-trim.toml bandwidth --corner ss`); bench startup at tt unchanged in its rows.
+  reltol 1e-4 stays in bias_gen's bench. X below ground at start-up was designed out later
+  (z_mirror: XP and XN below VSS when EN rises).
+
+### Benches: z_mirror and cmfb_amp on ideal stand-ins
+
+- Seen: both benches took their biases from bench diodes and stood ideal sinks and sources in for
+  the trim_dac, the CMFB and the Z loads. ngspice 45's DC sweep then re-solved points from
+  scratch on the whole IP, each with dynamic gmin stepping (about 1500 iterations, where one
+  continued point takes about 30).
+- Fix: both decks run shoal_analog's blocks, and each sweep is one transient on a scale of
+  seconds, which continues from each step. On the real biases z_rout at ss, -40 C fell from 3.81
+  to 2.82 MOhm (limit 2), with VBPC at 88.6 mV against the bench diode's 19.9 mV. The rows
+  before and after and the CPU time are in doc/records/real_block_benches.md.
+
+### Benches: faults of the benches themselves
+
+- The latch bench found its trip point where COMP crossed 0.9 V, half the supply at tt only.
+- bias_gen and cmfb_amp carried `.param vdd=1.8` beside the supply that signoff gives.
+- The bias_gen bench stopped on a too small time step at ss, 85 C just after EN rose (node of
+  the latch's clock source): Gear integration.
+- tests/layout_summary.test did not source (a brace inside a quoted string in a braced body), and
+  tests/all.tcl still reported every test passed: all.tcl now counts such files as failures.
+- The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
+  loop gain and Z common mode first, and says why there is no margin.
+
+### Benches: ngspice control-language traps
+
+- `let` vectors live in the plot of the analysis that was current, so a value is lost at the
+  next analysis or `reset`: carry values in `set` strings. `>` in a `let` is an output
+  redirection: compare with `gt`.
+- A `set` list turns `1m` into `0.001`, which then makes no vector name, and `if $x = word`
+  reads the word as a vector. The gain bench loops over plain numbers and keeps each case's gain
+  at full precision as a vector of the const plot (`setplot const`), which no analysis, `reset`
+  or `destroy` of the analysis plots removes.
+
+## Records
+
+| file | subject |
+|---|---|
+| doc/records/calibration_count.md | the whole-IP calibration's count against the numerics: tolerances, the time step at clock edges, the F1 reruns, d_cosim at time 0 |
+| doc/records/latch_offset.md | the latch's offset sigma: first cut, the real strobe driver, the groups, the bisection bench |
+| doc/records/real_block_benches.md | benches z_mirror and cmfb_amp on the IP's own blocks: rows before and after, CPU time |
+| doc/records/crossings.md | each block's shortest bench at four crossings of the ranges |
+| doc/records/ci_cpu_time.md | CI's CPU time: per-bench figures, the merged extraction, the cmrr plateau trial |
+| doc/records/model_check.md | the model's gain, trim range and step against the transistors at tt, ss and ff; the planted faults dac_reference and dac_msb_length |
+| doc/records/follower_startup.md | the follower's start-up deadlock at ss, before and after the fix |
+| doc/records/gain_spread.md | the follower's gain spread over mismatch and the X and Z sizes tried |
+| doc/records/z_copy_3sigma-1.md, -2.md, -3.md | the X-to-Z copy over mismatch, three attempts |
+| doc/records/distortion-1.md, -2.md, -3.md | the second harmonic over mismatch, three attempts |
+| doc/records/distortion_ip.md | the whole IP's distortion after its own calibration (make distortion-ip) |
+| doc/records/startup_clamp.md | the X clamps: the other benches before and after |
+| doc/records/force50.md | X sense: the gain and the follower's margins with 50 Ohm in each force line |

@@ -1,0 +1,57 @@
+# CI's CPU time: the whole-IP transients and the extracted core
+
+Runs of 2026-12-24, on the commits named. Design notes: doc/design-notes.md, "CI's CPU time:
+fingers, re-solved operating points and long transients" and "Extraction: junction areas of one
+finger on a merged device".
+
+- Seen: `time bash .ci/run` on a clean clone of d1d06e8: 391 CPU-minutes (user) against about
+  180. Per-run CPU at tt, one bench at a time (`/usr/bin/time signoff sim signoff/shoal-trim.toml
+  BENCH --corner tt --samples 0 -j 1`, machine shared with other runs): calibration about 415 s,
+  cmrr 32 s, latch 28 s, gain 23 s, z_mirror 15 s, with 30, 60, 69, 78 and 69 runs in CI.
+- Not the cause: the logic's cells. With the logic as its gate netlist under d_cosim
+  (bench/sar_trim_cosim.spice) the calibration at ff still took 415 s a run: the analog core took
+  the time, 13 Newton iterations a time point. XSPICE also sets trtol to 1 (ngspice says so in
+  the log).
+- Causes: (1) signoff's extraction writes every finger of the drawn cells as its own device: 313
+  devices in the core against 95 in the schematic; (2) benches that solve many operating points
+  from scratch, each with gmin stepping here (every DC point, even in a sweep, re-solves: about
+  1500 iterations); (3) transients longer than their figures need.
+- Fixes: (1) scripts/extract_merged.tcl (make extract): Magic's extraction with each finger set
+  merged into one device of the summed width, nf = the finger count (the kit draws one mismatch
+  sample per instance and does not scale it by M), given to signoff by the cells' extracted key;
+  cmrr at tt went from 33 to 15 s with the same figures to five digits. (2) cmrr reads its 15 DC
+  points from 1-point and 2-point DC sweeps, with no reset between codes (alter on the code's
+  sources). Plateaus of one transient on a scale of seconds, as the z_mirror bench reads its
+  points, were tried next: `time bash .ci/run` on 6a588bb stopped 6 of 60 cmrr runs on a time
+  step too small in the latch (its tail node, in reset) while the code's sources ramped (tt
+  samples 3, 10, 18; ss 15; ff 3, 9), so the sweeps came back; they give those samples 67.5 to
+  78.4 dB (`signoff sim signoff/shoal-trim.toml cmrr --corner C --samples N`).
+  (3) the gain bench measures over one period after one period of settling, at 200 points a
+  period (23 to 8 s a run, gain_db equal to 0.0001 dB); the calibration bench raises EN at 0.1 us
+  and reads the offset over DONE + 0.5 to 2.5 us and the gain step at 12 us (15 us in all,
+  not 18.5): 124 s a run at ff, offsets equal to 0.00002 mV. The whole-IP calibration keeps the
+  logic under d_cosim, so no flip-flop's capture rests on the time step; logic_tran and power keep
+  the cells at transistor level. `time bash .ci/run` on a clean clone of 006f23d: 123
+  CPU-minutes, 24.6 minutes on 8 cores (two other workers running); on 6a588bb, with the latch
+  bench by bisection and the real-block z_mirror bench: 103 CPU-minutes, 16.5 minutes.
+- Met on the way: the merged netlist first kept Magic's junction areas of one finger and
+  perimeters shorter than the merged width; bias_gen's start-up at tt and ss, 85 C then stopped
+  on a time step too small 0.34 us after EN, with XP and XN pulled to -0.27 V by the enable's
+  edge. Summing the areas and perimeters over the fingers, as M means them, and reltol 1e-4 in
+  bias_gen's bench cleared it at every corner; the larger junction capacitance takes bandwidth at
+  ss, 85 C from 4.54 to 4.36 MHz (`signoff sim signoff/shoal-trim.toml bandwidth --corner ss`).
+  X below ground at start-up was designed out later (design notes, z_mirror: XP and XN below
+  VSS when EN rises).
+
+## 2026-12-25: the distortion rows, the X clamps, the force-line and model rows
+
+`bash .ci/run` on a clean clone of 73a0b30 with an empty HOME, 8 cores, nothing else running
+(run as `HOME= /usr/bin/time -v bash .ci/run`): the script printed 18 min 26 s of wall time and
+123.7 CPU-minutes (user 7259 s, system 161 s in /usr/bin/time); signoff's spec check took 994 s
+of it. New runs against 6a588bb: bench distortion, 30 runs of about 20 s each (10 samples a
+corner); gain with the force-line case (about 10 s a run where a row asks for it); the start-up
+rows and model_check's temperatures.
+
+The same on a clean clone of 09fe8cc, whose merged extraction sums each finger's junction areas
+(design notes, Extraction: junction areas of a merged device): 14 min 35 s of wall time and 99.5
+CPU-minutes (user 5825 s, system 142 s); signoff's spec check took 776 s.
