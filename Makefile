@@ -9,7 +9,7 @@ FLOW_HOME  ?= /opt/orfs/flow
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES     := gain_res fdccii_follower z_mirror cmfb_amp trim_dac strongarm_latch bias_gen
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
-BENCHES    := gain bandwidth cmrr calibration power cmfb_loop noise follower follower_loop \
+BENCHES    := gain bandwidth cmrr calibration power gain_switch sat cmfb_loop noise follower follower_loop \
               z_mirror trim_dac latch cmfb_amp bias_gen gain_res startup powerdown logic_tran logic
 LOGIC_SPI  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS_V    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -1,7 +1,7 @@
 * bias_gen bench
 .include $ROOT/spice/fdccii_core.spice
 * EN low for 2 us with IBIAS forced
-.param ten=2u
+.param ten=2u g20=0
 * Gear with reltol 1e-4. The trapezoidal rule stopped on a too small step just after EN rose
 * (ss, 85 C), and so did Gear at the default reltol (tt, 85 C, merged extraction).
 .option method=gear reltol=1e-4
@@ -22,11 +22,15 @@ VCM cm 0 0.9
 RSP cm inp 1k
 RSN cm inn 1k
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
-xcore vdd 0 inp inn cal calb xp xn xp xn zp zn vctl vbn vbnc vbpc en fdccii_core
+* G20 = 1 turns the x20 copies on (the rows ..._x20); G20B as shoal_analog makes it
+VG20 g20 0 {g20*vdd}
+xg20b g20 0 0 vdd vdd g20b sky130_fd_sc_hd__inv_2
+xcore vdd 0 inp inn cal calb xp xn xp xn zp zn vctl g20 g20b vbn vbnc vbpc en fdccii_core
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
 * IREFD into the trim_dac, behind an ammeter
 VIR irefd ird 0
-xdac vdd 0 d5 d4 d4 d4 d4 d4 cal xp xn ird trim_dac
+VHALFP halfp 0 0
+xdac vdd 0 d5 d4 d4 d4 d4 d4 cal halfp xp xn ird trim_dac
 xlatch vdd 0 zp zn lclk comp strongarm_latch
 XR xp xn zp zn 0 gain_res
 CZP zp 0 2p

@@ -1,6 +1,6 @@
 * calibration: the whole IP from EN to a calibrated output, the logic under d_cosim
 .include $ROOT/bench/sar_trim_cosim.spice
-.param dmstep=2m dmsin=0
+.param dmstep=2m dmsin=0 g20=0 tg1=1 tg2=2 tstep=12u twidth=1 tper=2
 .include $ROOT/bench/whole_ip.inc
 .control
 set num_threads=1

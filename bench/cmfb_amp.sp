@@ -1,6 +1,6 @@
 * cmfb_amp bench, in the IP's own CMFB loop
 .include $ROOT/spice/fdccii_core.spice
-.param vcm=0.9
+.param vcm=0.9 g20=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -19,13 +19,17 @@ RSN cm inn 1k
 * shoal_analog written out, for an ammeter on the leaf's supply
 xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
-xcore vdd 0 inp inn cal calb xp xn xp xn zp zn vctlz vbn vbnc vbpc en fdccii_core
+* G20 = 1 turns the x20 copies on (the rows ..._x20); G20B as shoal_analog makes it
+VG20 g20 0 {g20*vdd}
+xg20b g20 0 0 vdd vdd g20b sky130_fd_sc_hd__inv_2
+xcore vdd 0 inp inn cal calb xp xn xp xn zp zn vctlz g20 g20b vbn vbnc vbpc en fdccii_core
 VAM vdd vddc 0
 xcmfb vddc 0 zp zn vctl vbn en enb cmfb_amp
 * VCTLPROBE swept -60 to +60 mV as a transient on a scale of seconds (0 V at 7 s). Workaround:
 * ngspice 45's DC sweep solved every point of this deck from scratch (gmin stepping).
 VCTLPROBE vctlz vctl pwl(0 -0.06 1 -0.06 13 0.06)
-xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
+VHALFP halfp 0 0
+xdac vdd 0 d5 d4 d3 d2 d1 d0 cal halfp xp xn irefd trim_dac
 xlatch vdd 0 zp zn lclk comp strongarm_latch
 XR xp xn zp zn 0 gain_res
 CZP zp 0 2p

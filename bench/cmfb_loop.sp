@@ -1,7 +1,7 @@
 * cmfb_loop: loop gain of the common-mode feedback
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
-.param vcm=0.9
+.param vcm=0.9 g20=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -17,7 +17,10 @@ VIP inps 0 {vcm}
 VIN inns 0 {vcm}
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctlz shoal_analog
+* G20 = 1 turns the x20 copies on (the rows ..._x20); HALFP is the clamp test's, low here
+VG20 g20 0 {g20*vdd}
+VHALFP halfp 0 0
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctlz shoal_analog
 * the loop's break, a wire at DC
 VBREAK vctlz vctl 0
 xr xp xn zp zn 0 gain_res

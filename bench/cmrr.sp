@@ -1,6 +1,7 @@
 * cmrr: DC common-mode rejection of shoal_analog over input common mode 0.8 to 1.0 V, codes 0, 32, 63
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
+.param g20=0
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14 klu
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
@@ -19,7 +20,10 @@ EIP inps cm dm 0 0.5
 EIN inns cm dm 0 -0.5
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+* G20 = 1 turns the x20 copies on (the rows ..._x20); HALFP is the clamp test's, low here
+VG20 g20 0 {g20*vdd}
+VHALFP halfp 0 0
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p

@@ -3,7 +3,7 @@
 * that nulls this sample's offset, found here by a six-step search over operating points.
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
-.param vcm=0.9 fsig=10k
+.param vcm=0.9 fsig=10k g20=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -21,7 +21,10 @@ VIP inps 0 dc {vcm} sin({vcm} 10m {fsig})
 VIN inns 0 dc {vcm} sin({vcm} -10m {fsig})
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+* G20 = 1 turns the x20 copies on (the rows ..._x20); HALFP is the clamp test's, low here
+VG20 g20 0 {g20*vdd}
+VHALFP halfp 0 0
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p

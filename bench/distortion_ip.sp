@@ -2,7 +2,7 @@
 * differential at 10 kHz from 12 us: second and third harmonic of ZP - ZN over two whole periods
 * after one period of settling. Outside CI: make distortion-ip (results in doc/records/).
 .include $ROOT/bench/sar_trim_cosim.spice
-.param dmstep=0 dmsin=20m
+.param dmstep=0 dmsin=20m g20=0 tg1=1 tg2=2 tstep=12u twidth=1 tper=2
 .include $ROOT/bench/whole_ip.inc
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * follower: the FDCCII follower's DC figures, on the real blocks
-.param vcm=0.9 vid=0
+.param vcm=0.9 vid=0 g20=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -21,11 +21,15 @@ xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
 XF vdd 0 inp inn cal calb xp xn xpr xn gxp gxn vbn vbnc vbpc en fdccii_follower
 VAMZ vdd vddz 0
-XZ vddz 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
+* G20 = 1 turns the x20 copies on (the rows ..._x20); G20B as shoal_analog makes it
+VG20 g20 0 {g20*vdd}
+xg20b g20 0 0 vdd vdd g20b sky130_fd_sc_hd__inv_2
+XZ vddz 0 gxp gxn xp xn zp zn vctl g20 g20b vbn vbnc vbpc z_mirror
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
 VADP xp xdp 0
 VADN xn xdn 0
-xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xdp xdn irefd trim_dac
+VHALFP halfp 0 0
+xdac vdd 0 d5 d4 d3 d2 d1 d0 cal halfp xdp xdn irefd trim_dac
 xlatch vdd 0 zp zn lclk comp strongarm_latch
 VAM xp xpr 0
 XR xpr xn zp zn 0 gain_res

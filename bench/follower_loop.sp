@@ -1,5 +1,5 @@
 * follower_loop: the follower's loop gains, on the real blocks, with plain and 50 Ohm force lines
-.param vcm=0.9 rforce=0
+.param vcm=0.9 rforce=0 g20=0
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -17,7 +17,10 @@ RSN cm inn 1k
 xbias vdd 0 ibias en enb vbn vbnc vbpc irefd bias_gen
 xcalb cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
 XF vdd 0 inp inn cal calb xp xn xsp xsn gxp gxn vbn vbnc vbpc en fdccii_follower
-XZ vdd 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
+* G20 = 1 turns the x20 copies on (the rows ..._x20); G20B as shoal_analog makes it
+VG20 g20 0 {g20*vdd}
+xg20b g20 0 0 vdd vdd g20b sky130_fd_sc_hd__inv_2
+XZ vdd 0 gxp gxn xp xn zp zn vctl g20 g20b vbn vbnc vbpc z_mirror
 * force lines from the X pins to Rx; 1 mOhm stands for none, as ngspice makes 0 Ohm 1e-12 with a warning
 RFP xp rxp {max(rforce, 1m)}
 RFN xn rxn {max(rforce, 1m)}
@@ -25,7 +28,8 @@ RFN xn rxn {max(rforce, 1m)}
 VPRP xsp rxp 0
 VPRN xsn rxn 0
 xcmfb vdd 0 zp zn vctl vbn en enb cmfb_amp
-xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
+VHALFP halfp 0 0
+xdac vdd 0 d5 d4 d3 d2 d1 d0 cal halfp xp xn irefd trim_dac
 xlatch vdd 0 zp zn lclk comp strongarm_latch
 XR rxp rxn zp zn 0 gain_res
 * user's wiring, at Rx (CW) or at the X pins (CP)

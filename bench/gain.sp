@@ -1,7 +1,7 @@
 * gain: differential gain of shoal_analog, sense joined to force at Rx
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
-.param vcm=0.9 fsig=1k rforce=0 force50=0
+.param vcm=0.9 fsig=1k rforce=0 force50=0 g20=0
 * force50 = 1 measures each frequency again with 50 Ohm in each force line (row gain_force50)
 .csparam force50={force50}
 VDD vdd 0 {vdd}
@@ -15,12 +15,16 @@ VD3 d3 0 0
 VD2 d2 0 0
 VD1 d1 0 0
 VD0 d0 0 0
-* a bridge sensor's 1 kOhm a side
-VIP inps 0 dc {vcm} sin({vcm} 10m {fsig})
-VIN inns 0 dc {vcm} sin({vcm} -10m {fsig})
+* a bridge sensor's 1 kOhm a side; 20 mV peak differential in x10, 10 mV in x20 (the linear
+* input range halves: the architecture, Second gain setting)
+VIP inps 0 dc {vcm} sin({vcm} {10m/(1+g20)} {fsig})
+VIN inns 0 dc {vcm} sin({vcm} {-10m/(1+g20)} {fsig})
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn rxp rxn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+* G20 = 1 turns the x20 copies on (the rows ..._x20); HALFP is the clamp test's, low here
+VG20 g20 0 {g20*vdd}
+VHALFP halfp 0 0
+xa vdd 0 inp inn xp xn rxp rxn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 * force lines from the X pins to Rx; 1 mOhm stands for none, as ngspice makes 0 Ohm 1e-12 with a warning
 RFP xp rxp {max(rforce, 1m)}
 RFN xn rxn {max(rforce, 1m)}

@@ -1,6 +1,6 @@
 * power: the whole IP from DONE to 5 us after it
 .include $ROOT/build/logic/sar_trim.spice
-.param dmstep=2m dmsin=0
+.param dmstep=2m dmsin=0 g20=0 tg1=1 tg2=2 tstep=12u twidth=1 tper=2
 .include $ROOT/bench/whole_ip.inc
 .include $ROOT/bench/clock_breaks.inc
 .control

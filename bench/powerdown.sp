@@ -26,7 +26,9 @@ VIP inps 0 pwl(0 0 10u {vcm})
 VIN inns 0 pwl(0 0 10u {vcm})
 RSP inps inp 1k
 RSN inns inn 1k
-xdut vdd 0 inp inn xp xn xp xn zp zn ibias clk en done trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
+* GAIN low: the x10 setting
+VGAIN gain 0 0
+xdut vdd 0 inp inn xp xn xp xn zp zn ibias clk en gain done sat trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p

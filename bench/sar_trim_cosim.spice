@@ -1,12 +1,12 @@
 * sar_trim's gate netlist under d_cosim, for the whole-IP benches
-.subckt sar_trim VDD VSS CLK EN COMP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL LCLK DONE
+.subckt sar_trim VDD VSS CLK EN COMP GAIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL HALFP LCLK DONE SAT G20
 * one threshold: a band between in_low and in_high reads as unknown, which the flip-flops store
 .model cosim_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model cosim_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
 .model cosim_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_trim_cosim.vvp"]
-ain [CLK EN COMP] [dclk den dcomp] cosim_in
-alogic [dclk den dcomp] [d5 d4 d3 d2 d1 d0 dcal dlclk ddone] cosim_gates
-aout [d5 d4 d3 d2 d1 d0 dcal dlclk ddone] [a5 a4 a3 a2 a1 a0 acal alclk adone] cosim_out
+ain [CLK EN COMP GAIN] [dclk den dcomp dgain] cosim_in
+alogic [dclk den dcomp dgain] [d5 d4 d3 d2 d1 d0 dcal dhalfp dlclk ddone dsat dg20] cosim_gates
+aout [d5 d4 d3 d2 d1 d0 dcal dhalfp dlclk ddone dsat dg20] [a5 a4 a3 a2 a1 a0 acal ahalfp alclk adone asat ag20] cosim_out
 * TRIM5 and CAL come inverted (bench/sar_trim_cosim.v), so that the operating point is the reset
 xb5 a5 VSS VSS VDD VDD TRIM5 sky130_fd_sc_hd__inv_2
 xb4 a4 VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_2
@@ -15,6 +15,9 @@ xb2 a2 VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
 xb1 a1 VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
 xb0 a0 VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
 xbcal acal VSS VSS VDD VDD CAL sky130_fd_sc_hd__inv_2
+xbhalfp ahalfp VSS VSS VDD VDD HALFP sky130_fd_sc_hd__buf_2
 xblclk alclk VSS VSS VDD VDD LCLK sky130_fd_sc_hd__buf_2
 xbdone adone VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
+xbsat asat VSS VSS VDD VDD SAT sky130_fd_sc_hd__buf_2
+xbg20 ag20 VSS VSS VDD VDD G20 sky130_fd_sc_hd__buf_2
 .ends sar_trim

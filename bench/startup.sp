@@ -1,7 +1,7 @@
 * startup: the analog's start-up from power-down
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
-.param vcm=0.9
+.param vcm=0.9 g20=0
 VDD vdd 0 pwl(0 0 5u {vdd})
 VIB vib 0 pwl(0 0 5u {vdd})
 IBIAS vib ibias 10u
@@ -20,7 +20,10 @@ VD0 d0 0 0
 VCM cm 0 pwl(0 0 5u {vcm})
 RSP cm inp 1k
 RSN cm inn 1k
-xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+* G20 = 1 turns the x20 copies on (the rows ..._x20); HALFP is the clamp test's, low here
+VG20 g20 0 {g20*vdd}
+VHALFP halfp 0 0
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p

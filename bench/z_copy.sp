@@ -1,4 +1,5 @@
 * z_copy: X-to-Z copy error of z_mirror alone
+.param g20=0
 VDD vdd 0 {vdd}
 * biases
 IBN vdd vbn 10u
@@ -22,7 +23,10 @@ VXP xp 0 0.9
 VXN xn 0 0.9
 VZP zp 0 {vdd/2}
 VZN zn 0 {vdd/2}
-XDUT vdd 0 gxp gxn xp xn zp zn vctl vbn vbnc vbpc z_mirror
+* G20 = 1 turns the x20 copies on; G20B its complement (the cell alone: sources, no inverter)
+VG20 g20 0 {g20*vdd}
+VG20B g20b 0 {(1-g20)*vdd}
+XDUT vdd 0 gxp gxn xp xn zp zn vctl g20 g20b vbn vbnc vbpc z_mirror
 .control
 set num_threads=1
 dc vstep -0.002 0.002 0.004

@@ -1,7 +1,8 @@
 * z_mirror: X-to-Z copy error and Z output resistance in shoal_analog
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
-.param vcm=0.9
+.param vcm=0.9 g20=0
+.csparam g20={g20}
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
@@ -24,7 +25,10 @@ EIP inps 0 vol='v(cm)+v(vd)/2'
 EIN inns 0 vol='v(cm)-v(vd)/2'
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn xpr xn zpo zno ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+* G20 = 1 turns the x20 copies on (the rows ..._x20); HALFP is the clamp test's, low here
+VG20 g20 0 {g20*vdd}
+VHALFP halfp 0 0
+xa vdd 0 inp inn xp xn xpr xn zpo zno ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 * ammeters: Rx, and each Z output
 VAX xp xpr 0
 VAZP zpo zp 0
@@ -53,7 +57,8 @@ foreach t 0.9 2.9 4.9 6.9
   let iz[k] = iz_plateau
   let k = k + 1
 end
-let ratio = (iz[2]-iz[1])/(ix[2]-ix[1])
+* against one copy at x10, two at x20
+let ratio = (iz[2]-iz[1])/(ix[2]-ix[1])/(1 + g20)
 let ce = (1-ratio)*100
 echo "copy_err_pct = $&ce"
 * each side moves 0.3 V in antiphase, so the CMFB (common-mode only) leaves VCTL where it was

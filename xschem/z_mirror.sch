@@ -19,6 +19,8 @@ C {iopin.sym} -560 -730 0 0 {name=p_XN lab=XN}
 C {iopin.sym} -560 -720 0 0 {name=p_ZP lab=ZP}
 C {iopin.sym} -560 -700 0 0 {name=p_ZN lab=ZN}
 C {ipin.sym} -560 -680 0 0 {name=p_VCTL lab=VCTL}
+C {ipin.sym} -560 -675 0 0 {name=p_G20 lab=G20}
+C {ipin.sym} -560 -670 0 0 {name=p_G20B lab=G20B}
 C {ipin.sym} -560 -660 0 0 {name=p_VBN lab=VBN}
 C {ipin.sym} -560 -640 0 0 {name=p_VBNC lab=VBNC}
 C {ipin.sym} -560 -620 0 0 {name=p_VBPC lab=VBPC}
@@ -172,3 +174,88 @@ C {lab_pin.sym} 1280 640 0 0 {name=l216 lab=VBN}
 C {lab_pin.sym} 1320 670 0 0 {name=l217 lab=XN}
 C {lab_pin.sym} 1320 640 0 0 {name=l218 lab=VSS}
 T {MCLN: as MCLP} 1340 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MZP2 L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 830 0 0 {name=l1001 lab=SZP}
+C {lab_pin.sym} -20 800 0 0 {name=l1002 lab=G2P}
+C {lab_pin.sym} 20 770 0 0 {name=l1003 lab=VDD}
+C {lab_pin.sym} 20 800 0 0 {name=l1004 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MTPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 830 0 0 {name=l1005 lab=GXP}
+C {lab_pin.sym} 240 800 0 0 {name=l1006 lab=G20B}
+C {lab_pin.sym} 280 770 0 0 {name=l1007 lab=G2P}
+C {lab_pin.sym} 280 800 0 0 {name=l1008 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MTNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 770 0 0 {name=l1009 lab=GXP}
+C {lab_pin.sym} 500 800 0 0 {name=l1010 lab=G20}
+C {lab_pin.sym} 540 830 0 0 {name=l1011 lab=G2P}
+C {lab_pin.sym} 540 800 0 0 {name=l1012 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MOFP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 830 0 0 {name=l1013 lab=G2P}
+C {lab_pin.sym} 760 800 0 0 {name=l1014 lab=G20}
+C {lab_pin.sym} 800 770 0 0 {name=l1015 lab=VDD}
+C {lab_pin.sym} 800 800 0 0 {name=l1016 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MRP4 L=2 W=19.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.7014 as=5.7014 pd=39.9 ps=39.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 770 0 0 {name=l1017 lab=NZP}
+C {lab_pin.sym} 1020 800 0 0 {name=l1018 lab=R2P}
+C {lab_pin.sym} 1060 830 0 0 {name=l1019 lab=VSS}
+C {lab_pin.sym} 1060 800 0 0 {name=l1020 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MRTPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 830 0 0 {name=l1021 lab=VBN}
+C {lab_pin.sym} 1280 800 0 0 {name=l1022 lab=G20B}
+C {lab_pin.sym} 1320 770 0 0 {name=l1023 lab=R2P}
+C {lab_pin.sym} 1320 800 0 0 {name=l1024 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MRTNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 770 0 0 {name=l1025 lab=VBN}
+C {lab_pin.sym} 1540 800 0 0 {name=l1026 lab=G20}
+C {lab_pin.sym} 1580 830 0 0 {name=l1027 lab=R2P}
+C {lab_pin.sym} 1580 800 0 0 {name=l1028 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 800 0 0 {name=MROFP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 770 0 0 {name=l1029 lab=R2P}
+C {lab_pin.sym} 1800 800 0 0 {name=l1030 lab=G20B}
+C {lab_pin.sym} 1840 830 0 0 {name=l1031 lab=VSS}
+C {lab_pin.sym} 1840 800 0 0 {name=l1032 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MZN2 L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 990 0 0 {name=l1033 lab=SZN}
+C {lab_pin.sym} -20 960 0 0 {name=l1034 lab=G2N}
+C {lab_pin.sym} 20 930 0 0 {name=l1035 lab=VDD}
+C {lab_pin.sym} 20 960 0 0 {name=l1036 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=MTPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 990 0 0 {name=l1037 lab=GXN}
+C {lab_pin.sym} 240 960 0 0 {name=l1038 lab=G20B}
+C {lab_pin.sym} 280 930 0 0 {name=l1039 lab=G2N}
+C {lab_pin.sym} 280 960 0 0 {name=l1040 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 960 0 0 {name=MTNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 930 0 0 {name=l1041 lab=GXN}
+C {lab_pin.sym} 500 960 0 0 {name=l1042 lab=G20}
+C {lab_pin.sym} 540 990 0 0 {name=l1043 lab=G2N}
+C {lab_pin.sym} 540 960 0 0 {name=l1044 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 960 0 0 {name=MOFN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 990 0 0 {name=l1045 lab=G2N}
+C {lab_pin.sym} 760 960 0 0 {name=l1046 lab=G20}
+C {lab_pin.sym} 800 930 0 0 {name=l1047 lab=VDD}
+C {lab_pin.sym} 800 960 0 0 {name=l1048 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 960 0 0 {name=MRN4 L=2 W=19.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.7014 as=5.7014 pd=39.9 ps=39.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 930 0 0 {name=l1049 lab=NZN}
+C {lab_pin.sym} 1020 960 0 0 {name=l1050 lab=R2N}
+C {lab_pin.sym} 1060 990 0 0 {name=l1051 lab=VSS}
+C {lab_pin.sym} 1060 960 0 0 {name=l1052 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=MRTPN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 990 0 0 {name=l1053 lab=VBN}
+C {lab_pin.sym} 1280 960 0 0 {name=l1054 lab=G20B}
+C {lab_pin.sym} 1320 930 0 0 {name=l1055 lab=R2N}
+C {lab_pin.sym} 1320 960 0 0 {name=l1056 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=MRTNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 930 0 0 {name=l1057 lab=VBN}
+C {lab_pin.sym} 1540 960 0 0 {name=l1058 lab=G20}
+C {lab_pin.sym} 1580 990 0 0 {name=l1059 lab=R2N}
+C {lab_pin.sym} 1580 960 0 0 {name=l1060 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 960 0 0 {name=MROFN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1840 930 0 0 {name=l1061 lab=R2N}
+C {lab_pin.sym} 1800 960 0 0 {name=l1062 lab=G20B}
+C {lab_pin.sym} 1840 990 0 0 {name=l1063 lab=VSS}
+C {lab_pin.sym} 1840 960 0 0 {name=l1064 lab=VSS}
+T {MZP2: the x20 copy (G20 = 1): MZP again, drain on SZP under the same cascode MZPC, so the X-to-Z current gain is two; its gate is GXP through the TG MTPP/MTNP, or VDD through MOFP (G20 = 0, off)} 40 840 0 0 0.15 0.15 {}
+T {MTPP/MTNP: TG to GXP (about 1.35 V): the PMOS passes it (W 2), the NMOS only near VSS (W 1, minimum); 2 to 4 kOhm against the copy's 0.35 pF gate is a pole near 100 MHz} 300 840 0 0 0.15 0.15 {}
+T {MOFP: holds the x20 copy's gate at VDD while G20 = 0} 820 840 0 0 0.15 0.15 {}
+T {MRP4: the x20 remover share, the X-branch CM current again (40 uA + the DAC's 9.15 uA), 0.4 um per uA at L 2 as MRP1..3, so that VCTL still trims only its 5 uA in x20; gate VBN through MRTPP/MRTNP (G20 = 1) or VSS through MROFP} 1080 840 0 0 0.15 0.15 {}
+T {MZN2, MTPN, MTNN, MOFN, MRN4, MRTPN, MRTNN, MROFN: as the P side} 40 1000 0 0 0.15 0.15 {}
