@@ -1,6 +1,6 @@
 * trim_dac: the trim DAC's currents, range and DNL
 .param vcm=0.9
-.param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 ccal=0 ven=1
+.param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0 ccal=0 chalfp=0 ven=1
 VDD vdd 0 {vdd}
 * IREFD from the IP's bias_gen; IBIAS from its own source, so that VDD's current is the DAC's and bias_gen's
 VIB vib 0 {vdd}
@@ -14,9 +14,10 @@ VD2 d2 0 {c2*vdd}
 VD1 d1 0 {c1*vdd}
 VD0 d0 0 {c0*vdd}
 VCAL cal 0 {ccal*vdd}
+VHALFP halfp 0 {chalfp*vdd}
 VXP xp 0 {vcm}
 VXN xn 0 {vcm}
-xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
+xdac vdd 0 d5 d4 d3 d2 d1 d0 cal halfp xp xn irefd trim_dac
 * gain_res, to turn the unit current into input-referred volts (unit x Rx at this corner)
 xr rxp 0 rzp 0 0 gain_res
 VRX rxp 0 0.1
@@ -47,6 +48,17 @@ reset
 op
 let tmp = -i(vxn)
 set s_ihalf = "$&tmp"
+let tmp = -i(vxp)
+set s_ip63c = "$&tmp"
+* same, HALFP = 1 (the clamp test): the cell on XP, code 64 at code 63
+alterparam chalfp=1
+reset
+op
+let tmp = -i(vxp)
+set s_ip63h = "$&tmp"
+let tmp = -i(vxn)
+set s_in63h = "$&tmp"
+alterparam chalfp=0
 * output resistance of XP, full code, CAL = 0, X over 0.8 to 1.0 V
 alterparam ccal=0
 reset
@@ -71,6 +83,13 @@ dc vxn 0.8 1.0 0.01
 let gn = deriv(-i(vxn))
 let tmp = 1/vecmax(gn)
 set s_rout_n = "$&tmp"
+* same code, CAL = 0, HALFP = 1: the cell stays off, XP carries only leakage
+alterparam chalfp=1
+reset
+op
+let tmp = -i(vxp)
+set s_ip0h = "$&tmp"
+alterparam chalfp=0
 * code 100000
 alterparam c5=1
 reset
@@ -118,6 +137,10 @@ let ip32 = $s_ip32
 let ip31 = $s_ip31
 let ip1 = $s_ip1
 let ioff = $s_ioff
+let ip63c = $s_ip63c
+let ip63h = $s_ip63h
+let in63h = $s_in63h
+let ip0h = $s_ip0h
 let unit = ifs_p/63
 let unit_ua = unit*1e6
 let lsb_ua = (ip1 - ip0)*1e6
@@ -126,6 +149,8 @@ let range_mv = 31.5*unit*rx*1e3
 let half_ua = ihalf*1e6
 let half_off_ua = ileak_n*1e6
 let half_shift_lsb = ihalf/(2*unit)
+let halfp_shift_lsb = ((ip63h - in63h) - (ip63c - ihalf))/(2*unit)
+let halfp_off_ua = ip0h*1e6
 let sign_ok = (ip32 - ip0) gt 16*unit
 let rout_mohm = rout_p/1e6
 if rout_n < rout_p
@@ -147,6 +172,8 @@ echo "range_mv = $&range_mv"
 echo "half_ua = $&half_ua"
 echo "half_off_ua = $&half_off_ua"
 echo "half_shift_lsb = $&half_shift_lsb"
+echo "halfp_shift_lsb = $&halfp_shift_lsb"
+echo "halfp_off_ua = $&halfp_off_ua"
 echo "sign_ok = $&sign_ok"
 echo "rout_mohm = $&rout_mohm"
 echo "dnl_lsb = $&dnl_lsb"
