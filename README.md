@@ -4,7 +4,8 @@ shoal-trim is a current-mode instrumentation amplifier for the sensor input of a
 microcontroller: a fully differential second-generation current conveyor (FDCCII) with 20 dB of
 gain set by Rz/Rx and common-mode rejection that does not rest on matched resistors. A 6-bit
 current DAC at the X nodes trims its offset, set by a successive-approximation search each time
-the IP is enabled.
+the IP is enabled. A second gain setting (GAIN = 1) doubles the X-to-Z current gain with the same
+Rx and Rz, for 26.02 dB, and recalibrates; SAT says when the offset lies beyond the trim range.
 
 ```
  INP ─┬─[TG]─ YP ┐                                                 ┌─ ZP ──┬─ pin ZP
@@ -15,7 +16,8 @@ the IP is enabled.
                  └─ XP ─┬─ pin XP ─ Rx (gain_res) ─ pin XN ─┬─ XN          (VDD/2 reference)
                         └──────────── trim_dac ─────────────┘
                                    TRIM[5:0] ▲
- strongarm_latch (reads ZP,ZN on LCLK) ─ COMP ─► sar_trim (CLK, EN) ─► TRIM, CAL, LCLK, DONE
+ strongarm_latch (reads ZP,ZN on LCLK) ─ COMP ─► sar_trim (CLK, EN, GAIN) ─► TRIM, CAL, HALFP,
+                                                   LCLK, DONE, SAT, G20 (second Z copies on)
  bias_gen (IBIAS, EN) ─► every bias; EN low turns every branch off
 ```
 
@@ -33,7 +35,9 @@ shoal_trim, the IP (spice/shoal_trim.spice):
 | IBIAS | input | 10 uA bias current from a source at VDD |
 | CLK | input | 2 MHz calibration clock |
 | EN | input | enable and reset, active high, low while VDD ramps |
-| DONE | output | high when the output is calibrated and valid |
+| GAIN | input | 0: x10 (20 dB), 1: x20 (26.02 dB); a change recalibrates (DONE low at once, back 21 to 22 cycles later) |
+| DONE | output | high when the output is calibrated and valid at the present GAIN |
+| SAT | output | high when the last calibration found the offset beyond the trim range (TRIM at 000000 or 111111 and the residual not bounded) |
 | TRIM5 to TRIM0 | output | the trim code in use |
 
 The user places gain_res beside the IP, with Rx between XP and XN and Rz between ZP and ZN, and
@@ -49,7 +53,8 @@ and ff, on commit 078a27b with the core extracted and no mismatch.
 
 shoal_analog (spice/shoal_analog.spice), on which the DC, AC and noise benches run, has the same
 analog ports (VDD, VSS, INP, INN, XP, XN, XSP, XSN, ZP, ZN, IBIAS, EN), the logic's signals CAL,
-D5 to D0, LCLK and COMP as ports, and both ends of the CMFB loop: VCTL, which cmfb_amp drives,
+G20 (the x20 copies on), HALFP (the clamp test's half-step cell at XP), D5 to D0, LCLK and COMP as
+ports, and both ends of the CMFB loop: VCTL, which cmfb_amp drives,
 and VCTLZ, the core's control input. shoal_trim joins VCTL to VCTLZ, and so does every bench
 but cmfb_loop, which breaks the loop there.
 
