@@ -156,14 +156,14 @@ proc cal_stats::main {argv} {
         foreach r [dict get $res $c] {
             lassign $r b a code edge
             lappend before $b
-            if {$edge != 18 || ![string is double -strict $a]} { incr unfinished; incr out; continue }
+            if {$edge != 19 || ![string is double -strict $a]} { incr unfinished; incr out; continue }
             lappend after $a
             if {abs($a) > 1.5} { incr out }
             if {$code == 0 || $code == 63} { incr ends }
         }
         puts [line "$c before" $before]
         if {[llength $after]} { puts [line "$c after" $after] }
-        puts [format "%s: %d of %d outside +-1.5 mV after calibration (failures included: %d with DONE not at the 18th edge; %d ended at code 0 or 63)" \
+        puts [format "%s: %d of %d outside +-1.5 mV after calibration (failures included: %d with DONE not at the 19th edge; %d ended at code 0 or 63)" \
             $c $out $draws $unfinished $ends]
     }
 }

@@ -5,11 +5,12 @@ module cal_stats_tb;
   logic clk = 1'b0, en = 1'b1;
   real  vid = 0.0, vcm = `SHOAL_VCM_REF, vod;
   logic [5:0] trim;
-  logic done, cal, lclk, comp;
+  logic done, sat, cal, halfp, g20, lclk, comp;
   int   n_edge = 0;
 
-  shoal_trim_model dut (.vid(vid), .vcm(vcm), .clk(clk), .en(en), .vod(vod), .trim(trim),
-                        .done(done), .cal(cal), .lclk(lclk), .comp(comp));
+  shoal_trim_model dut (.vid(vid), .vcm(vcm), .clk(clk), .en(en), .gain(1'b0), .vod(vod),
+                        .trim(trim), .done(done), .sat(sat), .cal(cal), .halfp(halfp), .g20(g20),
+                        .lclk(lclk), .comp(comp));
 
   always #(TCLK/2) clk = ~clk;
   always @(posedge clk) if (en) n_edge++;

@@ -36,7 +36,7 @@ test model-3 {a model whose set bit lowers V(ZP,ZN) fails the check} -setup {
 
 test model-4 {a model with twice the gain fails the check} -setup {
     set f [open [file join $root model shoal_trim_model.sv]]; set text [read $f]; close $f
-    set bad [string map {"localparam real A    = FOL_RATIO" "localparam real A    = 2.0 * FOL_RATIO"} $text]
+    set bad [string map {"localparam real A     = FOL_RATIO" "localparam real A     = 2.0 * FOL_RATIO"} $text]
     set copy [makeFile $bad model_double.sv]
 } -body {
     expr {$bad ne $text && ![regexp {model_eq_failures = 0\M} [model_eq $copy]]}

@@ -2,79 +2,123 @@
 `timescale 1ns/1ps
 module sar_trim_tb;
   localparam real TCLK = 500.0;          // 2 MHz
-  // S and VL as the case files' expected codes assume
+  // S and the trip point as the case files' expected codes assume
   localparam real S    = 0.57;           // step, mV input-referred (IUNIT_UA x RX_OHM)
-  localparam real VL   = 0.02;           // latch trip point, mV input-referred (0.2 mV / 10)
-  localparam real A    = 10.0;           // the model's gain with these parameters
-  logic clk = 1'b0, en = 1'b0;
+  localparam real VLZ  = 0.2;            // latch trip point at Z, mV (0.02 mV at the input in x10)
+  logic clk = 1'b0, en = 1'b0, gain = 1'b0;
   logic comp;
   logic [5:0] trim;
-  logic cal, lclk, done;
+  logic cal, halfp, lclk, done, sat, g20;
   real  vid = 0.0, vcm = 0.9, vod;
   bit   clk_run = 1'b1;
-  int   n_edge = 0;          // rising clock edges since EN rose: cycle number
-  int   n_lclk = 0;          // LCLK strobes in this calibration
-  bit   checking = 1'b0;     // phase checks on (a calibration started by EN)
+  int   n_edge = 0;          // rising clock edges since EN rose
+  int   n_all = 0;           // rising clock edges since time 0
+  int   seq0 = 0;            // n_edge that started the running sequence (0: EN; else a GAIN restart)
+  int   seq_prev = 0;        // the same for the sequence before it
+  int   n_lclk = 0;          // LCLK strobes in the running sequence
+  int   done_not_before = 0; // DONE may not rise before this edge (after a GAIN edge)
+  int   g20_edge = 0;        // n_all when G20 last moved
+  bit   checking = 1'b0;     // a calibration started by EN is under test
+  bit   phases = 1'b0;       // cycle-by-cycle checks on (the sequence's numbering known)
   int   passed = 0, failed = 0;
   integer seed = 20240601;
 
-  sar_trim dut (.clk(clk), .en(en), .comp(comp), .trim(trim), .cal(cal), .lclk(lclk), .done(done));
+  sar_trim dut (.clk(clk), .en(en), .comp(comp), .gain(gain), .trim(trim), .cal(cal),
+                .halfp(halfp), .lclk(lclk), .done(done), .sat(sat), .g20(g20));
   shoal_analog_model #(
-    .FOL_RATIO(1.0), .COPY_RATIO(1.0), .RZ_RX(10.0), .RX_OHM(2000.0), .IUNIT_UA(0.285),
-    .DNL_MSB(0.0), .IHALF_UA(0.285), .VOS_PRE_MV(0.0), .VOS_LATCH_MV(0.2), .CMRR_DB(80.0),
-    .VCM_REF(0.9)
-  ) analog (.vid(vid), .vcm(vcm), .en(en), .cal(cal), .lclk(lclk), .trim(trim), .vod(vod),
-            .comp(comp));
+    .FOL_RATIO(1.0), .COPY_RATIO(1.0), .COPY_RATIO_X20(2.0), .RZ_RX(10.0), .RX_OHM(2000.0),
+    .IUNIT_UA(0.285), .DNL_MSB(0.0), .IHALF_UA(0.285), .VOS_PRE_MV(0.0), .VOS_LATCH_MV(VLZ),
+    .CMRR_DB(80.0), .VCM_REF(0.9)
+  ) analog (.vid(vid), .vcm(vcm), .en(en), .cal(cal), .halfp(halfp), .g20(g20), .lclk(lclk),
+            .trim(trim), .vod(vod), .comp(comp));
 
   always #(TCLK/2) if (clk_run) clk = ~clk;
 
-  always @(posedge clk) if (en) n_edge++;
-  always @(posedge lclk) n_lclk++;
+  // the DONE register as each rising edge found it (done_q, a flip-flop output in the RTL and
+  // the gate netlist alike)
+  logic done_q_before = 1'b0;
+  always @(posedge clk) begin
+    n_all++;
+    if (en) n_edge++;
+    done_q_before = dut.done_q;
+  end
+  always @(posedge lclk) if (n_edge - seq0 >= 1) n_lclk++;
+  always @(g20) g20_edge = n_all;
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
     else begin
       failed++;
-      $display("FAIL at %0t: %s (cycle %0d, trim %b, cal %b, lclk %b, done %b)",
-               $time, what, n_edge, trim, cal, lclk, done);
+      $display("FAIL at %0t: %s (cycle %0d, trim %b, cal %b, halfp %b, lclk %b, done %b, sat %b, gain %b, g20 %b)",
+               $time, what, n_edge, trim, cal, halfp, lclk, done, sat, gain, g20);
     end
   endtask
 
   // an x or z bit makes the XOR reduction x ($isunknown of a concatenation is 1 on known
   // values in Icarus 13)
   function automatic bit known();
-    return (^{trim, cal, lclk, done}) !== 1'bx;
+    return (^{trim, cal, halfp, lclk, done, sat, g20}) !== 1'bx;
   endfunction
 
+  // DONE high only at the present gain setting, and only after a whole sequence at it: checked
+  // as DONE rises, as G20 moves, and 5 ns (a few cell delays) after each GAIN edge
+  task automatic check_valid(input string what);
+    if (checking && en === 1'b1 && done === 1'b1)
+      check(gain === g20 && n_all - g20_edge >= 17,
+            {"DONE high without a calibration at the present G20, ", what});
+  endtask
+  always @(posedge done) begin #0.01; check_valid("as DONE rose"); end
+  always @(g20) begin #0.01; check_valid("as G20 moved"); end
+  // no race at the restart: G20 moves only on an edge that found the DONE register low
+  always @(g20) if (checking && en === 1'b1 && n_edge > 0)
+    check(done_q_before === 1'b0, "G20 moved on an edge that found the DONE register high");
+  always @(gain) begin #5; check_valid("5 ns after a GAIN edge"); end
+  // after a GAIN edge, DONE stays low until the new calibration ends
+  always @(posedge done) if (checking && en === 1'b1)
+    check(n_edge >= done_not_before, $sformatf("DONE rose before edge %0d", done_not_before));
+
+  // cycle n of a sequence, first half; after a GAIN edge the old sequence runs on with DONE low
+  task automatic first_half(input int n, input bit old);
+    check(known(), "unknown output in a first half");
+    check(lclk === 1'b0, "LCLK high in a first half");
+    check(cal === (n < 18), "CAL in the wrong cycle");
+    check(done === (n >= 19 && !old), "DONE in the wrong cycle");
+    check(halfp === (n == 17 && trim === 6'b111111), "HALFP in the wrong cycle");
+    if (n < 18) check(sat === 1'b0, "SAT before the clamp test");
+    if (n <= 10) check(trim === 6'b100000, "TRIM not 100000 before the search");
+  endtask
+
+  task automatic second_half(input int n);
+    check(known(), "unknown output in a second half");
+    check(lclk === ((n >= 11 && n <= 16) || (n == 17 && (trim === 6'd0 || trim === 6'd63))),
+          "LCLK wrong in a second half");
+  endtask
+
   // high phase of cycle n (checked 100 ns after the rising edge)
-  always @(posedge clk) if (checking && en) begin
-    int n; n = n_edge;
+  always @(posedge clk) if (checking && phases && en) begin
+    int e; e = n_edge;
     #100;
-    if (checking && en && n == n_edge) begin
-      check(known(), "unknown output in a first half");
-      check(lclk === 1'b0, "LCLK high in a first half");
-      check(cal === (n < 17), "CAL in the wrong cycle");
-      check(done === (n >= 18), "DONE in the wrong cycle");
-      if (n <= 10) check(trim === 6'b100000, "TRIM not 100000 before the search");
+    if (checking && phases && en && e == n_edge) begin
+      if (e >= seq0) first_half(e - seq0, 1'b0);
+      else           first_half(e - seq_prev, 1'b1);
     end
   end
   // low phase of cycle n
-  always @(negedge clk) if (checking && en) begin
-    int n; n = n_edge;
+  always @(negedge clk) if (checking && phases && en) begin
+    int e; e = n_edge;
     #100;
-    if (checking && en && n == n_edge) begin
-      check(known(), "unknown output in a second half");
-      check(lclk === (n >= 11 && n <= 16), "LCLK wrong in a second half");
-    end
+    if (checking && phases && en && e == n_edge) second_half(e >= seq0 ? e - seq0 : e - seq_prev);
   end
 
-  // one count bit changes at each rising edge
-  always @(posedge clk) if (checking && en) begin
+  // one count bit changes at each rising edge, but where a GAIN change restarts the sequence
+  always @(posedge clk) if (checking && phases && en) begin
     logic [4:0] last_count, changed;
+    int e;
     last_count = dut.count;
     #100;
+    e = n_edge;
     changed = dut.count ^ last_count;
-    if (checking && en)
+    if (checking && phases && en && !(seq0 > 0 && e == seq0))
       check((changed & (changed - 5'd1)) == 5'd0, "count changed more than one bit");
   end
 
@@ -89,7 +133,9 @@ module sar_trim_tb;
 
   task automatic raise_en();
     n_edge = 0; n_lclk = 0;
+    seq0 = 0; seq_prev = 0; done_not_before = 0;
     checking = 1'b1;
+    phases = 1'b1;
     en = 1'b1;
   endtask
 
@@ -97,29 +143,57 @@ module sar_trim_tb;
     checking = 1'b0;
     en = 1'b0;
     #5;
-    check(known() && trim === 6'b100000 && cal === 1'b1 && done === 1'b0 && lclk === 1'b0,
+    check(known() && trim === 6'b100000 && cal === 1'b1 && halfp === 1'b0 && done === 1'b0 &&
+          lclk === 1'b0 && sat === 1'b0 && g20 === 1'b0,
           {what, ": EN low did not reset every output to a known value"});
   endtask
 
-  // after EN rose: DONE at the expected edge, the code, the strobes, the residual, then EN low
+  // GAIN toggled in the cycle now running (n_edge; 0: before the first edge): the restart comes
+  // at the second rising edge, and DONE 19 edges after it
+  task automatic toggle_gain(input string what);
+    if (n_edge > 0) begin
+      seq_prev = seq0;
+      seq0 = n_edge + 2;
+      n_lclk = 0;
+    end
+    done_not_before = (n_edge > 0) ? n_edge + 21 : 19;
+    gain = ~gain;
+    #5;
+    check(done === 1'b0, {what, ": DONE not low 5 ns after the GAIN edge"});
+  endtask
+
+  // after EN rose: DONE at the expected edge (AT_MOST: by then), the code, the strobes, the
+  // residual at the present gain, SAT, G20; then EN low
   task automatic finish_cal(input int kmin, input int kmax, input int done_edge,
-                            input bit in_range, input string what);
-    real resid;
-    wait (done === 1'b1 || n_edge >= done_edge + 7);
-    #1;
-    check(done === 1'b1 && n_edge == done_edge,
-          $sformatf("%s: DONE at edge %0d, expected %0d", what, n_edge, done_edge));
+                            input bit in_range, input string what, input bit at_most = 1'b0);
+    real resid, vl;
+    bit end_code;
+    if (at_most) begin
+      wait (n_edge >= done_edge);
+      #100;
+      check(done === 1'b1, $sformatf("%s: DONE low at edge %0d", what, done_edge));
+    end else begin
+      wait (done === 1'b1 || n_edge >= done_edge + 7);
+      #1;
+      check(done === 1'b1 && n_edge == done_edge,
+            $sformatf("%s: DONE at edge %0d, expected %0d", what, n_edge, done_edge));
+    end
     repeat (3) @(posedge clk);
     #100;
     check(known() && trim >= kmin && trim <= kmax,
           $sformatf("%s: code %0d, expected %0d to %0d", what, trim, kmin, kmax));
-    check(n_lclk == 6, $sformatf("%s: %0d LCLK strobes", what, n_lclk));
-    resid = vod / A * 1e3;
+    end_code = (trim === 6'd0 || trim === 6'd63);
+    if (!at_most)
+      check(n_lclk == 6 + end_code, $sformatf("%s: %0d LCLK strobes", what, n_lclk));
+    check(g20 === gain, {what, ": G20 not GAIN after DONE"});
+    check(sat === !in_range, $sformatf("%s: SAT %b, expected %b", what, sat, !in_range));
+    resid = vod / analog.a * 1e3;
+    vl = VLZ / analog.a;
     if (in_range)
-      check(resid > VL - S/2.0 - 1e-6 && resid <= VL + S/2.0 + 1e-6,
+      check(resid > vl - S/2.0 - 1e-6 && resid <= vl + S/2.0 + 1e-6,
             $sformatf("%s: residual %f mV beyond half a step of the trip point", what, resid));
     else
-      check(trim === 6'd0 || trim === 6'd63, {what, ": out of range but not at an end"});
+      check(end_code, {what, ": out of range but not at an end"});
     drop_en(what);
     #(TCLK*2);
   endtask
@@ -146,40 +220,63 @@ module sar_trim_tb;
     return fd;
   endfunction
 
-  task automatic run_offsets(input string name);
-    integer fd; string line; int n = 0; bit ok;
-    real v; int kmin, kmax, de, inr;
+  // the case lines of a file, comments and blank lines left out, into lines; a file without one
+  // fails (one file at a time: the run_ tasks follow one another)
+  string lines[$];
+  task automatic read_cases(input string name);
+    integer fd; string line; bit ok;
+    lines = {};
     fd = open_cases(name);
     if (fd == 0) return;
     forever begin
       next_line(fd, line, ok);
       if (!ok) break;
-      if ($sscanf(line, "%f %d %d %d %d", v, kmin, kmax, de, inr) != 5) begin
-        check(0, {name, ": garbled line: ", line}); continue;
-      end
-      n++;
-      analog.vos_pre_mv = v;
-      wait_phase();
-      raise_en();
-      finish_cal(kmin, kmax, de, inr[0], $sformatf("Vos %0.3f mV", v));
+      lines.push_back(line);
     end
     $fclose(fd);
-    check(n > 0, {name, ": no cases"});
+    check(lines.size() > 0, {name, ": no cases"});
+  endtask
+
+  task automatic one_offset(input bit g, input real v, input int kmin, input int kmax,
+                            input int de, input bit inr);
+    analog.vos_pre_mv = v;
+    gain = g;
+    wait_phase();
+    raise_en();
+    finish_cal(kmin, kmax, de, inr, $sformatf("Vos %0.3f mV, GAIN %b", v, g));
+    gain = 1'b0;
+  endtask
+
+  task automatic run_offsets(input string name);
+    real v; int kmin, kmax, de, inr;
+    read_cases(name);
+    foreach (lines[i]) begin
+      if ($sscanf(lines[i], "%f %d %d %d %d", v, kmin, kmax, de, inr) != 5) begin
+        check(0, {name, ": garbled line: ", lines[i]}); continue;
+      end
+      one_offset(1'b0, v, kmin, kmax, de, inr[0]);
+    end
+  endtask
+
+  task automatic run_sat(input string name);
+    real v; int g, kmin, kmax, de, inr;
+    read_cases(name);
+    foreach (lines[i]) begin
+      if ($sscanf(lines[i], "%d %f %d %d %d %d", g, v, kmin, kmax, de, inr) != 6) begin
+        check(0, {name, ": garbled line: ", lines[i]}); continue;
+      end
+      one_offset(g[0], v, kmin, kmax, de, inr[0]);
+    end
   endtask
 
   task automatic run_en_drops(input string name);
-    integer fd; string line; int n = 0; bit ok;
     int c, h, low, kmin, kmax, de;
     real v;
-    fd = open_cases(name);
-    if (fd == 0) return;
-    forever begin
-      next_line(fd, line, ok);
-      if (!ok) break;
-      if ($sscanf(line, "%d %d %d %f %d %d %d", c, h, low, v, kmin, kmax, de) != 7) begin
-        check(0, {name, ": garbled line: ", line}); continue;
+    read_cases(name);
+    foreach (lines[i]) begin
+      if ($sscanf(lines[i], "%d %d %d %f %d %d %d", c, h, low, v, kmin, kmax, de) != 7) begin
+        check(0, {name, ": garbled line: ", lines[i]}); continue;
       end
-      n++;
       analog.vos_pre_mv = -v;
       wait_phase();
       raise_en();
@@ -194,25 +291,18 @@ module sar_trim_tb;
                  $sformatf("EN dropped in cycle %0d, half %0d, raised %0d ns later, Vos %0.3f mV",
                            c, h, low, v));
     end
-    $fclose(fd);
-    check(n > 0, {name, ": no cases"});
   endtask
 
   task automatic run_clock_stops(input string name);
-    integer fd; string line; int n = 0; bit ok;
     int c, level, stop_us, kmin, kmax, de;
     real v;
-    logic [8:0] held;
+    logic [11:0] held;
     string what;
-    fd = open_cases(name);
-    if (fd == 0) return;
-    forever begin
-      next_line(fd, line, ok);
-      if (!ok) break;
-      if ($sscanf(line, "%d %d %d %f %d %d %d", c, level, stop_us, v, kmin, kmax, de) != 7) begin
-        check(0, {name, ": garbled line: ", line}); continue;
+    read_cases(name);
+    foreach (lines[i]) begin
+      if ($sscanf(lines[i], "%d %d %d %f %d %d %d", c, level, stop_us, v, kmin, kmax, de) != 7) begin
+        check(0, {name, ": garbled line: ", lines[i]}); continue;
       end
-      n++;
       what = $sformatf("clock stopped %s after edge %0d for %0d us, Vos %0.3f mV",
                        level ? "high" : "low", c, stop_us, v);
       analog.vos_pre_mv = v;
@@ -229,29 +319,94 @@ module sar_trim_tb;
         #10; clk_run = 1'b0;
       end
       #100;
-      held = {trim, cal, lclk, done};
+      held = {trim, cal, halfp, lclk, done, sat, g20};
       #(stop_us * 1000.0);
-      check(known() && {trim, cal, lclk, done} === held, {what, ": an output moved"});
+      check(known() && {trim, cal, halfp, lclk, done, sat, g20} === held, {what, ": an output moved"});
       if (c < de) check(done === 1'b0, {what, ": DONE rose"});
       clk_run = 1'b1;
       finish_cal(kmin, kmax, de, 1'b1, what);
     end
-    $fclose(fd);
-    check(n > 0, {name, ": no cases"});
+  endtask
+
+  // GAIN toggled once, in a calibration or after DONE, with the clock running or stopped
+  task automatic run_gain(input string name);
+    int c, h, stop_us, g0, kmin, kmax, de;
+    real v;
+    logic [10:0] held;
+    string what;
+    read_cases(name);
+    foreach (lines[i]) begin
+      if ($sscanf(lines[i], "%d %d %d %d %f %d %d %d", c, h, stop_us, g0, v, kmin, kmax, de) != 8) begin
+        check(0, {name, ": garbled line: ", lines[i]}); continue;
+      end
+      what = $sformatf("GAIN %0d to %0d in cycle %0d, half %0d%s, Vos %0.3f mV", g0, !g0[0], c, h,
+                       stop_us > 0 ? $sformatf(", clock stopped %0d us", stop_us) : "", v);
+      analog.vos_pre_mv = v;
+      gain = g0[0];
+      wait_phase();
+      raise_en();
+      if (c == 0) #5;
+      else begin
+        wait (n_edge == c);
+        if (h == 2) @(negedge clk);
+        if (stop_us > 0) begin
+          #10; clk_run = 1'b0;
+          #100;
+        end else #120;
+      end
+      held = {trim, cal, halfp, lclk, sat, g20};
+      toggle_gain(what);
+      if (stop_us > 0) begin
+        #(stop_us * 1000.0);
+        check(known() && {trim, cal, halfp, lclk, sat, g20} === held,
+              {what, ": an output other than DONE moved with the clock stopped"});
+        check(done === 1'b0, {what, ": DONE not low with the clock stopped"});
+        clk_run = 1'b1;
+      end
+      finish_cal(kmin, kmax, de, 1'b1, what);
+      gain = 1'b0;
+    end
+  endtask
+
+  // GAIN toggled and toggled back W ns later: DONE only with a calibration at the present G20
+  task automatic run_gain_pulses(input string name);
+    int c, h, w, g0, kmin, kmax, dmax;
+    real v;
+    string what;
+    read_cases(name);
+    foreach (lines[i]) begin
+      if ($sscanf(lines[i], "%d %d %d %d %f %d %d %d", c, h, w, g0, v, kmin, kmax, dmax) != 8) begin
+        check(0, {name, ": garbled line: ", lines[i]}); continue;
+      end
+      what = $sformatf("GAIN pulse of %0d ns from %0d in cycle %0d, half %0d, Vos %0.3f mV",
+                       w, g0, c, h, v);
+      analog.vos_pre_mv = v;
+      gain = g0[0];
+      wait_phase();
+      raise_en();
+      wait (n_edge == c);
+      if (h == 2) @(negedge clk);
+      #120;
+      // the restart's edge depends on where the pulse falls: no cycle-by-cycle checks
+      phases = 1'b0;
+      gain = !g0[0];
+      #5;
+      check(done === 1'b0, {what, ": DONE not low 5 ns after the GAIN edge"});
+      #(w - 5);
+      gain = g0[0];
+      finish_cal(kmin, kmax, dmax, 1'b1, what, 1'b1);
+      gain = 1'b0;
+    end
   endtask
 
   task automatic run_reset(input string name);
-    integer fd; string line; int n = 0; bit ok;
     real v; int kmin, kmax, de;
-    fd = open_cases(name);
-    if (fd == 0) return;
-    next_line(fd, line, ok);
-    if (!ok || $sscanf(line, "%f %d %d %d", v, kmin, kmax, de) != 4) begin
-      check(0, {name, ": no case, or a garbled one"});
-      $fclose(fd);
+    read_cases(name);
+    if (lines.size() == 0) return;
+    if ($sscanf(lines[0], "%f %d %d %d", v, kmin, kmax, de) != 4) begin
+      check(0, {name, ": garbled line: ", lines[0]});
       return;
     end
-    $fclose(fd);
     // flip-flops unknown at time 0, the latch not yet strobed (COMP unknown)
     clk_run = 1'b0;
     en = 1'b1;
@@ -259,8 +414,8 @@ module sar_trim_tb;
     en = 1'b0;
     #5;
     check(known(), "reset test: unknown output after EN fell");
-    check(trim === 6'b100000 && cal === 1'b1 && done === 1'b0 && lclk === 1'b0,
-          "reset test: EN low did not reset");
+    check(trim === 6'b100000 && cal === 1'b1 && halfp === 1'b0 && done === 1'b0 &&
+          lclk === 1'b0 && sat === 1'b0 && g20 === 1'b0, "reset test: EN low did not reset");
     clk_run = 1'b1;
     @(posedge clk); #100;
     check(known(), "reset test: unknown output after a clock edge with EN low");
@@ -281,25 +436,31 @@ module sar_trim_tb;
     analog.vos_pre_mv = 1.0;
     en = 1'b1;
     for (int r = 0; r < 40; r++) begin
+      gain = $random(seed);
       // deposit: procedural writes into the RTL's flip-flops, kept until their next edge
       dut.s1 = $random(seed); dut.s2 = $random(seed);
+      dut.gs1 = $random(seed); dut.g20 = $random(seed);
       dut.count = $random(seed);
       dut.msb_cleared = $random(seed); dut.lower = $random(seed);
-      dut.cal_off = $random(seed); dut.done = $random(seed);
-      dut.search = $random(seed);
+      dut.cal_off = $random(seed); dut.done_q = $random(seed);
+      dut.search = $random(seed); dut.halfp = $random(seed); dut.sat = $random(seed);
       dut.lk_n = $random(seed); dut.lk_p = $random(seed);
       #(1 + ({$random(seed)} % 400));
-      repeat (20) @(posedge clk);
+      repeat (22) @(posedge clk);
       #100;
-      check(done === 1'b1 && cal === 1'b0 && lclk === 1'b0,
-            $sformatf("random state %0d: no DONE within 20 cycles", r));
+      check(done === 1'b1 && cal === 1'b0 && lclk === 1'b0 && halfp === 1'b0 && g20 === gain,
+            $sformatf("random state %0d: no DONE within 22 cycles", r));
     end
     en = 1'b0;
+    gain = 1'b0;
     #(TCLK*2);
 `endif
     run_offsets("tests/cases/logic_offsets.txt");
+    run_sat("tests/cases/logic_sat.txt");
     run_en_drops("tests/cases/logic_en_drops.txt");
     run_clock_stops("tests/cases/logic_clock_stops.txt");
+    run_gain("tests/cases/logic_gain.txt");
+    run_gain_pulses("tests/cases/logic_gain_pulses.txt");
 
     $display("logic_failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
