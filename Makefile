@@ -154,10 +154,10 @@ layout: netlist gds
 	  tclsh scripts/layout_summary.tcl $$c build/signoff/$$c/report.json || status=1; \
 	done; exit $$status
 
-# The model's parameters and gain_transistors_db come from transistor decks at CORNER, the rest
-# from the model in Icarus (bench model_check, scripts/model_check.tcl).
+# The model's parameters and the gains in x10 and x20 of the transistors come from transistor
+# decks at CORNER, the rest from the model in Icarus (bench model_check, scripts/model_check.tcl).
 model-check: check-corner netlist extract
-	@echo "make model-check at $(CORNER): gain_model_db, offset_after_cal_model_mv, model_trim_range_mv and model_trim_step_mv from the model (Icarus); its parameters, gain_transistors_db and offset_pretrim_transistors_mv from the transistors, $(DRAWN) as their extracted layouts, the other cells as schematics"
+	@echo "make model-check at $(CORNER): gain_model_db, gain_x20_model_db, offset_after_cal_model_mv, model_trim_range_mv, model_trim_step_mv and the clamp test's model_sat_inside and model_sat_beyond from the model (Icarus); its parameters, gain_transistors_db, gain_x20_transistors_db and offset_pretrim_transistors_mv from the transistors, $(DRAWN) as their extracted layouts, the other cells as schematics"
 	@signoff sim $(CONFIG) model_check --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model-check-$(CORNER)
 
 # ORFS (sky130hd, slow and fast) on the gate netlist, under build/flow; its run is reused while

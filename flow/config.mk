@@ -15,7 +15,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# about 830 um2 of cells in a 50 um square core: 33 % before the tree, hold buffers and taps
+# about 1060 um2 of cells in a 50 um square core: 44 % before the tree, hold buffers and taps
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.55

@@ -36,12 +36,22 @@ proc model_check::write_text {path text} {
     close $f
 }
 
-# One ngspice deck: the corner's header and the cells, then the body.
-proc model_check::spice {dir name body names} {
+# A deck's text: the corner's header and the cells, then the body, its @NAME@ fields from
+# fields (a dict; G20 0 and VPK 10m unless given there).
+proc model_check::deck_text {name body fields} {
     variable root
+    set fields [dict merge {G20 0 VPK 10m} $fields]
+    set map {}
+    dict for {field value} $fields { lappend map @$field@ $value }
+    set text [string map [list @ROOT@ $root @IP@ [string trim $model_check::ip_sources]] $body]
+    return "* model_check: $name\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[string map $map $text]\n.end\n"
+}
+
+# One ngspice deck
+proc model_check::spice {dir name body names {fields {}}} {
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
-    write_text $deck "* model_check: $name\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n[string map [list @ROOT@ $root @IP@ [string trim $model_check::ip_sources]] $body]\n.end\n"
+    write_text $deck [deck_text $name $body $fields]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on $deck: $message (see $log)"
     }
@@ -73,12 +83,15 @@ proc model_check::model {dir parameters names} {
     return [figures [read_text [file join $dir model.log]] $names "the model's bench"]
 }
 
-# shoal_analog's supplies and controls, CAL = 0 at code 100000, in both decks below
+# shoal_analog's supplies and controls, CAL = 0 at code 100000, G20 from the deck's field, in
+# both decks below
 set model_check::ip_sources {
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VEN en 0 {vdd}
 VCAL cal 0 0
+VG20 g20 0 @G20@
+VHALFP halfp 0 0
 VLCLK lclk 0 0
 VD5 d5 0 {vdd}
 VD4 d4 0 0
@@ -101,7 +114,7 @@ EIP inps 0 vol='v(cm)+v(vd)/2'
 EIN inns 0 vol='v(cm)-v(vd)/2'
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn xpr xn zpo zno ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+xa vdd 0 inp inn xp xn xpr xn zpo zno ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 VAX xp xpr 0
 VAZP zpo zp 0
 VAZN zno zn 0
@@ -164,9 +177,10 @@ VD2 d2 d4 0
 VD1 d1 d4 0
 VD0 d0 d4 0
 BCAL cal 0 V = v(vdd)*pwl(v(j), 0,0, 3,0, 4,1)
+VHALFP halfp 0 0
 VXP xp 0 0.9
 VXN xn 0 0.9
-xdac vdd 0 d5 d4 d3 d2 d1 d0 cal xp xn irefd trim_dac
+xdac vdd 0 d5 d4 d3 d2 d1 d0 cal halfp xp xn irefd trim_dac
 * gain_res at the amplifier's levels: X 0.9 +- 10 mV, Z 0.9 +- 100 mV
 VRXP rxp 0 0.91
 VRXN rxn 0 0.89
@@ -227,12 +241,13 @@ set model_check::gain_deck {
 .include @ROOT@/spice/fdccii_core.spice
 .include @ROOT@/spice/shoal_analog.spice
 @IP@
-* bench gain at 1 kHz: 20 mV peak differential about 0.9 V, fundamental over the second period
-VIP inps 0 dc 0.9 sin(0.9 10m 1k)
-VIN inns 0 dc 0.9 sin(0.9 -10m 1k)
+* bench gain at 1 kHz: 2 x VPK peak differential about 0.9 V (20 mV in x10, 10 mV in x20, whose
+* linear range is half), fundamental over the second period
+VIP inps 0 dc 0.9 sin(0.9 @VPK@ 1k)
+VIN inns 0 dc 0.9 sin(0.9 -@VPK@ 1k)
 RSP inps inp 1k
 RSN inns inn 1k
-xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
+xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctl shoal_analog
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
@@ -268,18 +283,22 @@ proc model_check::main {} {
     }
     set dir $::env(SIGNOFF_DIR)
 
+    # x20: the core deck for the copy ratio with the second Z copies on, the gain at 10 mV peak
     set core [spice $dir core $core_deck {fol_ratio copy_ratio vos_pre_mv cmrr_db}]
+    set core_x20 [spice $dir core_x20 $core_deck {copy_ratio} [list G20 "{vdd}"]]
     set dac [spice $dir dac $dac_deck {rx_ohm rz_rx iunit_ua dnl_msb ihalf_ua}]
     set latch [spice $dir latch $latch_deck {vos_latch_mv}]
     set gain [spice $dir gain $gain_deck {gain_db}]
+    set gain_x20 [spice $dir gain_x20 $gain_deck {gain_db} [list G20 "{vdd}" VPK 5m]]
 
-    set parameters [dict create VCM_REF 0.9]
+    set parameters [dict create VCM_REF 0.9 COPY_RATIO_X20 [dict get $core_x20 copy_ratio]]
     foreach {name from} {FOL_RATIO core COPY_RATIO core VOS_PRE_MV core CMRR_DB core RZ_RX dac
                          RX_OHM dac IUNIT_UA dac DNL_MSB dac IHALF_UA dac VOS_LATCH_MV latch} {
         dict set parameters $name [dict get [set $from] [string tolower $name]]
     }
     set model [model $dir $parameters {gain_model_db offset_after_cal_model_mv trim_model
-                                       model_trim_range_mv model_trim_step_mv}]
+                                       model_trim_range_mv model_trim_step_mv gain_x20_model_db
+                                       model_sat_inside model_sat_beyond}]
 
     dict for {name value} $parameters {
         puts "[string tolower $name] = $value"
@@ -289,6 +308,13 @@ proc model_check::main {} {
     puts "gain_model_db = $gain_model"
     puts "gain_transistors_db = $gain_transistors"
     puts "gain_err_db = [expr {$gain_model - $gain_transistors}]"
+    set gain_x20_model [dict get $model gain_x20_model_db]
+    set gain_x20_transistors [dict get $gain_x20 gain_db]
+    puts "gain_x20_model_db = $gain_x20_model"
+    puts "gain_x20_transistors_db = $gain_x20_transistors"
+    puts "gain_x20_err_db = [expr {$gain_x20_model - $gain_x20_transistors}]"
+    puts "model_sat_inside = [dict get $model model_sat_inside]"
+    puts "model_sat_beyond = [dict get $model model_sat_beyond]"
     puts "offset_after_cal_model_mv = [dict get $model offset_after_cal_model_mv]"
     puts "trim_model = [dict get $model trim_model]"
     puts "model_trim_range_mv = [dict get $model model_trim_range_mv]"

@@ -20,6 +20,21 @@ test figures-4 {an overflowing figure is an error} -body {
     model_check::figures "gain_db = 1e999\n" {gain_db} "deck gain"
 } -returnCodes error -result {deck gain printed gain_db = 1e999, not a number}
 
+test deck-1 {the x20 decks: G20 at VDD, 10 mV peak in the gain deck; x10 by default} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    set x20 [model_check::deck_text gain_x20 $model_check::gain_deck [list G20 "{vdd}" VPK 5m]]
+    set x10 [model_check::deck_text gain $model_check::gain_deck {}]
+    list [regexp -inline -line {^VG20 .*$} $x20] [regexp -inline -line {^VIN .*$} $x20] \
+        [regexp -inline -line {^VG20 .*$} $x10] [regexp -inline -line {^VIP .*$} $x10] \
+        [regexp -all {@[A-Z0-9]+@} $x20$x10] [regexp -inline -line {^\.include header\.spice$} $x10]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+} -result {{{VG20 g20 0 {vdd}}} {{VIN inns 0 dc 0.9 sin(0.9 -5m 1k)}} {{VG20 g20 0 0}} {{VIP inps 0 dc 0.9 sin(0.9 10m 1k)}} 0 {{.include header.spice}}}
+
 # A 0.5 mV step (0.25 uA into 2 kOhm) and +3.1 mV before trim: with CAL's half step the search
 # stops at code 26, leaving 3.1 - 6 x 0.5 = +0.1 mV. A wrong sign ends at 0 or 63.
 test model-1 {the model's gain is its equation's, and one calibration ends where the sign rule puts it} -setup {

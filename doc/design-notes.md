@@ -101,9 +101,18 @@ matches to 0.16 % at 3 sigma against the budget's 0.3 %. The user places gain_re
 
 SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd and routed by the kit's stock OpenROAD
 flow. The cycle count is a Gray code reset to zero, and TRIM[5] and CAL are stored inverted, so
-every flip-flop resets to 0 (17 dfrtp and one dfrtn) and each step changes one bit. LCLK is the
-XOR of two flip-flops clocked on opposite edges, so it has no glitch. Its internal sat flag
-drives nothing yet (signoff/pending, sat).
+every flip-flop resets to 0 (21 dfrtp and one dfrtn) and each step changes one bit. LCLK is the
+XOR of two flip-flops clocked on opposite edges, so it has no glitch. The sequence is 19
+cycles: after the six bit cycles, cycle 17 is the clamp test, used only at 000000 (strobe again)
+and 111111 (HALFP = 1, the half-step cell to XP, which stands for code 64, and strobe), and the
+edge that ends it sets SAT when the null lies beyond that end. GAIN passes two flip-flops, gs1
+and G20. A change of the synchronised GAIN clears the EN synchroniser too, so that the whole
+19-cycle sequence runs again and DONE returns at the 21st rising edge after the GAIN edge.
+G20 takes gs1 only on an edge that finds the DONE register low, one cycle after a restart
+cleared it, so the DONE pin, the register gated by GAIN = G20, cannot pulse high at the restart:
+the gate that makes it sees G20 move only while its other input is already low. The pin's path
+from GAIN is combinational, so DONE falls within a gate delay of a GAIN edge with the clock
+stopped (design review M4), and the flow declares it unclocked.
 
 ### The levels above
 
@@ -150,6 +159,15 @@ DNL_MSB and in the model's step at 100000. With `signoff sim signoff/shoal-trim.
 above bench trim_dac: 15.52 mV least range (ff, -40 C) and 0.636 mV largest step (ss, 85 C). The
 planted fault dac_msb_length, the MSB group's units drawn at the reference's length, fails the
 model's step row at every point (doc/records/model_check.md).
+
+In x20 (G20 = 1) the model's gain is FOL_RATIO x COPY_RATIO_X20 x RZ_RX, with COPY_RATIO_X20
+from the same core deck run with G20 = 1, and bench model_check compares it with the
+transistors' gain at 1 kHz and 10 mV peak (row model_gain_x20). The DAC acts at X, so the
+input-referred trim is the same in both modes, and the latch's trip point, in output volts,
+halves at the input by itself. HALFP steers the half-step cell to XP while CAL = 1. The bench
+also calibrates the model a tenth of the way inside and beyond either end of its own trim range
+(the ends worked out from the model at CAL = 1 and HALFP 0 or 1) and counts the right codes and
+SAT (rows model_sat_inside and model_sat_beyond).
 
 ## Design failures
 
