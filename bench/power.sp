@@ -6,13 +6,13 @@
 .control
 set num_threads=1
 save v(vdd) v(done) i(VDD)
-tran 1n 14u 0 5n
+tran 1n 14.5u 0 5n
 let vsup = v(vdd)[0]
 let half = vsup/2
 meas tran tdone when v(done)=$&half rise=1
 let t2 = tdone + 5u
-if t2 > 14u
-  echo "power: DONE at $&tdone s, too late for 5 us of running before 14 us; no figure"
+if t2 > 14.5u
+  echo "power: DONE at $&tdone s, too late for 5 us of running before 14.5 us; no figure"
   quit 1
 end
 let ivdd = -i(VDD)

@@ -1,11 +1,15 @@
-* sat: the whole IP's clamp test on transistors: a bench current IXP into pin XP puts the null at
-* code 32 + IXP/(2 units); the trim range ends at codes 0 and 64 (code 63 with HALFP), so
-* +-63 units is half a step inside and +-65 units half a step beyond (the architecture,
-* Calibration sequence). The unit is 0.2813 uA at tt (model_check of the trim_dac bench).
+* sat: the whole IP's clamp test on transistors. A bench current IXP/2 into pin XP and IXP/2 out of
+* pin XN (IXP differential) puts the null at code 32 + IXP/(2 units); the trim range ends at codes
+* 0 and 64 (code 63 with HALFP), so +-63 units is half a step inside and +-65 units half a step
+* beyond (the architecture, Calibration sequence). The unit is 0.2813 uA at tt (bench trim_dac).
+* The current is split between the pins because 18 uA into XP alone carries 9 uA of common mode
+* a side into the Z copies, beyond the 5 uA that VCTL trims: Z's common mode then leaves its range
+* and the search fails (doc/design-notes.md, Benches: the clamp test's current).
 .include $ROOT/bench/sar_trim_cosim.spice
 .param dmstep=0 dmsin=0 g20=0 tg1=1 tg2=2 tstep=12u twidth=1 tper=2 ixp=0
 .include $ROOT/bench/whole_ip.inc
-IXP 0 xp {ixp}
+IXP 0 xp {ixp/2}
+IXN xn 0 {ixp/2}
 .control
 set num_threads=1
 save v(vdd) v(done) v(sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

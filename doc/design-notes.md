@@ -546,6 +546,30 @@ SAT (rows model_sat_inside and model_sat_beyond).
 - The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
   loop gain and Z common mode first, and says why there is no margin.
 
+### Benches: the clamp test's current
+
+- Seen: bench sat with the whole of its current into pin XP (`signoff sim signoff/shoal-trim.toml
+  sat power gain_switch calibration --corner tt --samples 2 --schematic`, ad6a4d1 with the logic
+  of 7e1a92e): 17.72 uA (63 units, half a step inside the range) ended at code 63 with SAT = 1,
+  and 18.29 uA (65 units) at code 0. The negative side was right (code 0, SAT 0 and 1).
+- Cause: a current into XP alone is half common mode: 9 uA a side less in the X stages, so 9 uA
+  less in each Z copy, against fixed remover shares and a VCTL sink that trims only its 5 uA
+  (the architecture, Blocks and ports, z_mirror). Z's common mode left its range and the search
+  read nonsense. No offset of the IP's own has a common-mode part of that size; the DAC's
+  common-mode share is constant over the codes.
+- Fix: the bench splits the current, IXP/2 into XP and IXP/2 out of XN, the same differential
+  current with no common mode. Same run, tt, no mismatch: +-17.72 uA ends at 63 and 0 with
+  SAT = 0, +-18.29 uA at 63 and 0 with SAT = 1 (rows sat_inside and sat_beyond). The tracking
+  bench's step of three units (issue of background recalibration) carries 0.43 uA of common
+  mode a side, inside VCTL's range.
+
+### Benches: the power window after the nineteenth cycle
+
+- Seen: bench power printed no figure at tt (same run): DONE at 9.25 us, one cycle later with the
+  clamp test, left less than 5 us of running before the transient's end at 14 us.
+- Fix: the transient runs to 14.5 us; power 0.518 mW (x10) and 0.686 mW (x20) at tt on the
+  schematic.
+
 ### Benches: ngspice control-language traps
 
 - `let` vectors live in the plot of the analysis that was current, so a value is lost at the
