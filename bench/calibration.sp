@@ -1,11 +1,12 @@
-* calibration: the whole IP from EN to a calibrated output, the logic under d_cosim
+* calibration: the whole IP from EN to a calibrated output, the logic under d_cosim: the offset
+* over DONE + 0.5 to 1.5 us, then a 2 mV step at 11 us for the gain that refers it to the input
 .include $ROOT/bench/sar_trim_cosim.spice
-.param dmstep=2m dmsin=0 g20=0 tg1=1 tg2=2 tstep=12u twidth=1 tper=2
+.param dmstep=2m dmsin=0 g20=0 tg1=1 tg2=2 tstep=11u twidth=1 tper=2
 .include $ROOT/bench/whole_ip.inc
 .control
 set num_threads=1
 save v(vdd) v(zp) v(zn) v(done) v(en) v(xdut.cal) v(xdut.lclk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 15u 0 10n
+tran 1n 12.5u 0 10n
 wrdata calibration_tran.txt v(zp) v(zn) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(xdut.cal) v(xdut.lclk)
 let vsup = v(vdd)[0]
 let half = vsup/2
@@ -18,13 +19,13 @@ meas tran tdone when v(done)=$&half rise=1
 meas tran tcal when v(xdut.cal)=$&half fall=1
 meas tran tstrobe when v(xdut.lclk)=$&half rise=1
 if tdone < 0
-  echo "calibration: DONE never rose within 15 us; no figure"
+  echo "calibration: DONE never rose within 12.5 us; no figure"
   quit 1
 end
 let cal_cycles = (tdone - ten)/500n
 echo "cal_cycles = $&cal_cycles"
-if tdone > 9.5u
-  echo "calibration: DONE at cycle $&cal_cycles, too late for the offset window before the gain step at 12 us; no window figure"
+if tdone > 9.4u
+  echo "calibration: DONE at cycle $&cal_cycles, too late for the offset window before the gain step at 11 us; no window figure"
   quit 1
 end
 if tcal < 0
@@ -35,9 +36,9 @@ let cal_to_done_ns = (tdone - tcal)*1e9
 echo "cal_to_done_ns = $&cal_to_done_ns"
 let vod = v(zp) - v(zn)
 let t1 = tdone + 0.5u
-let t2 = tdone + 2.5u
+let t2 = tdone + 1.5u
 meas tran vavg1 avg vod from=$&t1 to=$&t2
-meas tran vavg2 avg vod from=13u to=15u
+meas tran vavg2 avg vod from=11.6u to=12.5u
 let gain_run = (vavg2 - vavg1)/2m
 echo "gain_run = $&gain_run"
 if gain_run < 5
