@@ -440,7 +440,8 @@ SAT (rows model_sat_inside and model_sat_beyond).
   with TRIM[5] and CAL stored inverted, so that no flip-flop is set. Gear, KLU and breakpoints
   every 50 ps around each clock edge where the cells are transistors, and the whole-IP
   calibration with the logic under d_cosim. The row cal_count holds every run to 17.3 cycles
-  within a quarter cycle (doc/records/calibration_count.md).
+  within a quarter cycle (doc/records/calibration_count.md); 18.3 since the clamp test added a
+  cycle.
 
 ### The logic under d_cosim: outputs unknown at time 0, and a step too small
 
@@ -573,3 +574,4 @@ SAT (rows model_sat_inside and model_sat_beyond).
 | doc/records/distortion_ip.md | the whole IP's distortion after its own calibration (make distortion-ip) |
 | doc/records/startup_clamp.md | the X clamps: the other benches before and after |
 | doc/records/force50.md | X sense: the gain and the follower's margins with 50 Ohm in each force line |
+| doc/records/logic_x20.md | the logic for x20 and SAT: logic bench and its planted changes, logic_tran at three corners, the model's x20 gain and clamp test, the flow |
