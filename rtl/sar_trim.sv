@@ -11,13 +11,14 @@
 //   18     SAT = 1 if the null lies beyond the end (COMP = 1 at 000000, COMP = 0 at 111111);
 //          CAL and HALFP low, no strobe
 //   19     DONE high, held until EN falls or the gain setting changes
-// GAIN passes two flip-flops into G20. While both synchronisers are through, a change of the
-// synchronised GAIN restarts the whole sequence at cycle 1, with G20 taking the new setting
-// only while the DONE register is low: DONE then returns at the 21st rising edge after the
-// GAIN edge. The DONE pin is the DONE register gated by GAIN = G20, so it falls within a gate
-// delay of a GAIN edge even with the clock stopped, and it never pulses high at the restart,
-// since the register is low before G20 moves. EN low resets every flip-flop to 0
-// asynchronously, and any unused state restarts the calibration.
+// GAIN passes two flip-flops, gs1 and G20. Once the EN synchroniser is through, a change of
+// gs1 against G20 restarts the whole sequence at cycle 1 (before that, G20 just takes it), and
+// G20 takes the new setting only while the DONE register is low: DONE then returns at the 21st
+// rising edge after a GAIN edge that came after the first edge. The DONE pin is the DONE
+// register gated by GAIN = G20, so it falls within a gate delay of a GAIN edge even with the
+// clock stopped, and it never pulses high at the restart, since the register is low before G20
+// moves. EN low resets every flip-flop to 0 asynchronously, and any unused state restarts the
+// calibration.
 module sar_trim (
   input  logic       clk,
   input  logic       en,
