@@ -35,7 +35,7 @@ shoal_trim, the IP (spice/shoal_trim.spice):
 | IBIAS | input | 10 uA bias current from a source at VDD |
 | CLK | input | 2 MHz calibration clock |
 | EN | input | enable and reset, active high, low while VDD ramps |
-| GAIN | input | 0: x10 (20 dB), 1: x20 (26.02 dB); a change recalibrates (DONE low at once, back 21 to 22 cycles later) |
+| GAIN | input | 0: x10 (20 dB), 1: x20 (26.02 dB); a change recalibrates: DONE falls at once, even with CLK stopped, and rises again at the 21st clock edge after the change |
 | DONE | output | high when the output is calibrated and valid at the present GAIN |
 | SAT | output | high when the last calibration found the offset beyond the trim range (TRIM at 000000 or 111111 and the residual not bounded) |
 | TRIM5 to TRIM0 | output | the trim code in use |
