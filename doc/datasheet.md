@@ -2,7 +2,7 @@
 
 shoal-trim is a current-mode instrumentation amplifier for the sensor input of a SKY130 (sky130A)
 microcontroller. It gives 20 dB of differential gain, set by the ratio of two resistors that the
-user places, Rz/Rx. Its common-mode rejection does not rest on matched resistors, and it trims its
+user places, Rz/Rx, or 26.02 dB with the GAIN pin high. Its common-mode rejection does not rest on matched resistors, and it trims its
 own input offset with a 6-bit current DAC each time it is enabled. It runs from 1.62 to 1.98 V
 over -40 to 85 C.
 
@@ -32,7 +32,9 @@ by `make plots` in KLayout's colours. The other cells are schematics.*
 | IBIAS | input | bias current, sunk by a diode-connected NMOS | 10 uA from a source at VDD; pulled to VSS with EN low |
 | CLK | input | calibration clock | VDD logic, 2 MHz, 50 % duty |
 | EN | input | enable and reset, active high | VDD logic; low while VDD ramps |
-| DONE | output | high when the output is calibrated and valid | VDD logic |
+| GAIN | input | gain setting: 0 gives x10 (20 dB), 1 gives x20 (26.02 dB); a change recalibrates | VDD logic, asynchronous (two flip-flops inside) |
+| DONE | output | high when the output is calibrated and valid at the present GAIN | VDD logic; falls within a gate delay of a GAIN edge, even with CLK stopped |
+| SAT | output | high when the last calibration found the offset beyond the trim range | VDD logic; valid while DONE is high |
 | TRIM[5:0] | output | the trim code in use; 100000 is mid-scale | VDD logic |
 
 ## Operating conditions
@@ -132,7 +134,7 @@ The crossings are the subject of the application note at the end.
 
 ## Calibration
 
-Calibration runs at every rising edge of EN and takes 18 rising edges of CLK. During it CAL is
+Calibration runs at every rising edge of EN, and at every change of GAIN, and takes 19 rising edges of CLK. During it CAL is
 high inside the IP: the transmission gate from INN opens and the Y input of the negative side is
 tied to INP, so the amplifier sees zero differential input at the real input common mode. The
 search then nulls what the latch sees at the Z outputs, with a half-step cell of the DAC on so
@@ -145,26 +147,34 @@ Cycle N runs from the Nth rising edge of CLK after EN rises to the next.
 | 1-2 | 0 to 1 us | EN synchroniser; the bias starts | 1 | 100000 | 0 |
 | 3-10 | 1 to 5 us | settling: bias, follower, CMFB loop | 1 | 100000 | 0 |
 | 11-16 | 5 to 8 us | one bit a cycle, MSB first | 1 | searching | high in the second half of each cycle |
-| 17 | 8 to 8.5 us | CAL low: inputs reconnect, half-step cell off | 0 | final | 0 |
-| 18 on | from 8.5 us | DONE high until EN falls | 0 | final | 0 |
+| 17 | 8 to 8.5 us | clamp test, only at TRIM 000000 or 111111: at 000000 strobe again; at 111111 steer the half-step cell to XP (HALFP, standing for code 64) and strobe | 1 | final | high in the second half, at 000000 or 111111 only |
+| 18 | 8.5 to 9 us | SAT set if the clamp test puts the null beyond the code (COMP = 1 at 000000, COMP = 0 at 111111); CAL low: inputs reconnect, half-step cell off | 0 | final | 0 |
+| 19 on | from 9 us | DONE high until EN falls or GAIN changes | 0 | final | 0 |
 
 In each bit cycle the bit on trial is set on the rising edge, the latch is strobed on the falling
 edge (LCLK rises), which leaves 250 ns for Z to settle, and the bit is kept on the next rising edge
 if COMP = 0 (ZP below ZN) or cleared if COMP = 1. A set bit sinks its current from XP, which
 raises V(ZP) - V(ZN), so a bit stays set while the output is still below zero. DONE rises on
-the 18th rising edge after EN, which the benches count as 17.3 clock periods, because their EN
+the 19th rising edge after EN, which the benches count as 18.3 clock periods, because their EN
 rises 0.15 us before the first edge.
 
-EN low at any time resets the logic (TRIM = 100000, CAL = 1, DONE = 0) and turns every analog
-branch off; the next EN calibrates afresh. A stopped clock leaves DONE low. A search that ends at
-code 0 or 63 may have run out of range, or may have found the null within half a step of the
-end, since the search never tests code 0 and never sees code 64. No pin tells the two apart yet:
-the SAT pin, with the clamp test that decides it, is not built (pending key sat).
+EN low at any time resets the logic (TRIM = 100000, CAL = 1, DONE = 0, SAT = 0) and turns every
+analog branch off; the next EN calibrates afresh. A stopped clock leaves DONE low. A search that
+ends at code 0 or 63 may have run out of range, or may have found the null within half a step of
+the end, since the search never tests code 0 and never sees code 64. The clamp test of cycle 17
+tells the two apart: SAT = 1 means that the offset lies beyond the trim range, so the residual
+is not bounded by half a step; SAT = 0 with TRIM at an end means the null is within range.
+
+GAIN is synchronised by two flip-flops into G20, which switches the second Z copies. A change of
+GAIN drops the DONE pin at once, through a gate that compares GAIN with G20, even with CLK
+stopped; when the clock runs, G20 takes the new value and a full calibration follows (DONE low,
+TRIM 100000, 19 cycles), because the second copy's mismatch moves the offset at Z. DONE rises
+again on the 21st rising edge after the GAIN edge and never pulses high in between.
 
 ![Calibration transient](calibration.png)
 
 *The calibration transient at tt: V(ZP) - V(ZN), the trim code and LCLK, CAL and DONE, with the
-core extracted and the logic's gate netlist under d_cosim. The input is zero until 12 us, then
+core extracted and the logic's gate netlist under d_cosim. The input is zero until 11 us, then
 +2 mV. `make cal SEED=7` (`signoff sim signoff/shoal-trim.toml calibration --corner tt --samples 2
 --seed 7`), its first sample (ngspice seed 70001); the picture's footer names the commit and date.*
 
@@ -183,8 +193,9 @@ Hold EN low while VDD ramps; this is the reset state of the microcontroller's en
 and the IP then draws only the VDD current with EN low of the table above. Keep CLK running at
 2 MHz, apply the sensor so that the inputs sit at their working common mode, and raise EN. The
 sensor's differential signal may be present during calibration, since INN is disconnected then
-and the amplifier sees INP on both sides. After about 9 us DONE rises, and from then on
-V(ZP) - V(ZN) is ten times the input, referred to a calibrated zero. Read the output only while
+and the amplifier sees INP on both sides. After about 9.3 us DONE rises, and from then on
+V(ZP) - V(ZN) is ten times the input (twenty times with GAIN high), referred to a calibrated
+zero. Read the output only while
 DONE is high. To calibrate again, for example after a large change of temperature, drop EN
 for at least one clock period and raise it again.
 
@@ -192,11 +203,23 @@ The gain is Rz/Rx. The IP is characterised with gain_res, which the user places 
 nine res_high_po units (w 5.73 um, L 34 um), three strings of three in parallel, 2.0 kOhm, between
 XP and XN; Rz is ten such units in series, 20.0 kOhm, between ZP and ZN. All nineteen units are
 alike and interleaved, so the ratio, and with it the gain, tracks over process, supply and
-temperature, while each resistor alone moves by about 14 % with the resistor corner. No other
-gain setting has been characterised. Rz also sets the bandwidth, through the pole of Rz/2
+temperature, while each resistor alone moves by about 14 % with the resistor corner. GAIN = 1 doubles
+the X-to-Z current gain with the same Rx and Rz, for 20 times (26.02 dB); no other setting is
+characterised. Rz also sets the bandwidth, through the pole of Rz/2
 against the load on each Z output, and Rx sets the trim step, since the DAC's currents flow
 through it. Nothing resistive may load the Z outputs, since a load in parallel with Rz lowers
 the gain.
+
+GAIN may change at any time. DONE falls within a gate delay of the GAIN edge, even with CLK
+stopped, and the IP recalibrates in the new setting when the clock runs: DONE is back on the
+21st rising edge of CLK after the edge. Read the output only while DONE is high. In the x20
+setting the linear input range halves to +-15 mV; the trim range and step referred to the input
+do not change, since the DAC acts at X. The x20 setting draws more current (the second copies and
+their remover shares): FIGPOWER. FIGX20
+
+SAT is high after a calibration whose offset lay beyond the trim range (+-15 mV at the input);
+TRIM then sits at 000000 or 111111 and the output keeps an offset larger than the +-1.5 mV
+characterised. SAT = 0 with TRIM at an end means the trim is good. FIGSAT
 
 Linearity is not yet what the architecture asks for. The second harmonic at 20 mV peak
 differential reaches -45 dB (ss) on some of 10 mismatch samples, against a designed -60 dB, and is
