@@ -140,13 +140,13 @@ an own row or budget does.
    * - M3 SAT said nothing that TRIM does not
      - medium
      - a clamp test in one more cycle (19 cycles): at 000000 strobe again, at 111111 steer the half-step cell to XP (HALFP)
-     - the logic bench and the whole IP with an offset just inside and just beyond the range, each sign
-     - not built: the clamp test, HALFP and the SAT pin are not built (trim_dac has no HALFP, the sequence ends at 18 cycles); listed in signoff/pending as sat
+     - the logic bench (tests/cases/logic_sat.txt: 3 uV inside and beyond either end, x10 and x20; SAT 0 at interior codes); bench trim_dac (dac_halfp, dac_halfp_off); the model (model_sat_inside, model_sat_beyond); bench sat, the whole IP at tt with a differential current half a step inside and beyond either end (sat_inside, sat_beyond)
+     - handled: sar_trim's cycle 17 is the clamp test and cycle 18 sets SAT (7e1a92e); trim_dac's HALFP steers the half-step cell to XP (e8a10ad); SAT is a pin of shoal_trim. FIGM3
    * - M4 a GAIN change with the clock stopped left DONE high
      - medium
      - the DONE pin as the DONE register gated by GAIN = G20, with no high pulse at the restart; the path declared unclocked
-     - GAIN toggled with CLK stopped in the logic bench and on transistors
-     - not built: the second gain setting is not built (no GAIN pin, no G20), so neither test exists
+     - GAIN toggled with CLK stopped in the logic bench (tests/cases/logic_gain.txt, logic_gain_pulses.txt) and on transistors (logic_tran: logic_gain_stopped); bench gain_switch (gain_switch_done_low)
+     - handled: G20 takes the synchronised GAIN only on an edge that finds the DONE register low, and the DONE pin is done_q AND NOT (GAIN XOR G20); flow/sar_trim.sdc has set_false_path -from gain -to done. FIGM4
    * - M5 the new whole-IP runs overran CI
      - medium
      - tracking for 2N + 1 slots only; no-step and drift records on the model; distortion on shoal_analog at a code found in the same deck; whole-IP distortion a make target; CI within 30 minutes and 180 CPU-minutes
@@ -166,7 +166,7 @@ an own row or budget does.
      - medium
      - a SAT pin that says whether the null lies beyond the range
      - the clamp test's runs of M3
-     - not built: the internal sat (set when DONE comes at code 000000 or 111111) drives no pin; it becomes the SAT pin together with the clamp test that makes it exact. Listed in signoff/pending as sat
+     - fixed: SAT is a pin of sar_trim and shoal_trim, set by the clamp test (see M3)
    * - X sense
      - high
      - XSP/XSN pins, joined to XP/XN at Rx's own terminals, so that the wiring to Rx sits inside the follower's loop
