@@ -124,7 +124,7 @@ datasheet:
 	@tclsh scripts/datasheet_table.tcl $(SPEC) doc/datasheet.md
 
 # doc/*.png: pictures of the drawn cells (KLayout's Python module, PYTHON_EXE), and the curves
-# (matplotlib, in a venv under build/): gain at each corner from bench bandwidth, the calibration
+# (matplotlib, in a venv under build/): gain at each corner in each setting (x10, x20) from bench bandwidth, the calibration
 # transient of make cal at seed 7, and the model's offsets (make cal-stats on $(SPEC)) beside the
 # transistors' of $(SPEC).
 PLOT_PYTHON := build/venv/bin/python
@@ -144,7 +144,8 @@ plots: gds netlist logic extract $(PLOT_PYTHON)
 	done
 	@$(MAKE) -s cal SEED=$(PLOT_SEED)
 	@tclsh scripts/cal_stats.tcl $(SPEC) > build/plots/cal-stats.log || { cat build/plots/cal-stats.log; exit 1; }
-	@$(PLOT_PYTHON) scripts/plot_curves.py gain build/plots/bw-tt build/plots/bw-ss build/plots/bw-ff doc/gain.png
+	@$(PLOT_PYTHON) scripts/plot_curves.py gain x10 build/plots/bw-tt build/plots/bw-ss build/plots/bw-ff doc/gain.png
+	@$(PLOT_PYTHON) scripts/plot_curves.py gain x20 build/plots/bw-tt build/plots/bw-ss build/plots/bw-ff doc/gain_x20.png
 	@$(PLOT_PYTHON) scripts/plot_curves.py calibration build/signoff/cal-$(PLOT_SEED) doc/calibration.png
 	@$(PLOT_PYTHON) scripts/plot_curves.py offsets build/model/cal_stats_out.txt $(SPEC) doc/offsets.png
 

@@ -58,14 +58,18 @@ def save(fig, stamp, png):
     print(f"{png}: {stamp}")
 
 
-def gain(rundirs, png):
-    """gain against frequency, every run of bench bandwidth at each corner"""
+def gain(mode, rundirs, png):
+    """gain against frequency, every run of bench bandwidth at each corner in one gain setting
+    (x10: the runs without g20 in their name; x20: the runs at g20 = 1)"""
+    if mode not in ("x10", "x20"):
+        fail(f"gain setting must be x10 or x20 (got '{mode}')")
     fig, ax = plt.subplots(figsize=SIZE)
     newest = None
     for corner, rundir in zip(CORNERS, rundirs):
-        files = sorted(glob.glob(os.path.join(rundir, "spec", "bandwidth", f"{corner}_*", "bandwidth_ac.txt")))
+        files = sorted(p for p in glob.glob(os.path.join(rundir, "spec", "bandwidth", f"{corner}_*", "bandwidth_ac.txt"))
+                       if ("_g20_1_" in p) == (mode == "x20"))
         if not files:
-            fail(f"no bandwidth_ac.txt of corner {corner} under {rundir}")
+            fail(f"no bandwidth_ac.txt of corner {corner} in setting {mode} under {rundir}")
         f3 = []
         for i, path in enumerate(files):
             freq, (g,) = read_columns(path)
@@ -82,12 +86,13 @@ def gain(rundirs, png):
     ax.axvline(4, color="0.3", ls="--", lw=0.8)
     ax.text(4.2, 1, "4 MHz", fontsize=7, color="0.3")
     ax.set_xlim(1e-3, 100)
-    ax.set_ylim(0, 23)
+    ax.set_ylim(0, 23 if mode == "x10" else 29)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("V(ZP,ZN) / V(INP,INN) (dB)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("Differential gain, -40/27/85 C, CM 0.8/1.0 V, 2 pF on each Z", fontsize=9)
+    ax.set_title(f"Differential gain {'x10 (GAIN = 0)' if mode == 'x10' else 'x20 (GAIN = 1)'}, "
+                 "-40/27/85 C, CM 0.8/1.0 V, 2 pF on each Z", fontsize=9)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, run_stamp(newest, "signoff sim signoff/shoal-trim.toml bandwidth --corner tt|ss|ff --samples 0"), png)
 
@@ -189,14 +194,14 @@ def offsets(model_out, specdir, png):
     save(fig, run_stamp(os.path.join(specdir, "values.csv"), stamp), png)
 
 
-USAGE = """usage: plot_curves.py gain RUN_TT RUN_SS RUN_FF PNG
+USAGE = """usage: plot_curves.py gain x10|x20 RUN_TT RUN_SS RUN_FF PNG
        plot_curves.py calibration RUN PNG
        plot_curves.py offsets CAL_STATS_OUT SPEC_DIR PNG"""
 
 if __name__ == "__main__":
     args = sys.argv[1:]
-    if len(args) == 5 and args[0] == "gain":
-        gain(args[1:4], args[4])
+    if len(args) == 6 and args[0] == "gain":
+        gain(args[1], args[2:5], args[5])
     elif len(args) == 3 and args[0] == "calibration":
         calibration(args[1], args[2])
     elif len(args) == 4 and args[0] == "offsets":
