@@ -3,7 +3,7 @@
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .include $ROOT/spice/shoal_trim.spice
-.param vcm=0.9
+.param vcm=0.9 g20=0
 * the whole-IP transient of the calibration bench (tolerances, Gear, KLU)
 .option reltol=1e-4 vntol=1e-7 method=gear klu
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -26,8 +26,8 @@ VIP inps 0 pwl(0 0 10u {vcm})
 VIN inns 0 pwl(0 0 10u {vcm})
 RSP inps inp 1k
 RSN inns inn 1k
-* GAIN low: the x10 setting
-VGAIN gain 0 0
+* GAIN low (x10), or high with VDD (g20 = 1: EN low must still hold G20 low, design review Z5)
+VGAIN gain 0 pwl(0 0 10u {g20*vdd})
 xdut vdd 0 inp inn xp xn xp xn zp zn ibias clk en gain done sat trim5 trim4 trim3 trim2 trim1 trim0 shoal_trim
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
