@@ -27,6 +27,17 @@ namespace eval datasheet {
         noise             "Input noise density at 10 kHz (.noise estimate)"
         distortion_hd2    "Second harmonic, 20 mV peak differential at 10 kHz, at the nulling code"
         distortion_hd3    "Third harmonic, 20 mV peak differential at 10 kHz, at the nulling code"
+        gain_x20          "x20 (GAIN = 1): differential gain, 100 Hz to 100 kHz, 10 mV peak"
+        bandwidth_x20     "x20: -3 dB bandwidth, 2 pF on each Z"
+        cmrr_x20          "x20: DC CMRR, input common mode 0.8 to 1.0 V"
+        offset_after_cal_x20 "x20: input-referred offset after calibration"
+        cal_cycles_x20    "x20: EN rising to DONE rising, 2 MHz CLK"
+        power_x20         "x20: supply power, calibrated, CLK running"
+        cmfb_pm_x20       "x20: CMFB loop phase margin"
+        follower_loop_cm_x20 "x20: follower common-mode loop phase margin"
+        follower_loop_dm_x20 "x20: follower differential loop phase margin"
+        gain_switch_cycles "GAIN edge (x10 to x20 and back, DONE high) to DONE rising"
+        gain_switch_offset "Input-referred offset after a GAIN change's calibration"
     }
 }
 
