@@ -10,13 +10,13 @@ IBPC vbpc 0 10u
 XRPC vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
 IQ vdd vctl 5u
 XQ vctl vctl 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
-* X-stage diodes, the step in series with their gates (GXP down, GXN up)
+* X-stage diodes (MXP's size), the step in series with their gates (GXP down, GXN up)
 VSTEP step 0 0
 IGP gdp 0 49u
-XDP gdp gdp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8
+XDP gdp gdp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.9 W=34 nf=8
 ESP gdp gxp step 0 1
 IGN gdn 0 49u
-XDN gdn gdn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=8
+XDN gdn gdn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.9 W=34 nf=8
 ESN gxn gdn step 0 1
 * X and Z held
 VXP xp 0 0.9

@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {z_mirror: the class-A X output stages of the FDCCII and their copies into ZP/ZN, in one cell so that each
-X stage and its Z copy are drawn as a cross-quad. MXP/MXN (gates GXP/GXN from the follower) drive XP/XN; MZP/MZN are
+X stage and its Z copies are drawn in one common-centroid row. MXP/MXN (gates GXP/GXN from the follower) drive XP/XN; MZP/MZN are
 the same devices again under the same std-Vt cascode at VBPC, so the copy sees the X stage Vds. The fixed sinks at VBN
 (cascoded at VBNC) remove the X-branch common mode, 40 uA + the DAC 9.15 uA less the 5 uA that VCTL sets, and a
-control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. Nothing resistive loads Z but Rz.
+control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. G20 = 1 (x20) adds a second copy a side
+(MZP2/MZN2 under their own cascodes) and a second remover share (MRP4..6/MRN4..6 under their own cascodes), so that the
+X-to-Z current gain is two and VCTL still trims 5 uA. Nothing resistive loads Z but Rz.
 MCLP/MCLN, followers from VDD at VBN, hold XP/XN off VSS while EN rises.} -600 -900 0 0 0.30 0.30 {}
 C {iopin.sym} -560 -800 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -560 -780 0 0 {name=p_VSS lab=VSS}
@@ -24,12 +26,12 @@ C {ipin.sym} -560 -670 0 0 {name=p_G20B lab=G20B}
 C {ipin.sym} -560 -660 0 0 {name=p_VBN lab=VBN}
 C {ipin.sym} -560 -640 0 0 {name=p_VBNC lab=VBNC}
 C {ipin.sym} -560 -620 0 0 {name=p_VBPC lab=VBPC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MZP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MZP L=0.9 W=34 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.93 as=6.1625 pd=36.32 ps=45.4 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=SZP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GXP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MZP: copy of MXP: same W/L and fingers, placed in common centroid with it} 40 40 0 0 0.15 0.15 {}
+T {MZP: copy of MXP: same W/L and fingers, placed in common centroid with it and MZP2} 40 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MZPC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 30 0 0 {name=l5 lab=ZP}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VBPC}
@@ -64,7 +66,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=VBNC}
 C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=NZP}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=VSS}
 T {MRPC: one cascode over the remover and the control sink (49 uA): Rout with the PMOS cascode above 2 MOhm} 1600 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MZN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MZN L=0.9 W=34 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.93 as=6.1625 pd=36.32 ps=45.4 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 190 0 0 {name=l29 lab=SZN}
 C {lab_pin.sym} -20 160 0 0 {name=l30 lab=GXN}
 C {lab_pin.sym} 20 130 0 0 {name=l31 lab=VDD}
@@ -104,12 +106,12 @@ C {lab_pin.sym} 1540 160 0 0 {name=l54 lab=VBNC}
 C {lab_pin.sym} 1580 190 0 0 {name=l55 lab=NZN}
 C {lab_pin.sym} 1580 160 0 0 {name=l56 lab=VSS}
 T {MRNC: as MRPC} 1600 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MXP L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MXP L=0.9 W=34 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.93 as=6.1625 pd=36.32 ps=45.4 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 510 0 0 {name=l171 lab=SXP}
 C {lab_pin.sym} -20 480 0 0 {name=l172 lab=GXP}
 C {lab_pin.sym} 20 450 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 20 480 0 0 {name=l174 lab=VDD}
-T {MXP: X-stage PMOS, lvt for headroom, 40 uA + DAC 0..18.3 uA + signal (23..76 uA); W=40 L=1: vdsat 0.2 V under the 0.3-0.4 V that the std cascode leaves it (Z Rout, copy), gm for the CM second pole; L=1 keeps its Vsg at the least current (0.41 V at ff) above the GX load stack; z_mirror copies it} 40 520 0 0 0.15 0.15 {}
+T {MXP: X-stage PMOS, lvt for headroom, 40 uA + DAC 0..18.3 uA + signal (23..76 uA); vdsat about 0.2 V under the 0.3-0.4 V that the std cascode leaves it (Z Rout, copy), gm for the CM second pole; z_mirror copies it. L=0.9: the X stage and its copies load GX, where the follower's loop sets the bandwidth when hot, and their gm over gate capacitance goes as 1/L^2 (x20 at ss, 85 C: 4.35 MHz at L=1, 4.57 MHz at L=0.9 with W=36); W=34 for a Vsg at the least current above the GX load stack at ff hot (rx 12.9 Ohm at W=36 L=1, 14.5 at W=36 L=0.9, 13.3 at W=32 L=0.9); area 31 um2 against 40 before, so the copy sigma is 14 % larger} 40 520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=MXPC L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 510 0 0 {name=l175 lab=XP}
 C {lab_pin.sym} 240 480 0 0 {name=l176 lab=VBPC}
@@ -133,7 +135,7 @@ C {lab_pin.sym} 1020 480 0 0 {name=l188 lab=VBNC}
 C {lab_pin.sym} 1060 510 0 0 {name=l189 lab=NXP}
 C {lab_pin.sym} 1060 480 0 0 {name=l190 lab=VSS}
 T {MSPC: cascode at VBNC, W/L so the sinks keep about 0.2 V of Vds} 1080 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MXN L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MXN L=0.9 W=34 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.93 as=6.1625 pd=36.32 ps=45.4 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 670 0 0 {name=l191 lab=SXN}
 C {lab_pin.sym} -20 640 0 0 {name=l192 lab=GXN}
 C {lab_pin.sym} 20 610 0 0 {name=l193 lab=VDD}
@@ -174,88 +176,129 @@ C {lab_pin.sym} 1280 640 0 0 {name=l216 lab=VBN}
 C {lab_pin.sym} 1320 670 0 0 {name=l217 lab=XN}
 C {lab_pin.sym} 1320 640 0 0 {name=l218 lab=VSS}
 T {MCLN: as MCLP} 1340 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MZP2 L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 830 0 0 {name=l1001 lab=SZP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MZP2 L=0.9 W=34 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.93 as=6.1625 pd=36.32 ps=45.4 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 830 0 0 {name=l1001 lab=SZP2}
 C {lab_pin.sym} -20 800 0 0 {name=l1002 lab=G2P}
 C {lab_pin.sym} 20 770 0 0 {name=l1003 lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=l1004 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MTPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MTPP L=0.25 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 830 0 0 {name=l1005 lab=GXP}
 C {lab_pin.sym} 240 800 0 0 {name=l1006 lab=G20B}
 C {lab_pin.sym} 280 770 0 0 {name=l1007 lab=G2P}
 C {lab_pin.sym} 280 800 0 0 {name=l1008 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MTNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 800 0 0 {name=MTNP L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 540 770 0 0 {name=l1009 lab=GXP}
 C {lab_pin.sym} 500 800 0 0 {name=l1010 lab=G20}
 C {lab_pin.sym} 540 830 0 0 {name=l1011 lab=G2P}
 C {lab_pin.sym} 540 800 0 0 {name=l1012 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MOFP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MOFP L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 800 830 0 0 {name=l1013 lab=G2P}
 C {lab_pin.sym} 760 800 0 0 {name=l1014 lab=G20}
 C {lab_pin.sym} 800 770 0 0 {name=l1015 lab=VDD}
 C {lab_pin.sym} 800 800 0 0 {name=l1016 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MRP4 L=2 W=19.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.7014 as=5.7014 pd=39.9 ps=39.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 770 0 0 {name=l1017 lab=NZP}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MRP4 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 770 0 0 {name=l1017 lab=NZP2}
 C {lab_pin.sym} 1020 800 0 0 {name=l1018 lab=R2P}
 C {lab_pin.sym} 1060 830 0 0 {name=l1019 lab=VSS}
 C {lab_pin.sym} 1060 800 0 0 {name=l1020 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MRTPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MRTPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 830 0 0 {name=l1021 lab=VBN}
 C {lab_pin.sym} 1280 800 0 0 {name=l1022 lab=G20B}
 C {lab_pin.sym} 1320 770 0 0 {name=l1023 lab=R2P}
 C {lab_pin.sym} 1320 800 0 0 {name=l1024 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MRTNP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 800 0 0 {name=MRTNP L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 770 0 0 {name=l1025 lab=VBN}
 C {lab_pin.sym} 1540 800 0 0 {name=l1026 lab=G20}
 C {lab_pin.sym} 1580 830 0 0 {name=l1027 lab=R2P}
 C {lab_pin.sym} 1580 800 0 0 {name=l1028 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 800 0 0 {name=MROFP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 800 0 0 {name=MROFP L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 770 0 0 {name=l1029 lab=R2P}
 C {lab_pin.sym} 1800 800 0 0 {name=l1030 lab=G20B}
 C {lab_pin.sym} 1840 830 0 0 {name=l1031 lab=VSS}
 C {lab_pin.sym} 1840 800 0 0 {name=l1032 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MZN2 L=1 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 990 0 0 {name=l1033 lab=SZN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=MZN2 L=0.9 W=34 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=4.93 as=6.1625 pd=36.32 ps=45.4 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 990 0 0 {name=l1033 lab=SZN2}
 C {lab_pin.sym} -20 960 0 0 {name=l1034 lab=G2N}
 C {lab_pin.sym} 20 930 0 0 {name=l1035 lab=VDD}
 C {lab_pin.sym} 20 960 0 0 {name=l1036 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=MTPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=MTPN L=0.25 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 990 0 0 {name=l1037 lab=GXN}
 C {lab_pin.sym} 240 960 0 0 {name=l1038 lab=G20B}
 C {lab_pin.sym} 280 930 0 0 {name=l1039 lab=G2N}
 C {lab_pin.sym} 280 960 0 0 {name=l1040 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 960 0 0 {name=MTNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 960 0 0 {name=MTNN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 540 930 0 0 {name=l1041 lab=GXN}
 C {lab_pin.sym} 500 960 0 0 {name=l1042 lab=G20}
 C {lab_pin.sym} 540 990 0 0 {name=l1043 lab=G2N}
 C {lab_pin.sym} 540 960 0 0 {name=l1044 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 960 0 0 {name=MOFN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 780 960 0 0 {name=MOFN L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 800 990 0 0 {name=l1045 lab=G2N}
 C {lab_pin.sym} 760 960 0 0 {name=l1046 lab=G20}
 C {lab_pin.sym} 800 930 0 0 {name=l1047 lab=VDD}
 C {lab_pin.sym} 800 960 0 0 {name=l1048 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 960 0 0 {name=MRN4 L=2 W=19.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.7014 as=5.7014 pd=39.9 ps=39.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1060 930 0 0 {name=l1049 lab=NZN}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 960 0 0 {name=MRN4 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 930 0 0 {name=l1049 lab=NZN2}
 C {lab_pin.sym} 1020 960 0 0 {name=l1050 lab=R2N}
 C {lab_pin.sym} 1060 990 0 0 {name=l1051 lab=VSS}
 C {lab_pin.sym} 1060 960 0 0 {name=l1052 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=MRTPN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=MRTPN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 990 0 0 {name=l1053 lab=VBN}
 C {lab_pin.sym} 1280 960 0 0 {name=l1054 lab=G20B}
 C {lab_pin.sym} 1320 930 0 0 {name=l1055 lab=R2N}
 C {lab_pin.sym} 1320 960 0 0 {name=l1056 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=MRTNN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=MRTNN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 930 0 0 {name=l1057 lab=VBN}
 C {lab_pin.sym} 1540 960 0 0 {name=l1058 lab=G20}
 C {lab_pin.sym} 1580 990 0 0 {name=l1059 lab=R2N}
 C {lab_pin.sym} 1580 960 0 0 {name=l1060 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 960 0 0 {name=MROFN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 960 0 0 {name=MROFN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 930 0 0 {name=l1061 lab=R2N}
 C {lab_pin.sym} 1800 960 0 0 {name=l1062 lab=G20B}
 C {lab_pin.sym} 1840 990 0 0 {name=l1063 lab=VSS}
 C {lab_pin.sym} 1840 960 0 0 {name=l1064 lab=VSS}
-T {MZP2: the x20 copy (G20 = 1): MZP again, drain on SZP under the same cascode MZPC, so the X-to-Z current gain is two; its gate is GXP through the TG MTPP/MTNP, or VDD through MOFP (G20 = 0, off)} 40 840 0 0 0.15 0.15 {}
-T {MTPP/MTNP: TG to GXP (about 1.35 V): the PMOS passes it (W 2), the NMOS only near VSS (W 1, minimum); 2 to 4 kOhm against the copy's 0.35 pF gate is a pole near 100 MHz} 300 840 0 0 0.15 0.15 {}
-T {MOFP: holds the x20 copy's gate at VDD while G20 = 0} 820 840 0 0 0.15 0.15 {}
-T {MRP4: the x20 remover share, the X-branch CM current again (40 uA + the DAC's 9.15 uA), 0.4 um per uA at L 2 as MRP1..3, so that VCTL still trims only its 5 uA in x20; gate VBN through MRTPP/MRTNP (G20 = 1) or VSS through MROFP} 1080 840 0 0 0.15 0.15 {}
-T {MZN2, MTPN, MTNN, MOFN, MRN4, MRTPN, MRTNN, MROFN: as the P side} 40 1000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 800 0 0 {name=MZPC2 L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 830 0 0 {name=l1065 lab=ZP}
+C {lab_pin.sym} 2060 800 0 0 {name=l1066 lab=VBPC}
+C {lab_pin.sym} 2100 770 0 0 {name=l1067 lab=SZP2}
+C {lab_pin.sym} 2100 800 0 0 {name=l1068 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 960 0 0 {name=MZNC2 L=0.5 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 990 0 0 {name=l1069 lab=ZN}
+C {lab_pin.sym} 2060 960 0 0 {name=l1070 lab=VBPC}
+C {lab_pin.sym} 2100 930 0 0 {name=l1071 lab=SZN2}
+C {lab_pin.sym} 2100 960 0 0 {name=l1072 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 800 0 0 {name=MRPC2 L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2360 770 0 0 {name=l1073 lab=ZP}
+C {lab_pin.sym} 2320 800 0 0 {name=l1074 lab=VBNC}
+C {lab_pin.sym} 2360 830 0 0 {name=l1075 lab=NZP2}
+C {lab_pin.sym} 2360 800 0 0 {name=l1076 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 960 0 0 {name=MRNC2 L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2360 930 0 0 {name=l1077 lab=ZN}
+C {lab_pin.sym} 2320 960 0 0 {name=l1078 lab=VBNC}
+C {lab_pin.sym} 2360 990 0 0 {name=l1079 lab=NZN2}
+C {lab_pin.sym} 2360 960 0 0 {name=l1080 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MRP5 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 770 0 0 {name=l1081 lab=NZP2}
+C {lab_pin.sym} 2580 800 0 0 {name=l1082 lab=R2P}
+C {lab_pin.sym} 2620 830 0 0 {name=l1083 lab=VSS}
+C {lab_pin.sym} 2620 800 0 0 {name=l1084 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 800 0 0 {name=MRP6 L=2 W=3.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.0614 as=1.0614 pd=7.9 ps=7.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2880 770 0 0 {name=l1085 lab=NZP2}
+C {lab_pin.sym} 2840 800 0 0 {name=l1086 lab=R2P}
+C {lab_pin.sym} 2880 830 0 0 {name=l1087 lab=VSS}
+C {lab_pin.sym} 2880 800 0 0 {name=l1088 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 960 0 0 {name=MRN5 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 930 0 0 {name=l1089 lab=NZN2}
+C {lab_pin.sym} 2580 960 0 0 {name=l1090 lab=R2N}
+C {lab_pin.sym} 2620 990 0 0 {name=l1091 lab=VSS}
+C {lab_pin.sym} 2620 960 0 0 {name=l1092 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 960 0 0 {name=MRN6 L=2 W=3.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.0614 as=1.0614 pd=7.9 ps=7.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2880 930 0 0 {name=l1093 lab=NZN2}
+C {lab_pin.sym} 2840 960 0 0 {name=l1094 lab=R2N}
+C {lab_pin.sym} 2880 990 0 0 {name=l1095 lab=VSS}
+C {lab_pin.sym} 2880 960 0 0 {name=l1096 lab=VSS}
+T {MZP2: the x20 copy (G20 = 1): MZP again under a cascode of its own (MZPC2), so the X-to-Z current gain is two; its gate is GXP through the TG MTPP/MTNP, or VDD through MOFP (G20 = 0, off)} 40 840 0 0 0.15 0.15 {}
+T {MTPP/MTNP: TG to GXP, 0.76 V (ss, -40 C) to 1.48 V (ff, 85 C): lvt NMOS (W 4) for the low end, where a std pair is near off (W 2/1 std: 4.18 MHz at ss, -40 C in x20); std PMOS (W 4) at L 0.25, since at Vgs = 0 in x10 an lvt or L 0.15 PMOS leaks from VDD into GX and rx rises at ff hot; about 1.8 kOhm against the copy's 0.15 pF, a pole near 600 MHz} 300 840 0 0 0.15 0.15 {}
+T {MOFP: holds the x20 copy's gate at VDD while G20 = 0; L 0.25 as MTPP, since it leaks into GX in x20. MRTPP/MRTNP/MROFP: the remover share's gate to VBN (G20 = 1) or VSS; no current flows, so their W 2 and 3 (the drawn switches' stripes take their vias) set only the settling after a G20 edge} 820 840 0 0 0.15 0.15 {}
+T {MRP4/MRP5/MRP6: the x20 remover share, the X-branch CM current again: W 8 + 8 as the X sinks MSP1/MSP2 (40 uA) and W 3.66 for the DAC's 9.15 uA at 0.4 um per uA, L 2, under a cascode of its own (MRPC2), so that VCTL still trims only its 5 uA in x20 and Z's CM stays within 11 mV of VDD/2 (one W 19.66 device under the shared cascode: 23 to 26 mV high at ff, 22 to 49 mV low with its own cascode); gates VBN through MRTPP/MRTNP (G20 = 1) or VSS through MROFP} 1080 840 0 0 0.15 0.15 {}
+T {MZN2, MZNC2, MTPN, MTNN, MOFN, MRN4..6, MRNC2, MRTPN, MRTNN, MROFN: as the P side} 40 1000 0 0 0.15 0.15 {}
+T {MZPC2: MZPC again for the x20 copy: a shared cascode at twice the current left the copies 40 mV less Vsd than MXP and split their current against its input resistance: 25.08 dB at ss, -40 C. MRPC2: MRPC again for the x20 remover share} 2120 840 0 0 0.15 0.15 {} 40 1000 0 0 0.15 0.15 {}
