@@ -188,6 +188,58 @@ an own row or budget does.
      - startup (startup_xp_min, startup_xp_max, startup_xn_min, startup_xn_max, startup_zp_min, startup_zp_max, startup_zn_min, startup_zn_max)
      - handled: a clamp a side in z_mirror (design notes, z_mirror: XP and XN below VSS when EN rises); X at -0.007 V least, -0.102 V before (tt, -40 C), Z at +0.002 V least, every node at least 0.21 V under VDD, every corner and temperature (``signoff sim signoff/shoal-trim.toml startup --corner C --samples 0``)
 
+Review of the z_mirror change for x20
+-------------------------------------
+
+The plan puts the second Z copy under the first copy's cascode. The design gives the second copy
+and the second remover share each a cascode of its own (MZPC2/MZNC2, MRPC2/MRNC2, the first
+ones' sizes), because the shared cascode at twice the current left the copies about 40 mV less
+source-drain voltage than the X stage: gain_x20 25.08 dB at ss, -40 C on the schematic, and Z's
+common mode 22 to 49 mV off VDD/2 with one remover device (doc/design-notes.md, z_mirror: the x20
+copy under a shared cascode). The X stages and copies went to W 34 L 0.9 to cut GX's load. One
+fresh reader, with the specification and the plan only, reviewed the change by reading; the
+findings and their tests:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 22 22 32
+
+   * - finding
+     - severity
+     - what it asks
+     - test or run
+     - state
+   * - Z1 the gate switch to the second copy may sit in weak inversion at ss, -40 C (GX near 1 V), a pole of 3 to 10 MHz on half the Z current
+     - medium
+     - a switch with a few kOhm at GX's level at every corner
+     - bandwidth_x20 at every corner, -40, 27 and 85 C, CM 0.8 and 1.0 V, core extracted
+     - FIGZ1
+   * - Z2 two more drains on each Z output in both settings (the second cascodes)
+     - medium
+     - the least cascode width that headroom allows; Cz re-budgeted
+     - bandwidth and bandwidth_x20 on the extracted core
+     - FIGZ2
+   * - Z3 the idle cascodes' sources must float in x10; a pull-up or pull-down would drive tens of uA into Z
+     - high if built so
+     - leave SZP2/NZP2 floating (or switch the cascode gates)
+     - cmfb_zcm, gain and z_copy at x10, every corner
+     - handled by the design: SZP2 and NZP2 carry only the idle copy's drain and the idle remover shares' drains, with no pull device. FIGZ3
+   * - Z4 the CMFB's loop gain falls 6 dB in x20 (Z's common-mode resistance halves)
+     - low
+     - the loop gain and Z's common mode shown in x20
+     - cmfb_dc_gain_x20 (new, at least 40 dB), cmfb_zcm_x20, cmfb_pm_x20
+     - FIGZ4
+   * - Z5 with GAIN high and EN low, the hold device is off unless EN resets G20
+     - low
+     - G20 reset by EN; the powerdown current with GAIN high
+     - the logic bench's reset case (every flip-flop, G20 included, resets to 0 with EN low); powerdown_idd_x20 (new)
+     - FIGZ5
+   * - Z6 the plan's text no longer matches the design (same cascode, W 40 L 1, 0.4 pF, the remover share's size)
+     - low
+     - the design's documents say what is built
+     - this section; doc/design-notes.md; the README and the datasheet
+     - handled in the project's documents; the plan itself is the shared architecture, not edited here
+
 Second review of the plan
 -------------------------
 
