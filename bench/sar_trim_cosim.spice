@@ -1,4 +1,10 @@
 * sar_trim's gate netlist under d_cosim, for the whole-IP benches
+* Time-step breakpoints every 0.5 ns for 6 ns after each clock edge (every 250 ns from 0.25 us):
+* Icarus under d_cosim cannot step back, and an analog step across an edge that ngspice rejected
+* after the logic had taken the edge stopped a run with "time reversal in Icarus Shim VPI"
+* (calibration, ss, G20 rising at 0.75 us; doc/design-notes.md, The logic under d_cosim: a
+* rejected step after the logic's edge).
+VCOSIMBREAK cosim_break 0 pwl(0n 0 0.5n 0 1n 0 1.5n 0 2n 0 2.5n 0 3n 0 3.5n 0 4n 0 4.5n 0 5n 0 5.5n 0 6n 0 250n 0) r=0 td=0.25u
 .subckt sar_trim VDD VSS CLK EN COMP GAIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL HALFP LCLK DONE SAT G20
 * one threshold: a band between in_low and in_high reads as unknown, which the flip-flops store
 .model cosim_in adc_bridge(in_low={vdd/2} in_high={vdd/2})

@@ -571,6 +571,22 @@ SAT (rows model_sat_inside and model_sat_beyond).
 - Fix: the transient runs to 14.5 us; power 0.518 mW (x10) and 0.686 mW (x20) at tt on the
   schematic.
 
+### The logic under d_cosim: a rejected step after the logic's edge
+
+- Seen: bench calibration at ss with G20 = 1, sample 2 (`signoff sim signoff/shoal-trim.toml
+  cmrr calibration gain_switch sat powerdown --corner ss --samples 2 --schematic`, the z_mirror of
+  ca4d2a1): "Error: time reversal (7.53568e-07->7.534814793e-07) in Icarus Shim VPI!", so signoff
+  took no value from the run, although the run went on and printed its figures. The same deck
+  run again gave the same message at the same time; with a 5 ns time-step limit too.
+- Cause: at 0.75 us the clock edge that lets G20 rise (GAIN high from EN) switches the x20 copies
+  in; ngspice rejected the analog step across that edge after the Icarus simulation had already
+  taken the edge, and a simulation under d_cosim cannot step back (the kit's d_cosim model's
+  irreversible parameter at 1 or 2 changed nothing; at 0 DONE never rose).
+- Fix: bench/sar_trim_cosim.spice adds time-step breakpoints every 0.5 ns for 6 ns after each
+  clock edge, so that no step crosses the logic's edge: no message, the same offset (0.0697 mV)
+  and cycle count, 5907 time points against 3893 and about the same CPU time (a 2 ns limit on the
+  whole transient also cleared it, at 8410 points and 25 % more time).
+
 ### Benches: ngspice control-language traps
 
 - `let` vectors live in the plot of the analysis that was current, so a value is lost at the
