@@ -155,8 +155,8 @@ an own row or budget does.
    * - M6 the x20 bandwidth taken to equal x10's
      - medium
      - GX's load cut or its drive raised; the CMFB's range covering x20
-     - bandwidth_x20, gain_x20, cmfb_zcm in x20 and power_x20
-     - not built: the second Z copies and G20 are not built, so none of these rows exists; x10's bandwidth is 4.57 MHz worst on the extracted core (make test of 09fe8cc)
+     - bandwidth_x20, gain_x20, cmfb_zcm_x20 (and cmfb_dc_gain_x20, cmfb_pm_x20) and power_x20
+     - handled: the X stages and copies at W 34 L 0.9 (from W 40 L 1), the second copy and the second remover share each under a cascode of its own, the remover share sized to the X branch's common-mode current (see Review of the z_mirror change for x20). FIGM6
    * - Loop probe inside shoal_analog
      - medium
      - no source inside the IP: a 0 V source between the cmfb_amp's VCTL and the core's VCTLZ stood inside shoal_analog for the cmfb_loop bench
