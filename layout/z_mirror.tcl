@@ -1,4 +1,5 @@
-# z_mirror layout: X stages and Z copies, cross-quad matched
+# z_mirror layout: X stages and their two Z copies a side in one common-centroid row, the x20
+# switches and remover share beside them
 
 load z_mirror
 
@@ -13,10 +14,12 @@ proc paint_area {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# kit device centred at x y: gencell puts the cell's corner at the box, so it is placed again by its origin
-proc device {name model x y width length fingers} {
+# kit device centred at x y: gencell puts the cell's corner at the box, so it is placed again by its
+# origin. The switches take their gate contact at the bottom only (topc 0), so that their stripes
+# take vias at any height.
+proc device {name model x y width length fingers {topc 1}} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf $fingers guard 0 topc 1 botc 1
+    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf $fingers guard 0 topc $topc botc 1
     set cell [instance list celldef $name]
     select cell $name
     delete
@@ -24,6 +27,9 @@ proc device {name model x y width length fingers} {
     getcell $cell child 0 0
     identify $name
 }
+
+# finger pitch: the gate plus a contact's spacing, 0.48 at the least length
+proc pitch {length} { expr {max($length + 0.29, 0.48)} }
 
 # square via, centred. A via1 gets its own metal1: Magic checks its overlap within this cell only,
 # and the stripes under it are in the device cells.
@@ -58,10 +64,11 @@ proc side_name {name side} { string map [list % $side] $name }
 # Stripe k of a device sits at u = centre + (k - nf/2) * pitch; even stripes (the inner one
 # first) take inner_net, odd ones outer_net. A dummy (name DUMMY) has every terminal on
 # inner_net and its gate tied to its stripes over the pads at dummy_side (top or bottom).
-# Returns, per gate net, the u extent of its gate pads.
+# Returns, per gate net, the u extent of its gate pads; each device's first and last gate
+# extents are kept in placed(NAME).
 set dummies 0
 proc row {side bottom entries tracks dummy_side} {
-    global dummies
+    global dummies placed
     set sign [expr {$side eq "P" ? -1 : 1}]
     set edge 0.5
     set extents [dict create]
@@ -69,7 +76,7 @@ proc row {side bottom entries tracks dummy_side} {
     dict for {net offset} $tracks { dict set local_tracks [side_name $net $side] $offset }
     foreach entry $entries {
         lassign $entry name model width length fingers inner outer gate
-        set pitch [expr {$length + 0.29}]
+        set pitch [pitch $length]
         set half_width [expr {$fingers * $pitch / 2.0 + 0.145}]
         set centre [expr {$edge + $half_width}]
         set edge [expr {$centre + $half_width + 1.0}]
@@ -104,6 +111,7 @@ proc row {side bottom entries tracks dummy_side} {
         set gate [side_name $gate $side]
         set low [expr {$first + $pitch / 2.0 - $length / 2.0 + 0.02}]
         set high [expr {$last - $pitch / 2.0 + $length / 2.0 - 0.02}]
+        set placed([side_name $name $side]) [list $low $high [expr {$bottom + $width}]]
         if {[dict exists $extents $gate]} {
             lassign [dict get $extents $gate] old_low old_high
             set low [expr {min($low, $old_low)}]
@@ -118,7 +126,7 @@ proc row {side bottom entries tracks dummy_side} {
             paint_area metal2 [expr {$sign * 0.3}] [expr {$y - 0.2}] [expr {$sign * ($edge - 1.0)}] [expr {$y + 0.2}]
         }
     }
-    return $extents
+    return [list $extents [expr {$edge - 1.0}]]
 }
 
 # vertical metal3 trunk joining a net's tracks
@@ -128,55 +136,74 @@ proc trunk {x ys} {
     foreach y $ys { via via2 $x $y 0.3 }
 }
 
+# a metal2 stub from a via1 at (x1, y) to a via2 on the metal3 at x2
+proc stub {x1 x2 y} {
+    via via1 $x1 $y 0.26
+    set sign [expr {$x2 > $x1 ? 1 : -1}]
+    paint_area metal2 [expr {$x1 - $sign * 0.2}] [expr {$y - 0.2}] [expr {$x2 + $sign * 0.3}] [expr {$y + 0.2}]
+    via via2 $x2 $y 0.3
+}
+
+# a switch's inner stripe (0), gate (1) or outer stripe (2), in u
+proc at {ps name k} { lindex [dict get $ps $name] $k }
+
 proc label_at {name layer x y} {
     area $x $y $x $y
     label $name c $layer
 }
 
 # ---- floorplan (um) ----
-set sink_bottom 3.0
-set cascode_bottom 13.0
-set row_b_bottom 22.0
-set row_a_bottom 28.8
-set substrate_ring {-29.34 0.0 29.34 19.6}
-# start-up clamps beyond the cascode row's end dummy (u 20.22); a via1 in the VBN plate's end
-set clamp_u 22.6
-set clamp_vbn_u 20.3
-set well_ring {-31.82 20.6 31.82 35.3}
+# NMOS: sink row, cascode row, in a substrate ring; PMOS: cascode row, then the X stages and their
+# copies, in an n-well ring. Bands under each row hold its gate plates.
+set sink_bottom 5.0
+set ncas_bottom 15.6
+set pcas_bottom 25.0
+set main_bottom 32.0
+set main_width 4.25
+set substrate_ring {-41.6 0.0 41.6 21.8}
+set well_ring {-42.8 22.8 42.8 38.0}
+# buses under the sink row: G20 and G20B across both sides; VCTL and each side's R2 a level up
+set g20_y 1.5
+set g20b_y 2.2
 
 # track offsets from each row's bottom
-set pmos_tracks {VDD 4.5 SZ% 3.5 SX% 2.5 X% 1.5 Z% 0.5}
-set cascode_tracks {VSS 0.4 NZ% 1.2 NX% 2.0 Z% 2.8 X% 3.6}
-set sink_tracks {VSS 0.38 NZ% 1.28 NX% 3.0}
+set main_tracks {VDD 3.6 SZ2% 2.3 SZ% 1.4 SX% 0.5}
+set pcas_tracks {VDD 4.5 SX% 3.6 SZ% 2.8 SZ2% 2.0 X% 1.2 Z% 0.4}
+set ncas_tracks {VSS 0.4 NZ% 1.2 NX% 2.0 Z% 2.8 X% 3.6 NZ2% 4.4}
+set sink_tracks {VSS 0.38 NZ% 1.28 NZ2% 2.2 NX% 3.0}
 
-# Cross-quad: row A holds the Z copy nearer the centre, row B the X stage; cascodes the same.
-set row_a {
+# The X stage and both Z copies in one row, each as two halves of four fingers, symmetric about
+# the row's middle (Z2 Z X X Z Z2): the three centroids coincide, so the 2:1 ratio matches.
+set main_row {
+    {DUMMY pfet_01v8_lvt 4.25 0.9 1 VDD}
+    {MZ%2_1 pfet_01v8_lvt 4.25 0.9 4 VDD SZ2% G2%}
+    {MZ%_1 pfet_01v8_lvt 4.25 0.9 4 VDD SZ% GX%}
+    {MX%_1 pfet_01v8_lvt 4.25 0.9 4 VDD SX% GX%}
+    {MX%_2 pfet_01v8_lvt 4.25 0.9 4 VDD SX% GX%}
+    {MZ%_2 pfet_01v8_lvt 4.25 0.9 4 VDD SZ% GX%}
+    {MZ%2_2 pfet_01v8_lvt 4.25 0.9 4 VDD SZ2% G2%}
+    {DUMMY pfet_01v8_lvt 4.25 0.9 1 VDD}
+}
+# their cascodes in the same order
+set pcas_row {
     {DUMMY pfet_01v8 5 0.5 1 VDD}
+    {MZ%C2_1 pfet_01v8 5 0.5 4 SZ2% Z% VBPC}
     {MZ%C_1 pfet_01v8 5 0.5 4 SZ% Z% VBPC}
     {MX%C_1 pfet_01v8 5 0.5 4 SX% X% VBPC}
-    {DUMMY pfet_01v8 5 0.5 1 VDD}
-    {DUMMY pfet_01v8_lvt 5 1 1 VDD}
-    {MZ%_1 pfet_01v8_lvt 5 1 4 VDD SZ% GX%}
-    {MX%_1 pfet_01v8_lvt 5 1 4 VDD SX% GX%}
-    {DUMMY pfet_01v8_lvt 5 1 1 VDD}
-}
-set row_b {
-    {DUMMY pfet_01v8 5 0.5 1 VDD}
     {MX%C_2 pfet_01v8 5 0.5 4 SX% X% VBPC}
     {MZ%C_2 pfet_01v8 5 0.5 4 SZ% Z% VBPC}
+    {MZ%C2_2 pfet_01v8 5 0.5 4 SZ2% Z% VBPC}
     {DUMMY pfet_01v8 5 0.5 1 VDD}
-    {DUMMY pfet_01v8_lvt 5 1 1 VDD}
-    {MX%_2 pfet_01v8_lvt 5 1 4 VDD SX% GX%}
-    {MZ%_2 pfet_01v8_lvt 5 1 4 VDD SZ% GX%}
-    {DUMMY pfet_01v8_lvt 5 1 1 VDD}
 }
-set cascode_row {
+set ncas_row {
     {DUMMY nfet_01v8 5 1 1 VSS}
     {MR%C nfet_01v8 5 1 8 NZ% Z% VBNC}
+    {MR%C2 nfet_01v8 5 1 8 NZ2% Z% VBNC}
     {MS%C nfet_01v8 4 0.5 4 NX% X% VBNC}
     {DUMMY nfet_01v8 4 0.5 1 VSS}
 }
-# Each X sink beside its Z remover, S R R S; the odd-sized MR%3 and MQ% at the ends.
+# Each X sink beside its Z remover, S R R S; the odd-sized MR%3 and MQ% at the ends; the x20 share
+# (MR%4..6, gates R2%) beyond the control sink.
 set sink_row {
     {DUMMY nfet_01v8 8 2 1 VSS}
     {MR%3 nfet_01v8 1.66 2 1 VSS NZ% VBN}
@@ -185,52 +212,77 @@ set sink_row {
     {MR%2 nfet_01v8 8 2 1 VSS NZ% VBN}
     {MS%2 nfet_01v8 8 2 1 VSS NX% VBN}
     {MQ% nfet_01v8 2 2 1 VSS NZ% VCTL}
+    {MR%4 nfet_01v8 8 2 1 VSS NZ2% R2%}
+    {MR%6 nfet_01v8 3.66 2 1 VSS NZ2% R2%}
+    {MR%5 nfet_01v8 8 2 1 VSS NZ2% R2%}
     {DUMMY nfet_01v8 8 2 1 VSS}
 }
 
 # trunk places (u) and the tracks that they join
 set trunks {
-    X%  2.0 {row_a X% row_b X% cascode X%}
-    Z%  3.5 {row_a Z% row_b Z% cascode Z%}
-    SX% 5.0 {row_a SX% row_b SX%}
-    SZ% 6.5 {row_a SZ% row_b SZ%}
-    NX% 8.0 {cascode NX% sink NX%}
-    NZ% 9.5 {cascode NZ% sink NZ%}
+    X%   2.0 {pcas X% ncas X%}
+    Z%   3.5 {pcas Z% ncas Z%}
+    SX%  5.0 {main SX% pcas SX%}
+    SZ%  6.5 {main SZ% pcas SZ%}
+    SZ2% 8.0 {main SZ2% pcas SZ2%}
+    NX%  9.5 {ncas NX% sink NX%}
+    NZ% 11.0 {ncas NZ% sink NZ%}
+    NZ2% 12.5 {ncas NZ2% sink NZ2%}
 }
-set bottoms [dict create row_a $row_a_bottom row_b $row_b_bottom cascode $cascode_bottom sink $sink_bottom]
-set track_sets [dict create row_a $pmos_tracks row_b $pmos_tracks cascode $cascode_tracks sink $sink_tracks]
+set bottoms [dict create main $main_bottom pcas $pcas_bottom ncas $ncas_bottom sink $sink_bottom]
+set track_sets [dict create main $main_tracks pcas $pcas_tracks ncas $ncas_tracks sink $sink_tracks]
+
+# the switches a side, beyond the rows' ends (u, centre): PMOS in the cascode row's band, NMOS in
+# the NMOS cascode row's band beyond the X clamp; then each side's metal3 columns (u)
+set pmos_switches {MOF% pfet_01v8 2 0.25 33.0  MTP% pfet_01v8 4 0.25 35.0  MRTP% pfet_01v8 2 0.15 37.0}
+set nmos_switches {MTN% nfet_01v8_lvt 4 0.15 37.4  MRTN% nfet_01v8 3 0.15 38.9  MROF% nfet_01v8 3 0.15 40.4}
+set column {G20 44.0 G20B 45.2 GX 46.4 G2 47.6 VBN 48.8 R2 50.0}
 
 # ---- both sides ----
 foreach side {P N} {
     set sign [expr {$side eq "P" ? -1 : 1}]
-    set pmos [row $side $row_a_bottom $row_a $pmos_tracks top]
-    row $side $row_b_bottom $row_b $pmos_tracks bottom
-    set cascodes [row $side $cascode_bottom $cascode_row $cascode_tracks top]
-    set sinks [row $side $sink_bottom $sink_row $sink_tracks top]
+    lassign [row $side $main_bottom $main_row $main_tracks top] mains main_end
+    lassign [row $side $pcas_bottom $pcas_row $pcas_tracks top] pcas pcas_end
+    lassign [row $side $ncas_bottom $ncas_row $ncas_tracks top] ncas ncas_end
+    lassign [row $side $sink_bottom $sink_row $sink_tracks top] sinks sink_end
 
-    # PMOS gates: one metal1 plate over the channel joins row A's lower and row B's upper pads
-    set channel_low [expr {$row_a_bottom - 1.8 + 0.205}]
-    set channel_high [expr {$row_a_bottom - 0.205}]
-    dict for {net extent} $pmos {
-        lassign $extent low high
-        paint_area metal1 [expr {$sign * $low}] $channel_low [expr {$sign * $high}] $channel_high
+    # X-stage and Z gates (GX%): one metal1 plate over the main row's lower pads
+    lassign [dict get $mains GX$side] gx_low gx_high
+    paint_area metal1 [expr {$sign * $gx_low}] [expr {$main_bottom - 1.2}] [expr {$sign * $gx_high}] [expr {$main_bottom - 0.205}]
+    label_at GX$side metal1 [expr {$sign * ($gx_low + 1.0)}] [expr {$main_bottom - 0.7}]
+    # second copy's gates (G2%): a plate over each half's upper pads, a via1 a half onto a metal2 bus
+    set g2_y [expr {$main_bottom + $main_width + 0.6}]
+    foreach half {1 2} {
+        lassign $placed(MZ${side}2_$half) low high
+        paint_area metal1 [expr {$sign * $low}] [expr {$main_bottom + $main_width + 0.205}] [expr {$sign * $high}] [expr {$main_bottom + $main_width + 0.8}]
+        via via1 [expr {$sign * ($low + $high) / 2.0}] $g2_y 0.26
     }
-    label_at GX$side metal1 [expr {$sign * [lindex [dict get $pmos GX$side] 0]}] [expr {$row_a_bottom - 0.9}]
+    lassign $placed(MZ${side}2_1) g2_low
+    paint_area metal2 [expr {$sign * ($g2_low + 1.0)}] [expr {$g2_y - 0.2}] [expr {$sign * ([dict get $column G2] + 0.3)}] [expr {$g2_y + 0.2}]
+    via via2 [expr {$sign * [dict get $column G2]}] $g2_y 0.3
+    # GX% from the plate's outer end along the channel to its column
+    stub [expr {$sign * ($gx_high - 0.3)}] [expr {$sign * [dict get $column GX]}] [expr {$main_bottom - 0.7}]
 
-    # NMOS gates: a plate from each row's lower pads down to its band
-    foreach {extents bottom} [list $cascodes $cascode_bottom $sinks $sink_bottom] {
+    # PMOS cascode gates (VBPC): a plate under the row
+    lassign [dict get $pcas VBPC] low high
+    paint_area metal1 [expr {$sign * $low}] [expr {$pcas_bottom - 1.5}] [expr {$sign * $high}] [expr {$pcas_bottom - 0.205}]
+
+    # NMOS gates: a plate from each row's lower pads down to its band; VCTL and R2% further down
+    # to their metal2 lines under the sink row
+    foreach {extents bottom} [list $ncas $ncas_bottom $sinks $sink_bottom] {
         dict for {net extent} $extents {
-            if {$net eq "VCTL"} continue
             lassign $extent low high
-            paint_area metal1 [expr {$sign * $low}] [expr {$bottom - 1.09}] [expr {$sign * $high}] [expr {$bottom - 0.16}]
+            set y1 [expr {$bottom - 1.09}]
+            if {$net eq "VCTL" || $net eq "R2$side"} { set y1 [expr {$sink_bottom - 2.1}] }
+            paint_area metal1 [expr {$sign * $low}] $y1 [expr {$sign * $high}] [expr {$bottom - 0.16}]
         }
     }
-
-    # VCTL: MQ%'s lower pad down to the metal2 bus under the sink row
+    set line_y [expr {$sink_bottom - 1.8}]
     lassign [dict get $sinks VCTL] low high
-    paint_area metal1 [expr {$sign * $low}] [expr {$sink_bottom - 2.1}] [expr {$sign * $high}] [expr {$sink_bottom - 0.16}]
-    via via1 [expr {$sign * ($low + $high) / 2.0}] [expr {$sink_bottom - 1.8}] 0.26
+    via via1 [expr {$sign * ($low + $high) / 2.0}] $line_y 0.26
     set vctl_end [expr {($low + $high) / 2.0 + 0.3}]
+    lassign [dict get $sinks R2$side] low high
+    stub [expr {$sign * ($low + 0.5)}] [expr {$sign * [dict get $column R2]}] $line_y
 
     foreach {net place joins} $trunks {
         set ys {}
@@ -239,25 +291,34 @@ foreach side {P N} {
         }
         trunk [expr {$sign * $place}] $ys
     }
-    label_at X$side metal3 [expr {$sign * 2.0}] [expr {$row_b_bottom + 3.0}]
-    label_at Z$side metal3 [expr {$sign * 3.5}] [expr {$row_b_bottom + 3.0}]
+    label_at X$side metal3 [expr {$sign * 2.0}] [expr {$pcas_bottom - 2.0}]
+    label_at Z$side metal3 [expr {$sign * 3.5}] [expr {$pcas_bottom - 2.0}]
+    # the inner nets that bench z_mirror probes, named as in the schematic
+    foreach {net u y} [list SZ$side 6.5 [expr {$main_bottom - 0.7}] SZ${side}2 8.0 [expr {$main_bottom - 0.7}] \
+                           NZ$side 11.0 [expr {$sink_bottom + 8.8}] NZ${side}2 12.5 [expr {$sink_bottom + 8.8}]] {
+        label_at $net metal3 [expr {$sign * $u}] $y
+    }
+    label_at G2$side metal2 [expr {$sign * ($g2_low + 2.0)}] $g2_y
 
-    # X start-up clamp: X on the inner stripe from the X track, VDD on the outer one up to the well
-    # ring, its gate by metal3 from the sink row's VBN plate; stripes half a pitch (L 2 + 0.29)
-    # either side of the gate
+    # X start-up clamp beyond the NMOS cascode row: X on the inner stripe from the X track, VDD on
+    # the outer one up to the well ring, its gate by metal3 from the sink row's VBN plate; stripes
+    # half a pitch (L 2 + 0.29) either side of the gate
+    set clamp_u [expr {$ncas_end + 2.38}]
+    lassign [dict get $sinks VBN] vbn_low vbn_high
+    set clamp_vbn_u [expr {$vbn_high - 0.37}]
     set inner [expr {$clamp_u - 1.145}]
     set outer [expr {$clamp_u + 1.145}]
-    set x_track [expr {$cascode_bottom + [dict get $cascode_tracks X%]}]
-    set gate_y [expr {$cascode_bottom - 0.6}]
+    set x_track [expr {$ncas_bottom + [dict get $ncas_tracks X%]}]
+    set gate_y [expr {$ncas_bottom - 0.6}]
     set vbn_y [expr {$sink_bottom - 0.6}]
-    device MCL$side nfet_01v8 [expr {$sign * $clamp_u}] [expr {$cascode_bottom + 2.0}] 4 2 1
+    device MCL$side nfet_01v8 [expr {$sign * $clamp_u}] [expr {$ncas_bottom + 2.0}] 4 2 1
     # the X track, which ends at the dummy, carried on to the inner stripe
-    paint_area metal2 [expr {$sign * 19.5}] [expr {$x_track - 0.2}] [expr {$sign * ($inner + 0.2)}] [expr {$x_track + 0.2}]
+    paint_area metal2 [expr {$sign * ($ncas_end - 0.5)}] [expr {$x_track - 0.2}] [expr {$sign * ($inner + 0.2)}] [expr {$x_track + 0.2}]
     via via1 [expr {$sign * $inner}] $x_track 0.26
     paint_area metal2 [expr {$sign * ($outer - 0.2)}] [expr {$x_track - 0.2}] [expr {$sign * ($outer + 0.2)}] [expr {[lindex $well_ring 1] + 0.2}]
     via via1 [expr {$sign * $outer}] $x_track 0.26
     via via1 [expr {$sign * $outer}] [lindex $well_ring 1] 0.26
-    paint_area metal1 [expr {$sign * ($clamp_u - 0.98)}] [expr {$cascode_bottom - 1.09}] [expr {$sign * ($clamp_u + 0.98)}] [expr {$cascode_bottom - 0.16}]
+    paint_area metal1 [expr {$sign * ($clamp_u - 0.98)}] [expr {$ncas_bottom - 1.09}] [expr {$sign * ($clamp_u + 0.98)}] [expr {$ncas_bottom - 0.16}]
     foreach {u y} [list $clamp_u $gate_y $clamp_vbn_u $vbn_y] {
         paint_area metal2 [expr {$sign * $u - 0.3}] [expr {$y - 0.3}] [expr {$sign * $u + 0.3}] [expr {$y + 0.3}]
         via via1 [expr {$sign * $u}] $y 0.26
@@ -266,32 +327,100 @@ foreach side {P N} {
     paint_area metal3 [expr {$sign * ($clamp_vbn_u - 0.3)}] [expr {$gate_y - 0.3}] [expr {$sign * ($clamp_u + 0.3)}] [expr {$gate_y + 0.3}]
     via via2 [expr {$sign * $clamp_vbn_u}] $vbn_y 0.3
     via via2 [expr {$sign * $clamp_u}] $gate_y 0.3
+    # VBN on to its column, from the same via along the band under the sink row
+    paint_area metal2 [expr {$sign * $clamp_vbn_u}] [expr {$vbn_y - 0.2}] [expr {$sign * ([dict get $column VBN] + 0.3)}] [expr {$vbn_y + 0.2}]
+    via via2 [expr {$sign * [dict get $column VBN]}] $vbn_y 0.3
+
+    # ---- the x20 switches ----
+    # stripes half a pitch either side of each gate; gates by a plate under their pads
+    foreach {name model width length u} $pmos_switches {
+        device [side_name $name $side] $model [expr {$sign * $u}] [expr {$pcas_bottom + $width / 2.0}] $width $length 1 0
+    }
+    foreach {name model width length u} $nmos_switches {
+        device [side_name $name $side] $model [expr {$sign * $u}] [expr {$ncas_bottom + $width / 2.0}] $width $length 1 0
+    }
+    set ps [dict create]
+    foreach {name model width length u} [concat $pmos_switches $nmos_switches] {
+        set h [expr {[pitch $length] / 2.0}]
+        dict set ps $name [list [expr {$u - $h}] $u [expr {$u + $h}]]
+    }
+    # Each switch row: gate plates under the pads (first and last switch, net, stub height), stripe
+    # stubs (switch, stripe, net, height) and bridges between two stripes of one net (switch,
+    # stripe, switch, stripe, height; the second has its stub). PMOS: MOF% (G20), MTP% and MRTP%
+    # (G20B); G2% (MOF% outer, MTP% inner), VBN and R2% (MRTP%), GX% (MTP% outer). NMOS: MTN%
+    # and MRTN% (G20), MROF% (G20B); GX% and G2% (MTN%), VBN and R2% (MRTN%), R2% and VSS (MROF%).
+    foreach {bottom y1 y2 plates stubs bridges} [list \
+        $pcas_bottom -1.5 -0.205 {MOF% MOF% G20 -1.25 MTP% MRTP% G20B -0.6} \
+            {MTP% 0 G2 0.5 MRTP% 0 VBN 1.1 MRTP% 2 R2 1.7 MTP% 2 GX 3.0} {MOF% 2 MTP% 0 0.5} \
+        $ncas_bottom -1.7 -0.16 {MTN% MRTN% G20 -1.4 MROF% MROF% G20B -0.65} \
+            {MTN% 0 GX 1.0 MRTN% 0 VBN 1.6 MROF% 0 R2 2.2 MTN% 2 G2 2.8} {MRTN% 2 MROF% 0 2.2}] {
+        foreach {first last net dy} $plates {
+            paint_area metal1 [expr {$sign * ([at $ps $first 1] - 0.145)}] [expr {$bottom + $y1}] \
+                [expr {$sign * ([at $ps $last 1] + 0.145)}] [expr {$bottom + $y2}]
+            stub [expr {$sign * [at $ps $first 1]}] [expr {$sign * [dict get $column $net]}] [expr {$bottom + $dy}]
+        }
+        foreach {name k net dy} $stubs {
+            stub [expr {$sign * [at $ps $name $k]}] [expr {$sign * [dict get $column $net]}] [expr {$bottom + $dy}]
+        }
+        foreach {from k to k2 dy} $bridges {
+            set y [expr {$bottom + $dy}]
+            via via1 [expr {$sign * [at $ps $from $k]}] $y 0.26
+            paint_area metal2 [expr {$sign * ([at $ps $from $k] - 0.2)}] [expr {$y - 0.2}] [expr {$sign * [at $ps $to $k2]}] [expr {$y + 0.2}]
+        }
+    }
+    # MOF%'s source: inward, then up to the cascode row's VDD line; MROF%'s on the NMOS VSS line
+    set y [expr {$pcas_bottom + 1.5}]
+    set vdd_u [expr {$pcas_end + 1.4}]
+    via via1 [expr {$sign * [at $ps MOF% 0]}] $y 0.26
+    paint_area metal2 [expr {$sign * ([at $ps MOF% 0] + 0.2)}] [expr {$y - 0.2}] [expr {$sign * ($vdd_u - 0.2)}] [expr {$y + 0.2}]
+    paint_area metal2 [expr {$sign * ($vdd_u - 0.2)}] [expr {$y - 0.2}] [expr {$sign * ($vdd_u + 0.2)}] [expr {$pcas_bottom + [dict get $pcas_tracks VDD]}]
+    via via1 [expr {$sign * [at $ps MROF% 2]}] [expr {$ncas_bottom + [dict get $ncas_tracks VSS]}] 0.26
+
+    # the side's metal3 columns, from their lowest via to their highest
+    set spans [dict create \
+        G20 [list $g20_y [expr {$pcas_bottom - 1.25}]] \
+        G20B [list $g20b_y [expr {$pcas_bottom - 0.6}]] \
+        GX [list [expr {$ncas_bottom + 1.0}] [expr {$main_bottom - 0.7}]] \
+        G2 [list [expr {$ncas_bottom + 2.8}] $g2_y] \
+        VBN [list $vbn_y [expr {$pcas_bottom + 1.1}]] \
+        R2 [list $line_y [expr {$pcas_bottom + 1.7}]]]
+    dict for {net u} $column {
+        lassign [dict get $spans $net] y1 y2
+        paint_area metal3 [expr {$sign * ($u - 0.3)}] [expr {$y1 - 0.3}] [expr {$sign * ($u + 0.3)}] [expr {$y2 + 0.3}]
+    }
+    foreach net {G20 G20B} y [list $g20_y $g20b_y] { via via2 [expr {$sign * [dict get $column $net]}] $y 0.3 }
 }
 
 # ---- nets shared by both sides ----
 # bias bands across the centre, between the centre dummies' idle pads
-lassign [dict get $pmos VBPC] low high
-paint_area metal1 [expr {-$low}] [expr {$row_a_bottom - 1.165}] $low [expr {$row_a_bottom - 0.635}]
-label_at VBPC metal1 0 [expr {$row_a_bottom - 0.9}]
-lassign [dict get $cascodes VBNC] low high
-paint_area metal1 [expr {-$low}] [expr {$cascode_bottom - 1.09}] $low [expr {$cascode_bottom - 0.59}]
-label_at VBNC metal1 0 [expr {$cascode_bottom - 0.84}]
+lassign [dict get $pcas VBPC] low high
+paint_area metal1 [expr {-$low}] [expr {$pcas_bottom - 1.165}] $low [expr {$pcas_bottom - 0.635}]
+label_at VBPC metal1 0 [expr {$pcas_bottom - 0.9}]
+lassign [dict get $ncas VBNC] low high
+paint_area metal1 [expr {-$low}] [expr {$ncas_bottom - 1.09}] $low [expr {$ncas_bottom - 0.59}]
+label_at VBNC metal1 0 [expr {$ncas_bottom - 0.84}]
 lassign [dict get $sinks VBN] low high
 paint_area metal1 [expr {-$low}] [expr {$sink_bottom - 1.09}] $low [expr {$sink_bottom - 0.59}]
 label_at VBN metal1 0 [expr {$sink_bottom - 0.84}]
 paint_area metal2 [expr {-$vctl_end}] [expr {$sink_bottom - 2.0}] $vctl_end [expr {$sink_bottom - 1.6}]
 label_at VCTL metal2 0 [expr {$sink_bottom - 1.8}]
+# G20 and G20B from one side's column to the other's
+foreach net {G20 G20B} y [list $g20_y $g20b_y] {
+    set u [dict get $column $net]
+    paint_area metal2 [expr {-$u - 0.3}] [expr {$y - 0.2}] [expr {$u + 0.3}] [expr {$y + 0.2}]
+    label_at $net metal2 0 $y
+}
 
 # supply tracks from ring to ring, with via1 on each ring side
 lassign $well_ring well_x1 well_y1 well_x2 well_y2
-foreach bottom [list $row_a_bottom $row_b_bottom] {
-    set y [expr {$bottom + [dict get $pmos_tracks VDD]}]
+foreach {bottom offset} [list $main_bottom [dict get $main_tracks VDD] $pcas_bottom [dict get $pcas_tracks VDD]] {
+    set y [expr {$bottom + $offset}]
     paint_area metal2 [expr {$well_x1 - 0.2}] [expr {$y - 0.25}] [expr {$well_x2 + 0.2}] [expr {$y + 0.25}]
     via via1 $well_x1 $y 0.26
     via via1 $well_x2 $y 0.26
 }
 lassign $substrate_ring substrate_x1 substrate_y1 substrate_x2 substrate_y2
-foreach {bottom offset} [list $cascode_bottom [dict get $cascode_tracks VSS] $sink_bottom [dict get $sink_tracks VSS]] {
+foreach {bottom offset} [list $ncas_bottom [dict get $ncas_tracks VSS] $sink_bottom [dict get $sink_tracks VSS]] {
     set y [expr {$bottom + $offset}]
     paint_area metal2 [expr {$substrate_x1 - 0.2}] [expr {$y - 0.2}] [expr {$substrate_x2 + 0.2}] [expr {$y + 0.2}]
     via via1 $substrate_x1 $y 0.26
@@ -302,7 +431,7 @@ foreach {bottom offset} [list $cascode_bottom [dict get $cascode_tracks VSS] $si
 paint_area nwell [expr {$well_x1 - 0.4}] [expr {$well_y1 - 0.4}] [expr {$well_x2 + 0.4}] [expr {$well_y2 + 0.4}]
 ring nsd nsc {*}$well_ring
 ring psd psc {*}$substrate_ring
-label_at VDD metal2 0 [expr {$row_a_bottom + [dict get $pmos_tracks VDD]}]
+label_at VDD metal2 0 [expr {$main_bottom + [dict get $main_tracks VDD]}]
 label_at VSS metal2 0 [expr {$sink_bottom + [dict get $sink_tracks VSS]}]
 
 select clear
