@@ -37,17 +37,27 @@ pair's and the CMFF's X-side gates are the sense ports XSP and XSN.
 
 ### z_mirror
 
-Each side has a class-A X stage, pfet_01v8_lvt W 40 L 1 (eight fingers), on a 40 uA sink at VBN
+Each side has a class-A X stage, pfet_01v8_lvt W 34 L 0.9 (eight fingers), on a 40 uA sink at VBN
 (two W=8 L=2, 0.4 um per uA) with its cascode at VBNC. lvt gives the main device about 0.2 V of
 saturation voltage under the 0.3 to 0.4 V that its standard cascode (W 40 L 0.5 at VBPC) leaves
-it, and L 1 keeps its Vsg at the least branch current (0.41 V at ff) above the GX load stack.
-The Z copy has the same size and fingers and sits with its X stage in a cross-quad, so the copy
-error stays within -0.16 to +0.02 % without mismatch. Over mismatch its 3 sigma reaches 1.71 %
-(ss, make test of 09fe8cc), above the budget's 1 %, because larger gates would load GX (see
-"z_mirror: the X-to-Z copy over mismatch"). The common-mode remover takes a fixed 44.15 uA (the
-X-branch 40 uA plus the DAC's 9.15 uA less the 5 uA left to the CMFB) and a control sink the
-size of the cmfb_amp's VCTL diode, both under one cascode, so the Z output resistance stays
-above 2 MOhm.
+it. L 0.9 rather than 1 is for the follower's loop, which the X stage and its copies load at GX
+(their gm over gate capacitance goes as 1/L^2), and W 34 keeps the Vsg at the least branch
+current above the GX load stack at ff hot (rx 13.9 Ohm there; see "z_mirror: GX's load in x20").
+The Z copy has the same size and fingers, so the copy error stays within -0.17 to +0.03 %
+without mismatch. Over mismatch its 3 sigma reached 1.71 % at W 40 L 1 (ss, make test of 09fe8cc),
+above the budget's 1 %, because larger gates would load GX (see "z_mirror: the X-to-Z copy over
+mismatch"). The common-mode remover takes a fixed 44.15 uA (the X-branch 40 uA plus the DAC's
+9.15 uA less the 5 uA left to the CMFB) and a control sink the size of the cmfb_amp's VCTL
+diode, both under one cascode, so the Z output resistance stays above 2 MOhm.
+
+For x20 (G20 = 1) each side has a second copy, MZP2/MZN2, the first again under a cascode of its
+own, with its gate switched to GX by a transmission gate (lvt NMOS W 4 L 0.15, std PMOS W 4
+L 0.25, about 1.8 kOhm) or held at VDD, and a second remover share, W 8 + 8 + 3.66 at L 2 (as the
+X sinks and the DAC's share) under a cascode of its own, its gate switched between VBN and VSS,
+so that VCTL still trims only its 5 uA. The X stage and both copies of a side stand in one
+common-centroid row, Z2 Z X X Z Z2. The Z cascodes then carry one copy's current each, and the
+least VSD - VSDsat of the copies and the cascodes is 90 mV (ss, -40 C, Z at VDD/2 -+150 mV; row
+z_cascode_x20).
 
 ### trim_dac
 
@@ -132,11 +142,14 @@ follower's loop and adds nothing to Rx. With 50 Ohm in each force line the gain 
 
 - layout/fdccii_follower.tcl and layout/z_mirror.tcl (make layout): the Y and X pairs in one
   common-centroid row M1 M2 M3 M4 M4 M3 M2 M1 with dummies, the CMFF devices the same way, the 32
-  tail devices interdigitated in pairs symmetric about the array's centre, each X stage and its Z
-  copy as a cross-quad (halves W=20), their cascodes beside them in the same order, each X sink
-  beside its Z remover, guard rings and dummies. `signoff run signoff/fdccii_follower.toml` and
-  `signoff run signoff/z_mirror.toml`: DRC zero in KLayout's and Magic's rules, LVS matched,
-  25,840 um2 and 1,890 fF of wiring (follower), 2,314 um2 and 412 fF (z_mirror).
+  tail devices interdigitated in pairs symmetric about the array's centre, each X stage and its
+  two Z copies in one common-centroid row (halves of four fingers, Z2 Z X X Z Z2), their cascodes
+  in the same order in the row under it, each X sink beside its Z remover with the x20 remover
+  share beyond, the x20 switches beyond the rows' ends, guard rings and dummies.
+  `signoff run signoff/fdccii_follower.toml` and `signoff run signoff/z_mirror.toml` (make
+  layout): DRC zero in KLayout's and Magic's rules, LVS matched, 25,840 um2 and 1,890 fF of
+  wiring (follower), 3,884 um2 and 727 fF (z_mirror, 50 devices; 2,314 um2 and 422 fF before
+  the x20 parts were drawn).
 - The extracted follower carries 86 to 165 fF on its inner nets (PC 165, PL 113, GXP 99) against
   the 20 fF wire loads of the schematic; bench bandwidth on the extracted core at ss: 4.55 MHz at
   85 C and CM 0.8 V, against 4.84 MHz on the schematic without wire loads.
@@ -267,6 +280,11 @@ SAT (rows model_sat_inside and model_sat_beyond).
   could drive the larger gates; it was not tried. The gain over 20 samples at every corner (row
   gain_mismatch) carries the copy's spread with margin, and the own row z_copy_3sigma stays
   unmet and listed, with its three attempts in doc/records/z_copy_3sigma-1.md, -2.md and -3.md.
+- For x20 the X stages and copies went to W 34 L 0.9 (see "z_mirror: GX's load in x20"), 78 % of
+  the area, and the three stand in one common-centroid row: 3 sigma 1.77 % (tt), 1.70 % (ss) and
+  1.50 % (ff) over 20 samples (`signoff sim signoff/shoal-trim.toml z_mirror --corner C
+  --samples 20 -j 2`, core extracted), within the spread of a 20-sample estimate of the 1.71 %
+  before (about 16 % on a sigma).
 
 ### fdccii_follower: second harmonic over mismatch (three attempts, out of reach here)
 
@@ -342,6 +360,78 @@ SAT (rows model_sat_inside and model_sat_beyond).
 - The other benches before and after (gain, bandwidth, noise, follower_loop, powerdown,
   calibration) are in doc/records/startup_clamp.md: none moved beyond its fourth digit, and the
   offsets after calibration moved only as every mismatch sample became a new draw.
+
+### z_mirror: the x20 copy under the shared cascode
+
+- Seen: bench bandwidth on the plain x20 parts (ad6a4d1), ss, -40 C, x20: 25.08 dB at 1 kHz
+  (gain_x20 wants 25.52 to 26.52), and Z's common mode 94 mV under VDD/2 with the VCTL sink at
+  0.39 uA of its 5 (`op` in a scratch copy of that run).
+- Cause: the second copy shared the first one's cascode, which then carried twice the current.
+  Its larger Vsg left the copies 40 mV less VSD than the X stage (0.220 V against 0.262 V), so
+  each copy carried 48.4 uA against MXP's 50.2 uA, and the copies' current split between their
+  own output conductance, doubled, and the cascode's input: 0.948 of the copy ratio, 0.9 of the
+  gain with the Z resistance. The fixed remover shares, sized to the X-branch current, then took
+  more than the copies gave, and VCTL had nothing left to trim.
+- Fix: the second copy under a cascode of its own (MZPC2/MZNC2, as MZPC), so each copy is the X
+  branch again: 25.90 dB at ss, -40 C (scratch), 25.908 to 25.951 dB over the gain bench's
+  conditions at ss on ca4d2a1. The architecture's text (Modes, Second gain setting) still says
+  the second copy's drain joins SZP/SZN under the same cascode. Runs: doc/records/z_mirror_x20.md.
+
+### z_mirror: the x20 copy's switch at ss cold and at ff hot
+
+- Seen: with the own cascode, bench bandwidth at ss in x20 (scratch): 4.18 MHz at -40 C against
+  5.49 MHz with the copy's gate tied to GX, through the planned TG of standard devices (PMOS
+  W 2, NMOS W 1, L 0.15). An lvt TG restored it (5.46 MHz), but then bench follower at ff, 85 C
+  in x10 gave rx 31.1 Ohm (row follower_rx, 15 at most; 13.5 Ohm on ad6a4d1) and X's common mode
+  40 mV under Y.
+- Cause: at ss, -40 C GX sits at 0.76 V, where a standard NMOS and PMOS are both near off, and the
+  second copy's gate then lags GX. In x10 the TG's PMOS sits at Vgs = 0 between G2P (held at VDD)
+  and GX, and an lvt one leaks into GX, the follower's high-resistance node, at ff hot; so does a
+  standard one at L 0.15, less (rx 15.04 Ohm at W 4).
+- Fix: lvt NMOS W 4 L 0.15 for the low end, standard PMOS W 4 at L 0.25, whose leakage no longer
+  shows (rx as without a PMOS); about 1.8 kOhm against the copy's 0.15 pF of gate at ss, -40 C
+  and at ff, 85 C. The pull-up MOF at L 0.25 too, since it leaks into GX in x20.
+
+### z_mirror: GX's load in x20
+
+- Seen: bench bandwidth at ss, 85 C, CM 0.8 V in x20 with the own cascode and a good TG (scratch):
+  4.35 MHz, against 4.78 MHz in x10; the extracted core loses 6 to 12 % against the schematic.
+- Cause: in x20 three X and Z gates of W 40 L 1 load each GX, where the follower's loop sets the
+  bandwidth when hot. What counts is the stage's gm over its gate capacitance, which goes as
+  1/L^2 at a given current: W 36 L 0.9 gave 4.58 MHz, W 32 L 0.8 4.78 MHz, and W alone changed
+  little. A smaller W/L raises the stage's Vsg, which the GX load stack needs at ff hot: W 36
+  L 0.9 gave rx 14.53 Ohm at ff, 85 C, W 30 L 0.8 16.2 Ohm.
+- Fix: X stages and copies W 34 L 0.9 (area 31 um2 against 40): 4.50 MHz at ss and 4.67 MHz at
+  ff (85 C, CM 0.8 V) on the schematic, 4.18 and 4.13 MHz on the extracted core; rx 13.9 Ohm at
+  ff, 85 C. The copy's sigma grows by the square root of the area ratio, 14 %.
+
+### z_mirror: Z's common mode in x20
+
+- Seen: bench cmfb_loop in x20 on the schematic: Z's common mode 23 to 26 mV above VDD/2 at ff
+  (row cmfb_zcm_x20, +-20 mV) with the planned x20 remover share, one W 19.66 L 2 device under
+  the shared NMOS cascode; 22 to 49 mV under it once the share had a cascode of its own.
+- Cause: VCTL trims only the difference between the copies and the fixed shares, and the loop
+  holds Z within about 25 mV per uA of that difference's change from its 5 uA. Under the shared
+  cascode, at twice the current, the fixed shares lost 0.8 uA at ff to their lower drain
+  voltage. Under its own cascode the W 19.66 share stood for the X-branch current, but it did
+  not track it over the corners as the W 8 sinks do, and a W 19.2 device spread Z over -19 to
+  +14 mV; the kit bins by finger width, so the split into fingers is not free either (the same
+  W in four fingers passed a fifth less).
+- Fix: the share as the X branch's parts, W 8 + 8 (as MSP1/MSP2) and W 3.66 for the DAC's 9.15 uA,
+  under a cascode of its own (MRPC2/MRNC2): -10.6 to +9.2 mV in x20 on the schematic, -10.0 to
+  +10.0 mV on the extracted core, about twice the x10 spread (+1.2 to +7.8 mV on the schematic,
+  +1.6 to +8.2 mV extracted).
+
+### z_mirror: the Z cascode figure on the extracted cell
+
+- Seen: the first run of bench z_mirror on the redrawn, extracted core gave no figure at any
+  corner: "singular matrix: check node xa.xcore.xz.szn2", then no operating point.
+- Cause: the new figure z_cascode_margin_mv reads the copies' and cascodes' VSDsat on replicas
+  driven by ideal sources from the cell's inner nets (an extracted cell's devices are renumbered,
+  so the cell's own cannot be read), and the extraction named those nets after Magic's shapes:
+  the sources copied floating nodes.
+- Fix: the layout labels the probed nets with the schematic's names (SZP, SZP2, NZP, NZP2, G2P and
+  the N side), as the follower's layout labels YP and YN.
 
 ### bias_gen: IREFD 19 % low, and the bias collapsing at ss
 
@@ -599,3 +689,4 @@ SAT (rows model_sat_inside and model_sat_beyond).
 | doc/records/startup_clamp.md | the X clamps: the other benches before and after |
 | doc/records/force50.md | X sense: the gain and the follower's margins with 50 Ohm in each force line |
 | doc/records/logic_x20.md | the logic for x20 and SAT: logic bench and its planted changes, logic_tran at three corners, the model's x20 gain and clamp test, the flow |
+| doc/records/z_mirror_x20.md | z_mirror for x20: the plain parts, the second copy's cascode and TG, the X and Z sizes, the remover share, the schematic and the extracted core |
