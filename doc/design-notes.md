@@ -368,9 +368,9 @@ SAT (rows model_sat_inside and model_sat_beyond).
   0.39 uA of its 5 (`op` in a scratch copy of that run).
 - Cause: the second copy shared the first one's cascode, which then carried twice the current.
   Its larger Vsg left the copies 40 mV less VSD than the X stage (0.220 V against 0.262 V), so
-  each copy carried 48.4 uA against MXP's 50.2 uA, and the copies' current split between their
-  own output conductance, doubled, and the cascode's input: 0.948 of the copy ratio, 0.9 of the
-  gain with the Z resistance. The fixed remover shares, sized to the X-branch current, then took
+  each copy carried 48.4 uA against MXP's 50.2 uA at 0.948 of its gm, and the copies' signal
+  current split between their own output conductance, doubled, and the cascode's input: 0.90 of
+  the gain in all. The fixed remover shares, sized to the X-branch current, then took
   more than the copies gave, and VCTL had nothing left to trim.
 - Fix: the second copy under a cascode of its own (MZPC2/MZNC2, as MZPC), so each copy is the X
   branch again: 25.90 dB at ss, -40 C (scratch), 25.908 to 25.951 dB over the gain bench's
@@ -420,7 +420,10 @@ SAT (rows model_sat_inside and model_sat_beyond).
 - Fix: the share as the X branch's parts, W 8 + 8 (as MSP1/MSP2) and W 3.66 for the DAC's 9.15 uA,
   under a cascode of its own (MRPC2/MRNC2): -10.6 to +9.2 mV in x20 on the schematic, -10.0 to
   +10.0 mV on the extracted core, about twice the x10 spread (+1.2 to +7.8 mV on the schematic,
-  +1.6 to +8.2 mV extracted).
+  +1.6 to +8.2 mV extracted). The loop's gain at 1 kHz is 35.1 to 40.3 dB in x20 on the extracted
+  core (41.1 dB worst in x10), since Z's common-mode resistance halves; the architecture's 40 dB
+  (Budgets, CMFB loop) has a row in x10 only (cmfb_dc_gain), and Z's common mode, which it
+  serves, holds in x20.
 
 ### z_mirror: the Z cascode figure on the extracted cell
 
