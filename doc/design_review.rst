@@ -119,9 +119,9 @@ an own row or budget does.
      - handled: Miller capacitors 12x12 um; 4.57 MHz worst on the extracted core (make test of 09fe8cc, 14 % margin; Magic's extraction of every finger, each finger set merged with its fingers' junction areas summed; 4.36 MHz before the areas were summed finger by finger)
    * - F8 X stage and its Z copy in different leaves
      - medium
-     - X stages in z_mirror, drawn as cross-quads
+     - X stages in z_mirror, drawn as cross-quads; since the x20 copies, each X stage and both its copies in one common-centroid row
      - z_mirror layout; signoff/z_mirror.toml
-     - handled: DRC zero, LVS matched, copy error of the cell alone 0.05 % worst on its extracted netlist
+     - handled: DRC zero, LVS matched, copy error of the cell alone 0.05 % worst on its extracted netlist (0.056 % with the x20 row, ``signoff run signoff/z_mirror.toml`` on zm-x20)
    * - F9 review table states for R10 and R11
      - medium
      - their own runs' results
