@@ -9,8 +9,9 @@ X stage and its Z copies are drawn in one common-centroid row. MXP/MXN (gates GX
 the same devices again under the same std-Vt cascode at VBPC, so the copy sees the X stage Vds. The fixed sinks at VBN
 (cascoded at VBNC) remove the X-branch common mode, 40 uA + the DAC 9.15 uA less the 5 uA that VCTL sets, and a
 control sink a side (W=2 L=2 at VCTL, the cmfb_amp diode size) takes the rest. G20 = 1 (x20) adds a second copy a side
-(MZP2/MZN2 under their own cascodes) and a second remover share (MRP4..6/MRN4..6 under their own cascodes), so that the
-X-to-Z current gain is two and VCTL still trims 5 uA. Nothing resistive loads Z but Rz.
+(MZP2/MZN2 under their own cascodes) and a second remover share with its own control sink (MRP4..6 and MQP2, and the N side,
+under their own cascodes), so that the
+X-to-Z current gain is two and VCTL trims 5 uA in each share. Nothing resistive loads Z but Rz.
 MCLP/MCLN, followers from VDD at VBN, hold XP/XN off VSS while EN rises.} -600 -900 0 0 0.30 0.30 {}
 C {iopin.sym} -560 -800 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -560 -780 0 0 {name=p_VSS lab=VSS}
@@ -281,7 +282,7 @@ C {lab_pin.sym} 2620 770 0 0 {name=l1081 lab=NZP2}
 C {lab_pin.sym} 2580 800 0 0 {name=l1082 lab=R2P}
 C {lab_pin.sym} 2620 830 0 0 {name=l1083 lab=VSS}
 C {lab_pin.sym} 2620 800 0 0 {name=l1084 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 800 0 0 {name=MRP6 L=2 W=3.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.0614 as=1.0614 pd=7.9 ps=7.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 800 0 0 {name=MRP6 L=2 W=1.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.4814 as=0.4814 pd=3.9 ps=3.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2880 770 0 0 {name=l1085 lab=NZP2}
 C {lab_pin.sym} 2840 800 0 0 {name=l1086 lab=R2P}
 C {lab_pin.sym} 2880 830 0 0 {name=l1087 lab=VSS}
@@ -291,14 +292,56 @@ C {lab_pin.sym} 2620 930 0 0 {name=l1089 lab=NZN2}
 C {lab_pin.sym} 2580 960 0 0 {name=l1090 lab=R2N}
 C {lab_pin.sym} 2620 990 0 0 {name=l1091 lab=VSS}
 C {lab_pin.sym} 2620 960 0 0 {name=l1092 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 960 0 0 {name=MRN6 L=2 W=3.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.0614 as=1.0614 pd=7.9 ps=7.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 960 0 0 {name=MRN6 L=2 W=1.66 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.4814 as=0.4814 pd=3.9 ps=3.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2880 930 0 0 {name=l1093 lab=NZN2}
 C {lab_pin.sym} 2840 960 0 0 {name=l1094 lab=R2N}
 C {lab_pin.sym} 2880 990 0 0 {name=l1095 lab=VSS}
 C {lab_pin.sym} 2880 960 0 0 {name=l1096 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MQP2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1090 0 0 {name=l1097 lab=NZP2}
+C {lab_pin.sym} -20 1120 0 0 {name=l1098 lab=Q2P}
+C {lab_pin.sym} 20 1150 0 0 {name=l1099 lab=VSS}
+C {lab_pin.sym} 20 1120 0 0 {name=l1100 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1120 0 0 {name=MQTPP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1090 0 0 {name=l1101 lab=Q2P}
+C {lab_pin.sym} 240 1120 0 0 {name=l1102 lab=G20B}
+C {lab_pin.sym} 280 1150 0 0 {name=l1103 lab=VCTL}
+C {lab_pin.sym} 280 1120 0 0 {name=l1104 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1120 0 0 {name=MQTNP L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 1090 0 0 {name=l1105 lab=VCTL}
+C {lab_pin.sym} 500 1120 0 0 {name=l1106 lab=G20}
+C {lab_pin.sym} 540 1150 0 0 {name=l1107 lab=Q2P}
+C {lab_pin.sym} 540 1120 0 0 {name=l1108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1120 0 0 {name=MQOFP L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 1090 0 0 {name=l1109 lab=Q2P}
+C {lab_pin.sym} 760 1120 0 0 {name=l1110 lab=G20B}
+C {lab_pin.sym} 800 1150 0 0 {name=l1111 lab=VSS}
+C {lab_pin.sym} 800 1120 0 0 {name=l1112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MQN2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1250 0 0 {name=l1113 lab=NZN2}
+C {lab_pin.sym} -20 1280 0 0 {name=l1114 lab=Q2N}
+C {lab_pin.sym} 20 1310 0 0 {name=l1115 lab=VSS}
+C {lab_pin.sym} 20 1280 0 0 {name=l1116 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1280 0 0 {name=MQTPN L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 1250 0 0 {name=l1117 lab=Q2N}
+C {lab_pin.sym} 240 1280 0 0 {name=l1118 lab=G20B}
+C {lab_pin.sym} 280 1310 0 0 {name=l1119 lab=VCTL}
+C {lab_pin.sym} 280 1280 0 0 {name=l1120 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1280 0 0 {name=MQTNN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 1250 0 0 {name=l1121 lab=VCTL}
+C {lab_pin.sym} 500 1280 0 0 {name=l1122 lab=G20}
+C {lab_pin.sym} 540 1310 0 0 {name=l1123 lab=Q2N}
+C {lab_pin.sym} 540 1280 0 0 {name=l1124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1280 0 0 {name=MQOFN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 1250 0 0 {name=l1125 lab=Q2N}
+C {lab_pin.sym} 760 1280 0 0 {name=l1126 lab=G20B}
+C {lab_pin.sym} 800 1310 0 0 {name=l1127 lab=VSS}
+C {lab_pin.sym} 800 1280 0 0 {name=l1128 lab=VSS}
+T {MQP2: the x20 share's control sink, MQP again at VCTL (G20 = 1) through the TG MQTPP/MQTNP, or VSS through MQOFP: with MRP4..6 (W 8 + 8 + 1.66, as MRP1..3) the x20 share is the x10 remover again, so Z's common mode in x20 sits where it sits in x10, and the loop's transconductance doubles as Z's common-mode resistance halves (CMFB loop gain 35.1 dB at ss, -40 C in x20 without it; design review Z4); VCTL carries no DC current, so the switches' W 4 only keeps their pole far above the loop's unity gain} 40 1160 0 0 0.15 0.15 {}
+T {MQN2, MQTPN, MQTNN, MQOFN: as the P side} 40 1320 0 0 0.15 0.15 {}
 T {MZP2: the x20 copy (G20 = 1): MZP again under a cascode of its own (MZPC2), so the X-to-Z current gain is two; its gate is GXP through the TG MTPP/MTNP, or VDD through MOFP (G20 = 0, off)} 40 840 0 0 0.15 0.15 {}
 T {MTPP/MTNP: TG to GXP, 0.76 V (ss, -40 C) to 1.48 V (ff, 85 C): lvt NMOS (W 4) for the low end, where a std pair is near off (W 2/1 std: 4.18 MHz at ss, -40 C in x20); std PMOS (W 4) at L 0.25, since at Vgs = 0 in x10 an lvt or L 0.15 PMOS leaks from VDD into GX and rx rises at ff hot; about 1.8 kOhm against the copy's 0.15 pF, a pole near 600 MHz} 300 840 0 0 0.15 0.15 {}
 T {MOFP: holds the x20 copy's gate at VDD while G20 = 0; L 0.25 as MTPP, since it leaks into GX in x20. MRTPP/MRTNP/MROFP: the remover share's gate to VBN (G20 = 1) or VSS; no current flows, so their W 2 and 3 (the drawn switches' stripes take their vias) set only the settling after a G20 edge} 820 840 0 0 0.15 0.15 {}
-T {MRP4/MRP5/MRP6: the x20 remover share, the X-branch CM current again: W 8 + 8 as the X sinks MSP1/MSP2 (40 uA) and W 3.66 for the DAC's 9.15 uA at 0.4 um per uA, L 2, under a cascode of its own (MRPC2), so that VCTL still trims only its 5 uA in x20 and Z's CM stays within 11 mV of VDD/2 (one W 19.66 device under the shared cascode: 23 to 26 mV high at ff, 22 to 49 mV low with its own cascode); gates VBN through MRTPP/MRTNP (G20 = 1) or VSS through MROFP} 1080 840 0 0 0.15 0.15 {}
+T {MRP4/MRP5/MRP6: the x20 remover share, MRP1..3 again (W 8 + 8 + 1.66 at L 2, 44.15 uA, as the X sinks MSP1/MSP2 and the DAC's share less VCTL's 5 uA), with MQP2 beside them, under a cascode of its own (MRPC2), so that Z's CM in x20 stays where it is in x10 (one W 19.66 device under the shared cascode: 23 to 26 mV high at ff; with its own cascode 22 to 49 mV low); gates VBN through MRTPP/MRTNP (G20 = 1) or VSS through MROFP} 1080 840 0 0 0.15 0.15 {}
 T {MZN2, MZNC2, MTPN, MTNN, MOFN, MRN4..6, MRNC2, MRTPN, MRTNN, MROFN: as the P side} 40 1000 0 0 0.15 0.15 {}
 T {MZPC2: MZPC again for the x20 copy: a shared cascode at twice the current left the copies 40 mV less Vsd than MXP and split their current against its input resistance: 25.08 dB at ss, -40 C. MRPC2: MRPC again for the x20 remover share} 2120 840 0 0 0.15 0.15 {} 40 1000 0 0 0.15 0.15 {}
