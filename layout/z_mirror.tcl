@@ -72,6 +72,7 @@ proc row {side bottom entries tracks dummy_side} {
     set sign [expr {$side eq "P" ? -1 : 1}]
     set edge 0.5
     set extents [dict create]
+    set reach [dict create]
     set local_tracks [dict create]
     dict for {net offset} $tracks { dict set local_tracks [side_name $net $side] $offset }
     foreach entry $entries {
@@ -90,9 +91,11 @@ proc row {side bottom entries tracks dummy_side} {
         device [side_name $name $side] $model [expr {$sign * $centre}] $y $width $length $fingers
         for {set k 0} {$k <= $fingers} {incr k} {
             set net [side_name [expr {$k % 2 ? $outer : $inner}] $side]
-            set x [expr {$sign * ($centre + ($k - $fingers / 2.0) * $pitch)}]
-            if {[dict exists $local_tracks $net]} {
-                via via1 $x [expr {$bottom + [dict get $local_tracks $net]}] 0.26
+            set u [expr {$centre + ($k - $fingers / 2.0) * $pitch}]
+            # a via only where the stripe reaches the track, clear of the gate's upper pad
+            if {[dict exists $local_tracks $net] && [dict get $local_tracks $net] <= $width - 0.21} {
+                via via1 [expr {$sign * $u}] [expr {$bottom + [dict get $local_tracks $net]}] 0.26
+                dict set reach $net $u
             }
         }
         set first [expr {$centre - $fingers * $pitch / 2.0}]
@@ -119,11 +122,15 @@ proc row {side bottom entries tracks dummy_side} {
         }
         dict set extents $gate [list $low $high]
     }
-    # tracks of this side's own nets, from the centre to the row's end
+    # tracks of this side's own nets, from the centre to the row's end; a net in short_tracks
+    # only to its outermost via, so that another net can take the same height beyond
+    global short_tracks
     dict for {net offset} $tracks {
         if {[string match *%* $net]} {
             set y [expr {$bottom + $offset}]
-            paint_area metal2 [expr {$sign * 0.3}] [expr {$y - 0.2}] [expr {$sign * ($edge - 1.0)}] [expr {$y + 0.2}]
+            set end [expr {$edge - 1.0}]
+            if {[lsearch $short_tracks $net] >= 0} { set end [expr {[dict get $reach [side_name $net $side]] + 0.2}] }
+            paint_area metal2 [expr {$sign * 0.3}] [expr {$y - 0.2}] [expr {$sign * $end}] [expr {$y + 0.2}]
         }
     }
     return [list $extents [expr {$edge - 1.0}]]
@@ -155,22 +162,26 @@ proc label_at {name layer x y} {
 # ---- floorplan (um) ----
 # NMOS: sink row, cascode row, in a substrate ring; PMOS: cascode row, then the X stages and their
 # copies, in an n-well ring. Bands under each row hold its gate plates.
-set sink_bottom 5.0
-set ncas_bottom 15.6
-set pcas_bottom 25.0
-set main_bottom 32.0
+set sink_bottom 5.6
+set ncas_bottom 16.2
+set pcas_bottom 25.6
+set main_bottom 32.6
 set main_width 4.25
-set substrate_ring {-41.6 0.0 41.6 21.8}
-set well_ring {-42.8 22.8 42.8 38.0}
-# buses under the sink row: G20 and G20B across both sides; VCTL and each side's R2 a level up
-set g20_y 1.5
-set g20b_y 2.2
+set substrate_ring {-44.6 0.0 44.6 22.4}
+set well_ring {-45.0 23.4 45.0 38.6}
+# lines under the sink row, upward: G20 and G20B across both sides; each side's Q2 and R2; VCTL
+# (across the centre at the R2 level, to each side's column a level up); VBN to each side's column
+set g20_y [expr {$sink_bottom - 3.8}]
+set g20b_y [expr {$sink_bottom - 3.1}]
 
 # track offsets from each row's bottom
 set main_tracks {VDD 3.6 SZ2% 2.3 SZ% 1.4 SX% 0.5}
 set pcas_tracks {VDD 4.5 SX% 3.6 SZ% 2.8 SZ2% 2.0 X% 1.2 Z% 0.4}
 set ncas_tracks {VSS 0.4 NZ% 1.2 NX% 2.0 Z% 2.8 X% 3.6 NZ2% 4.4}
 set sink_tracks {VSS 0.38 NZ% 1.28 NZ2% 2.2 NX% 3.0}
+# NZ% ends at the control sink MQ%; beyond it NZ2% takes its height too, for the x20 share's
+# narrow MR%6 and MQ%2 (the W 8 MR%4 and MR%5 join its two heights)
+set short_tracks {NZ%}
 
 # The X stage and both Z copies in one row, each as two halves of four fingers, symmetric about
 # the row's middle (Z2 Z X X Z Z2): the three centroids coincide, so the 2:1 ratio matches.
@@ -203,7 +214,7 @@ set ncas_row {
     {DUMMY nfet_01v8 4 0.5 1 VSS}
 }
 # Each X sink beside its Z remover, S R R S; the odd-sized MR%3 and MQ% at the ends; the x20 share
-# (MR%4..6, gates R2%) beyond the control sink.
+# (MR%4..6, gates R2%, and its control sink MQ%2, gate Q2%) beyond the control sink.
 set sink_row {
     {DUMMY nfet_01v8 8 2 1 VSS}
     {MR%3 nfet_01v8 1.66 2 1 VSS NZ% VBN}
@@ -213,8 +224,9 @@ set sink_row {
     {MS%2 nfet_01v8 8 2 1 VSS NX% VBN}
     {MQ% nfet_01v8 2 2 1 VSS NZ% VCTL}
     {MR%4 nfet_01v8 8 2 1 VSS NZ2% R2%}
-    {MR%6 nfet_01v8 3.66 2 1 VSS NZ2% R2%}
+    {MR%6 nfet_01v8 1.66 2 1 VSS NZ2% R2%}
     {MR%5 nfet_01v8 8 2 1 VSS NZ2% R2%}
+    {MQ%2 nfet_01v8 2 2 1 VSS NZ2% Q2%}
     {DUMMY nfet_01v8 8 2 1 VSS}
 }
 
@@ -234,9 +246,11 @@ set track_sets [dict create main $main_tracks pcas $pcas_tracks ncas $ncas_track
 
 # the switches a side, beyond the rows' ends (u, centre): PMOS in the cascode row's band, NMOS in
 # the NMOS cascode row's band beyond the X clamp; then each side's metal3 columns (u)
-set pmos_switches {MOF% pfet_01v8 2 0.25 33.0  MTP% pfet_01v8 4 0.25 35.0  MRTP% pfet_01v8 2 0.15 37.0}
-set nmos_switches {MTN% nfet_01v8_lvt 4 0.15 37.4  MRTN% nfet_01v8 3 0.15 38.9  MROF% nfet_01v8 3 0.15 40.4}
-set column {G20 44.0 G20B 45.2 GX 46.4 G2 47.6 VBN 48.8 R2 50.0}
+set pmos_switches {MOF% pfet_01v8 2 0.25 33.0  MTP% pfet_01v8 4 0.25 35.0  MRTP% pfet_01v8 2 0.15 37.0
+                   MQTP% pfet_01v8 4 0.15 38.6}
+set nmos_switches {MTN% nfet_01v8_lvt 4 0.15 37.4  MRTN% nfet_01v8 3 0.15 38.9  MQTN% nfet_01v8 4 0.15 40.4
+                   MROF% nfet_01v8 3 0.15 41.9  MQOF% nfet_01v8 4 0.15 43.4}
+set column {G20 46.2 G20B 47.4 GX 48.6 G2 49.8 VBN 51.0 R2 52.2 Q2 53.4 VCTL 54.6}
 
 # ---- both sides ----
 foreach side {P N} {
@@ -245,6 +259,15 @@ foreach side {P N} {
     lassign [row $side $pcas_bottom $pcas_row $pcas_tracks top] pcas pcas_end
     lassign [row $side $ncas_bottom $ncas_row $ncas_tracks top] ncas ncas_end
     lassign [row $side $sink_bottom $sink_row $sink_tracks top] sinks sink_end
+
+    set y [expr {$sink_bottom + [dict get $sink_tracks NZ%]}]
+    lassign $placed(MR${side}4) u1
+    lassign $placed(MQ${side}2) u2 u3
+    foreach name [list MR${side}4 MR${side}6 MR${side}5 MQ${side}2] {
+        lassign $placed($name) low high
+        via via1 [expr {$sign * ($high + 1.145 - 0.98)}] $y 0.26
+    }
+    paint_area metal2 [expr {$sign * ($u1 + 0.8)}] [expr {$y - 0.2}] [expr {$sign * ($u3 + 0.4)}] [expr {$y + 0.2}]
 
     # X-stage and Z gates (GX%): one metal1 plate over the main row's lower pads
     lassign [dict get $mains GX$side] gx_low gx_high
@@ -267,13 +290,14 @@ foreach side {P N} {
     lassign [dict get $pcas VBPC] low high
     paint_area metal1 [expr {$sign * $low}] [expr {$pcas_bottom - 1.5}] [expr {$sign * $high}] [expr {$pcas_bottom - 0.205}]
 
-    # NMOS gates: a plate from each row's lower pads down to its band; VCTL and R2% further down
-    # to their metal2 lines under the sink row
+    # NMOS gates: a plate from each row's lower pads down to its band; VCTL, R2% and Q2% further
+    # down to their metal2 lines under the sink row
     foreach {extents bottom} [list $ncas $ncas_bottom $sinks $sink_bottom] {
         dict for {net extent} $extents {
             lassign $extent low high
             set y1 [expr {$bottom - 1.09}]
             if {$net eq "VCTL" || $net eq "R2$side"} { set y1 [expr {$sink_bottom - 2.1}] }
+            if {$net eq "Q2$side"} { set y1 [expr {$sink_bottom - 2.7}] }
             paint_area metal1 [expr {$sign * $low}] $y1 [expr {$sign * $high}] [expr {$bottom - 0.16}]
         }
     }
@@ -281,8 +305,13 @@ foreach side {P N} {
     lassign [dict get $sinks VCTL] low high
     via via1 [expr {$sign * ($low + $high) / 2.0}] $line_y 0.26
     set vctl_end [expr {($low + $high) / 2.0 + 0.3}]
+    set vctl_y [expr {$sink_bottom - 1.2}]
+    stub [expr {$sign * ($low + $high) / 2.0}] [expr {$sign * [dict get $column VCTL]}] $vctl_y
     lassign [dict get $sinks R2$side] low high
     stub [expr {$sign * ($low + 0.5)}] [expr {$sign * [dict get $column R2]}] $line_y
+    set q2_y [expr {$sink_bottom - 2.4}]
+    lassign [dict get $sinks Q2$side] low high
+    stub [expr {$sign * ($low + $high) / 2.0}] [expr {$sign * [dict get $column Q2]}] $q2_y
 
     foreach {net place joins} $trunks {
         set ys {}
@@ -346,14 +375,17 @@ foreach side {P N} {
     }
     # Each switch row: gate plates under the pads (first and last switch, net, stub height), stripe
     # stubs (switch, stripe, net, height) and bridges between two stripes of one net (switch,
-    # stripe, switch, stripe, height; the second has its stub). PMOS: MOF% (G20), MTP% and MRTP%
-    # (G20B); G2% (MOF% outer, MTP% inner), VBN and R2% (MRTP%), GX% (MTP% outer). NMOS: MTN%
-    # and MRTN% (G20), MROF% (G20B); GX% and G2% (MTN%), VBN and R2% (MRTN%), R2% and VSS (MROF%).
+    # stripe, switch, stripe, height; the second has its stub). PMOS: MOF% (G20), MTP%, MRTP%
+    # and MQTP% (G20B); G2% (MOF% outer, MTP% inner), VBN and R2% (MRTP%), GX% (MTP% outer),
+    # VCTL and Q2% (MQTP%). NMOS: MTN%, MRTN% and MQTN% (G20), MROF% and MQOF% (G20B); GX% and G2%
+    # (MTN%), VBN and R2% (MRTN%), VCTL and Q2% (MQTN%), R2% and VSS (MROF%), Q2% and VSS (MQOF%).
     foreach {bottom y1 y2 plates stubs bridges} [list \
-        $pcas_bottom -1.5 -0.205 {MOF% MOF% G20 -1.25 MTP% MRTP% G20B -0.6} \
-            {MTP% 0 G2 0.5 MRTP% 0 VBN 1.1 MRTP% 2 R2 1.7 MTP% 2 GX 3.0} {MOF% 2 MTP% 0 0.5} \
-        $ncas_bottom -1.7 -0.16 {MTN% MRTN% G20 -1.4 MROF% MROF% G20B -0.65} \
-            {MTN% 0 GX 1.0 MRTN% 0 VBN 1.6 MROF% 0 R2 2.2 MTN% 2 G2 2.8} {MRTN% 2 MROF% 0 2.2}] {
+        $pcas_bottom -1.5 -0.205 {MOF% MOF% G20 -1.25 MTP% MQTP% G20B -0.6} \
+            {MTP% 0 G2 0.5 MRTP% 0 VBN 1.1 MRTP% 2 R2 1.7 MQTP% 0 VCTL 2.3 MTP% 2 GX 3.0 MQTP% 2 Q2 3.6} \
+            {MOF% 2 MTP% 0 0.5} \
+        $ncas_bottom -1.7 -0.16 {MTN% MQTN% G20 -1.4 MROF% MQOF% G20B -0.65} \
+            {MTN% 0 GX 1.0 MRTN% 0 VBN 1.6 MROF% 0 R2 2.2 MQTN% 0 VCTL 2.8 MQOF% 0 Q2 3.4 MTN% 2 G2 4.0} \
+            {MRTN% 2 MROF% 0 2.2 MQTN% 2 MQOF% 0 3.4}] {
         foreach {first last net dy} $plates {
             paint_area metal1 [expr {$sign * ([at $ps $first 1] - 0.145)}] [expr {$bottom + $y1}] \
                 [expr {$sign * ([at $ps $last 1] + 0.145)}] [expr {$bottom + $y2}]
@@ -374,16 +406,20 @@ foreach side {P N} {
     via via1 [expr {$sign * [at $ps MOF% 0]}] $y 0.26
     paint_area metal2 [expr {$sign * ([at $ps MOF% 0] + 0.2)}] [expr {$y - 0.2}] [expr {$sign * ($vdd_u - 0.2)}] [expr {$y + 0.2}]
     paint_area metal2 [expr {$sign * ($vdd_u - 0.2)}] [expr {$y - 0.2}] [expr {$sign * ($vdd_u + 0.2)}] [expr {$pcas_bottom + [dict get $pcas_tracks VDD]}]
-    via via1 [expr {$sign * [at $ps MROF% 2]}] [expr {$ncas_bottom + [dict get $ncas_tracks VSS]}] 0.26
+    foreach name {MROF% MQOF%} {
+        via via1 [expr {$sign * [at $ps $name 2]}] [expr {$ncas_bottom + [dict get $ncas_tracks VSS]}] 0.26
+    }
 
     # the side's metal3 columns, from their lowest via to their highest
     set spans [dict create \
         G20 [list $g20_y [expr {$pcas_bottom - 1.25}]] \
         G20B [list $g20b_y [expr {$pcas_bottom - 0.6}]] \
         GX [list [expr {$ncas_bottom + 1.0}] [expr {$main_bottom - 0.7}]] \
-        G2 [list [expr {$ncas_bottom + 2.8}] $g2_y] \
+        G2 [list [expr {$ncas_bottom + 4.0}] $g2_y] \
         VBN [list $vbn_y [expr {$pcas_bottom + 1.1}]] \
-        R2 [list $line_y [expr {$pcas_bottom + 1.7}]]]
+        R2 [list $line_y [expr {$pcas_bottom + 1.7}]] \
+        Q2 [list $q2_y [expr {$pcas_bottom + 3.6}]] \
+        VCTL [list $vctl_y [expr {$pcas_bottom + 2.3}]]]
     dict for {net u} $column {
         lassign [dict get $spans $net] y1 y2
         paint_area metal3 [expr {$sign * ($u - 0.3)}] [expr {$y1 - 0.3}] [expr {$sign * ($u + 0.3)}] [expr {$y2 + 0.3}]
