@@ -156,7 +156,7 @@ an own row or budget does.
      - medium
      - GX's load cut or its drive raised; the CMFB's range covering x20
      - bandwidth_x20, gain_x20, cmfb_zcm in x20 and power_x20
-     - met on branch zm-x20 (``signoff sim`` on the extracted core, no mismatch; design notes, "z_mirror: GX's load in x20" and the notes beside it): X stages and copies at W 34 L 0.9, the second copy and remover share under cascodes of their own, an lvt/std TG; bandwidth_x20 4.13 MHz worst (ff, 85 C, CM 0.8 V), gain_x20 25.90 to 25.95 dB, cmfb_zcm_x20 -10.0 to +10.0 mV, power_x20 0.696 mW (tt); x10's bandwidth 4.57 MHz worst
+     - met on branch zm-x20 (``signoff sim`` on the extracted core, no mismatch; design notes, "z_mirror: GX's load in x20" and the notes beside it): X stages and copies at W 34 L 0.9, the second copy and remover share under cascodes of their own, an lvt/std TG, the x20 remover share as the x10 one with its own control sink; bandwidth_x20 4.13 MHz worst (ff, 85 C, CM 0.8 V), gain_x20 25.90 to 25.95 dB, cmfb_zcm_x20 +8.2 mV worst, cmfb_dc_gain_x20 41.1 dB worst, power_x20 0.696 mW (tt); x10's bandwidth 4.57 MHz worst
    * - Loop probe inside shoal_analog
      - medium
      - no source inside the IP: a 0 V source between the cmfb_amp's VCTL and the core's VCTLZ stood inside shoal_analog for the cmfb_loop bench

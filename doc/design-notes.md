@@ -52,12 +52,13 @@ diode, both under one cascode, so the Z output resistance stays above 2 MOhm.
 
 For x20 (G20 = 1) each side has a second copy, MZP2/MZN2, the first again under a cascode of its
 own, with its gate switched to GX by a transmission gate (lvt NMOS W 4 L 0.15, std PMOS W 4
-L 0.25, about 1.8 kOhm) or held at VDD, and a second remover share, W 8 + 8 + 3.66 at L 2 (as the
-X sinks and the DAC's share) under a cascode of its own, its gate switched between VBN and VSS,
-so that VCTL still trims only its 5 uA. The X stage and both copies of a side stand in one
+L 0.25, about 1.8 kOhm) or held at VDD, and a second remover share, the first again (W 8 + 8 +
+1.66 at VBN and a control sink W 2 at VCTL, each gate switched to VSS in x10) under a cascode of
+its own, so that Z's common mode in x20 sits where it sits in x10 and the CMFB loop's
+transconductance doubles as Z's common-mode resistance halves. The X stage and both copies of a side stand in one
 common-centroid row, Z2 Z X X Z Z2. The Z cascodes then carry one copy's current each, and the
-least VSD - VSDsat of the copies and the cascodes is 90 mV (ss, -40 C, Z at VDD/2 -+150 mV; row
-z_cascode_x20).
+least VSD - VSDsat of the copies and the cascodes is 89 mV (ss, -40 C, Z at VDD/2 -+150 mV; row
+z_cascode_x20, extracted core).
 
 ### trim_dac
 
@@ -148,7 +149,7 @@ follower's loop and adds nothing to Rx. With 50 Ohm in each force line the gain 
   share beyond, the x20 switches beyond the rows' ends, guard rings and dummies.
   `signoff run signoff/fdccii_follower.toml` and `signoff run signoff/z_mirror.toml` (make
   layout): DRC zero in KLayout's and Magic's rules, LVS matched, 25,840 um2 and 1,890 fF of
-  wiring (follower), 3,884 um2 and 727 fF (z_mirror, 50 devices; 2,314 um2 and 422 fF before
+  wiring (follower), 4,305 um2 and 794 fF (z_mirror, 58 devices; 2,314 um2 and 422 fF before
   the x20 parts were drawn).
 - The extracted follower carries 86 to 165 fF on its inner nets (PC 165, PL 113, GXP 99) against
   the 20 fF wire loads of the schematic; bench bandwidth on the extracted core at ss: 4.55 MHz at
@@ -402,28 +403,33 @@ SAT (rows model_sat_inside and model_sat_beyond).
   little. A smaller W/L raises the stage's Vsg, which the GX load stack needs at ff hot: W 36
   L 0.9 gave rx 14.53 Ohm at ff, 85 C, W 30 L 0.8 16.2 Ohm.
 - Fix: X stages and copies W 34 L 0.9 (area 31 um2 against 40): 4.50 MHz at ss and 4.67 MHz at
-  ff (85 C, CM 0.8 V) on the schematic, 4.18 and 4.13 MHz on the extracted core; rx 13.9 Ohm at
+  ff (85 C, CM 0.8 V) on the schematic, 4.17 and 4.13 MHz on the extracted core; rx 13.9 Ohm at
   ff, 85 C. The copy's sigma grows by the square root of the area ratio, 14 %.
 
 ### z_mirror: Z's common mode in x20
 
 - Seen: bench cmfb_loop in x20 on the schematic: Z's common mode 23 to 26 mV above VDD/2 at ff
   (row cmfb_zcm_x20, +-20 mV) with the planned x20 remover share, one W 19.66 L 2 device under
-  the shared NMOS cascode; 22 to 49 mV under it once the share had a cascode of its own.
+  the shared NMOS cascode; 22 to 49 mV under it once the share had a cascode of its own. With the
+  share as W 8 + 8 + 3.66 (the X sinks and the DAC's 9.15 uA) under its own cascode, Z held
+  -10.0 to +10.0 mV on the extracted core (6464000), but the loop's gain at 1 kHz was 35.1 dB at
+  ss, -40 C and 38.7 to 40.3 dB elsewhere (row cmfb_dc_gain_x20, 40 dB at least, from the
+  review of the change, Z4).
 - Cause: VCTL trims only the difference between the copies and the fixed shares, and the loop
   holds Z within about 25 mV per uA of that difference's change from its 5 uA. Under the shared
   cascode, at twice the current, the fixed shares lost 0.8 uA at ff to their lower drain
   voltage. Under its own cascode the W 19.66 share stood for the X-branch current, but it did
   not track it over the corners as the W 8 sinks do, and a W 19.2 device spread Z over -19 to
   +14 mV; the kit bins by finger width, so the split into fingers is not free either (the same
-  W in four fingers passed a fifth less).
-- Fix: the share as the X branch's parts, W 8 + 8 (as MSP1/MSP2) and W 3.66 for the DAC's 9.15 uA,
-  under a cascode of its own (MRPC2/MRNC2): -10.6 to +9.2 mV in x20 on the schematic, -10.0 to
-  +10.0 mV on the extracted core, about twice the x10 spread (+1.2 to +7.8 mV on the schematic,
-  +1.6 to +8.2 mV extracted). The loop's gain at 1 kHz is 35.1 to 40.3 dB in x20 on the extracted
-  core (41.1 dB worst in x10), since Z's common-mode resistance halves; the architecture's 40 dB
-  (Budgets, CMFB loop) has a row in x10 only (cmfb_dc_gain), and Z's common mode, which it
-  serves, holds in x20.
+  W in four fingers passed a fifth less). And with one control sink a side, x20 halves Z's
+  common-mode resistance (two copies and two shares) while the loop's transconductance stays.
+- Fix: the x20 share as the x10 remover again, W 8 + 8 + 1.66 at VBN (MRP4..6) and a control
+  sink MQP2 at VCTL, each gate switched to VSS in x10, under a cascode of its own (MRPC2): Z's
+  common mode in x20 is the x10 one within 0.1 mV (+4.6 to +8.2 mV worst a corner on the
+  extracted core), and the loop gain is x10's within 0.1 dB (41.09 dB worst, ss, -40 C). The
+  loop's unity gain doubles to 4.5 to 6.4 MHz (the architecture's Budgets aim at 1.5 to 5 MHz),
+  with 74.6 deg of phase margin worst (ff, 85 C; cmfb_pm_x20, 55 at least). Runs:
+  doc/records/z_mirror_x20.md.
 
 ### z_mirror: the Z cascode figure on the extracted cell
 

@@ -90,6 +90,14 @@ capacitance), rx with W (a larger Vsg leaves the GX load stack more room).
 | W 8 + 8 + 3.5, own cascode (scratch) | +15.0 / +10.6 / +6.0 | +10.9 / +5.9 / +0.8 | +17.2 / +13.0 / +8.6 |
 | W 8 + 8 + 3.6, own cascode (scratch) | +9.3 / +4.6 / -0.5 | +4.6 / -0.8 / -6.3 | +12.2 / +7.6 / +2.7 |
 | W 8 + 8 + 3.66, own cascode (schematic, ca4d2a1) | +6.0 / +1.0 / -4.3 | +0.8 / -4.8 / -10.6 | +9.2 / +4.4 / -0.8 |
+| W 8 + 8 + 1.66 and MQP2 at VCTL, own cascode (schematic, 530d22b) | +5.6 / +3.5 / +1.2 | +7.8 / +4.5 / +1.5 | +4.2 / +2.4 / +0.0 |
+
+With W 8 + 8 + 3.66 the extracted core (6464000) held -10.0 to +10.0 mV, but the loop's gain at
+1 kHz in x20 was 35.1 / 36.1 / 36.2 dB at ss, 38.8 / 39.1 / 38.7 at tt, 40.0 / 40.3 / 39.9 at ff
+(row cmfb_dc_gain_x20, 40 dB, added by the review of the change, Z4). A scratch copy of those
+extracted cmfb_loop runs with MRP6 at W 1.66 and a W 2 L 2 sink at VCTL on NZP2 (the switch left
+out) gave 41.1 to 46.3 dB, unity gain 4.7 to 6.7 MHz and 74.1 to 80.5 deg; 530d22b draws it
+with its switch.
 
 The first two lines are the schematic (the first on W 36 L 0.9 with the lvt TG, the second with
 W 34 L 0.9 and the std/lvt TG). x10 (cmfb_zcm) on ca4d2a1: +1.4 to +5.6 (tt), +1.6 to +7.8 (ss),
@@ -100,58 +108,65 @@ of 4.8 passes a fifth less than in one.
 
 `signoff sim signoff/shoal-trim.toml bandwidth gain cmfb_loop follower_loop z_mirror follower
 startup --corner C --samples 0 --schematic -j 2`; `... power --corner tt ...`: the figures are
-in the commit message of ca4d2a1.
+in the commit message of ca4d2a1. The extracted core of 6464000 (the share at W 8 + 8 + 3.66)
+met every row of the table below except cmfb_dc_gain_x20, which did not exist yet, with
+bandwidth_x20 4.270 / 4.176 / 4.134 MHz, cmfb_zcm_x20 +6.7 / -10.0 / +10.0 mV, power_x20 0.696 mW.
 
-## ca4d2a1 and the redraw: the schematic and the extracted core
+## 530d22b and its redraw: the schematic and the extracted core
 
 `signoff sim signoff/shoal-trim.toml bandwidth gain cmfb_loop follower_loop z_mirror follower
-startup --corner C --samples 0 -j 2`, with --schematic (ca4d2a1) and without, the drawn core
-extracted (make layout extract on the redraw; bench z_mirror rerun after the probed nets got
-their labels), no mismatch. Each row's worst over its conditions (temperature -40, 27, 85 C;
-CM 0.8 and 1.0 V where the row has them; g20 = 1 for the _x20 rows):
+startup --corner C --samples 0 -j 2`, with --schematic (530d22b) and without, the drawn core
+extracted (make layout extract on the redraw), no mismatch. Each row's worst over its conditions
+(temperature -40, 27, 85 C; CM 0.8 and 1.0 V where the row has them; g20 = 1 for the _x20 rows):
 
 | row | unit | schematic tt / ss / ff | extracted tt / ss / ff |
 |---|---|---|---|
 | gain | dB | 19.926 / 19.921 / 19.910 | 19.926 / 19.913 / 19.913 |
-| gain_x20 | dB | 25.926 / 25.908 / 25.915 | 25.926 / 25.900 / 25.918 |
-| bandwidth | MHz | 5.211 / 4.867 / 5.374 | 4.793 / 4.571 / 4.802 |
-| bandwidth_x20 | MHz | 4.692 / 4.501 / 4.673 | 4.270 / 4.176 / 4.134 |
+| gain_x20 | dB | 25.926 / 25.907 / 25.915 | 25.926 / 25.899 / 25.918 |
+| bandwidth | MHz | 5.211 / 4.867 / 5.374 | 4.787 / 4.566 / 4.793 |
+| bandwidth_x20 | MHz | 4.692 / 4.502 / 4.673 | 4.263 / 4.171 / 4.126 |
 | cmfb_zcm | mV | 5.56 / 7.84 / 4.22 | 5.93 / 8.16 / 4.64 |
-| cmfb_zcm_x20 | mV | 5.98 / -10.56 / 9.21 | 6.71 / -9.96 / 10.03 |
-| cmfb_pm | deg | 83.2 / 84.5 / 82.1 | 83.3 / 84.5 / 82.2 |
-| cmfb_pm_x20 | deg | 83.1 / 84.1 / 82.1 | 83.1 / 84.1 / 82.1 |
+| cmfb_zcm_x20 | mV | 5.56 / 7.84 / 4.22 | 5.93 / 8.16 / 4.64 |
+| cmfb_pm | deg | 83.2 / 84.5 / 82.1 | 83.4 / 84.6 / 82.3 |
+| cmfb_pm_x20 | deg | 76.2 / 78.0 / 74.1 | 76.8 / 79.1 / 74.6 |
 | cmfb_dc_gain | dB | 44.67 / 41.17 / 45.89 | 44.65 / 41.09 / 45.90 |
-| follower_loop_cm | deg | 74.8 / 79.7 / 66.4 | 73.9 / 79.1 / 65.1 |
+| cmfb_dc_gain_x20 | dB | 44.69 / 41.17 / 45.93 | 44.67 / 41.09 / 45.94 |
+| CMFB unity gain, x20 | MHz | 4.75 to 6.78 | 4.47 to 6.38 |
+| follower_loop_cm | deg | 74.8 / 79.7 / 66.4 | 73.8 / 79.0 / 65.1 |
 | follower_loop_dm | deg | 83.9 / 82.7 / 85.6 | 83.3 / 81.9 / 85.2 |
-| follower_loop_cm_x20 | deg | 71.5 / 77.4 / 62.2 | 70.7 / 76.9 / 61.2 |
+| follower_loop_cm_x20 | deg | 71.8 / 77.7 / 62.5 | 70.5 / 76.7 / 60.9 |
 | follower_loop_dm_x20 | deg | 85.6 / 84.1 / 86.8 | 85.3 / 83.7 / 86.7 |
-| follower_loop_cm_force50 | deg | 74.7 / 79.6 / 66.3 | 73.8 / 79.1 / 65.1 |
+| follower_loop_cm_force50 | deg | 74.7 / 79.6 / 66.3 | 73.7 / 79.0 / 65.0 |
 | follower_loop_dm_force50 | deg | 83.1 / 81.7 / 85.0 | 82.6 / 81.0 / 84.7 |
 | follower_rx | Ohm | 5.74 / 4.57 / 13.92 | 5.75 / 4.57 / 13.94 |
 | follower_branch | uA | 25.5 / 27.9 / 22.3 | 25.4 / 27.9 / 22.1 |
 | follower_tg | kOhm | 0.341 / 1.146 / 0.136 | 0.351 / 1.165 / 0.144 |
 | gain_force50 | dB | 0.00016 / 0.00029 / 0.00016 | 0.00016 / 0.00030 / 0.00016 |
 | z_copy | % | -0.037 / -0.170 / +0.026 | -0.037 / -0.176 / +0.028 |
-| z_copy_x20 | % | -0.040 / -0.179 / +0.025 | -0.040 / -0.185 / +0.028 |
+| z_copy_x20 | % | -0.037 / -0.170 / +0.025 | -0.037 / -0.176 / +0.027 |
 | z_rout | MOhm | 3.57 / 2.57 / 3.71 | 3.58 / 2.56 / 3.73 |
-| z_cascode_x20 | mV | 143.7 / 89.7 / 143.3 | 143.4 / 89.0 / 143.3 |
+| z_cascode_x20 | mV | 143.7 / 89.6 / 143.4 | 143.4 / 89.0 / 143.4 |
 | startup | us | 2.65 / 2.81 / 2.57 | 2.68 / 2.83 / 2.59 |
 | startup, least X | V | -0.008 / -0.008 / -0.008 | -0.007 / -0.006 / -0.007 |
-| startup, least Z | V | +0.006 / +0.011 / +0.006 | +0.005 (ff) to +0.012 (ss) |
-| startup, greatest less VDD | V | -0.085 (X, ff) | -0.220 (Z, ss) |
+| startup, least Z | V | +0.006 / +0.011 / +0.006 | +0.009 / +0.013 / +0.005 |
+| startup, greatest less VDD | V | -0.078 (X, ff) | -0.220 (Z, ss) |
 
-Power, `signoff sim signoff/shoal-trim.toml power --corner tt --samples 0 -j 2` (whole IP with
-the logic of main's logic-x20 merge): 0.518 mW (x10) and 0.697 mW (x20) on the schematic, 0.518
-and 0.696 mW extracted.
+Power and power-down, `signoff sim signoff/shoal-trim.toml power powerdown --corner tt
+--samples 0 -j 2` (whole IP with the logic of main's logic-x20 merge), extracted: power 0.518 mW, power_x20 0.696 mW;
+powerdown_idd 0.58 uA, powerdown_idd_x20 0.60 uA (GAIN high), the other powerdown rows met; ss
+and ff not run.
+On ca4d2a1's schematic: power 0.518 mW, power_x20 0.697 mW.
 
 The copy over mismatch, `signoff sim signoff/shoal-trim.toml z_mirror --corner C --samples 20
--j 2`, extracted: z_copy_3sigma 1.77 % (tt), 1.70 % (ss), 1.50 % (ff).
-
-The drawn cell, `signoff run signoff/z_mirror.toml` (make layout): DRC zero (Magic; KLayout on one
-thread), LVS matched (50 devices, 14 ports), copy_err 0.056 % worst (ss), 3,884 um2 (100.6 x
-38.6 um), 727 fF of wiring; GXP carries 29 fF of the cell's wiring, G2P 24 fF.
+-j 2`, extracted, on 6464000 (the copies and their row as now; the later share and switches
+add devices, which moves the kit's draws): z_copy_3sigma 1.77 % (tt), 1.70 % (ss), 1.50 % (ff).
 
 Distortion over mismatch, `signoff sim signoff/shoal-trim.toml distortion --corner ss --samples
-10 -j 2`, extracted: HD3 -75.3 dB worst (sample 10; distortion_hd3, -60 at most, met), HD2
--62.7 to -42.3 dB (distortion_hd2, out of reach and pending: -45.4 dB at ss before, on other
-draws, since the netlist's new devices move the kit's draws). tt and ff were not run.
+10 -j 2`, extracted, on 6464000: HD3 -75.3 dB worst (sample 10; distortion_hd3, -60 at most,
+met), HD2 -62.7 to -42.3 dB (distortion_hd2, out of reach and pending: -45.4 dB at ss before,
+on other draws, since the netlist's new devices move the kit's draws). tt and ff were not run.
+
+The drawn cell, `signoff run signoff/z_mirror.toml` (make layout): DRC zero (Magic; KLayout on one
+thread), LVS matched (58 devices, 14 ports), copy_err 0.056 % worst (ss), 4,305 um2 (109.8 x
+39.2 um), 794 fF of wiring. On 6464000: 50 devices, 3,884 um2, 727 fF; GXP carried 29 fF of the
+cell's wiring, G2P 24 fF.
