@@ -2,7 +2,7 @@
 
 Design notes: doc/design-notes.md, "z_mirror: the x20 copy under the shared cascode", "z_mirror:
 the x20 copy's switch at ss cold and at ff hot", "z_mirror: GX's load in x20", "z_mirror: Z's
-common mode in x20" and "z_mirror: the redraw for x20".
+common mode in x20" and "z_mirror: the Z cascode figure on the extracted cell".
 
 Runs are `signoff sim signoff/shoal-trim.toml BENCH --corner C --samples 0 --schematic -j 2`
 (no mismatch) unless a line says otherwise. A "scratch" run is a copy of one of that command's
