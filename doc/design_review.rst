@@ -119,9 +119,9 @@ an own row or budget does.
      - handled: Miller capacitors 12x12 um; 4.57 MHz worst on the extracted core (make test of 09fe8cc, 14 % margin; Magic's extraction of every finger, each finger set merged with its fingers' junction areas summed; 4.36 MHz before the areas were summed finger by finger)
    * - F8 X stage and its Z copy in different leaves
      - medium
-     - X stages in z_mirror, drawn as cross-quads
+     - X stages in z_mirror, drawn as cross-quads; since the x20 copies, each X stage and both its copies in one common-centroid row
      - z_mirror layout; signoff/z_mirror.toml
-     - handled: DRC zero, LVS matched, copy error of the cell alone 0.05 % worst on its extracted netlist
+     - handled: DRC zero, LVS matched, copy error of the cell alone 0.05 % worst on its extracted netlist (0.056 % with the x20 row, ``signoff run signoff/z_mirror.toml`` on zm-x20)
    * - F9 review table states for R10 and R11
      - medium
      - their own runs' results
@@ -156,7 +156,7 @@ an own row or budget does.
      - medium
      - GX's load cut or its drive raised; the CMFB's range covering x20
      - bandwidth_x20, gain_x20, cmfb_zcm_x20 (and cmfb_dc_gain_x20, cmfb_pm_x20) and power_x20
-     - handled: the X stages and copies at W 34 L 0.9 (from W 40 L 1), the second copy and the second remover share each under a cascode of its own, the remover share sized to the X branch's common-mode current (see Review of the z_mirror change for x20). FIGM6
+     - handled: X stages and copies at W 34 L 0.9 (from W 40 L 1), the second copy and the second remover share each under a cascode of its own, an lvt/std TG to the second copy's gate, the x20 remover share as the x10 one with its own control sink at VCTL (see Review of the z_mirror change for x20; design notes, "z_mirror: GX's load in x20" and the notes beside it). FIGM6
    * - Loop probe inside shoal_analog
      - medium
      - no source inside the IP: a 0 V source between the cmfb_amp's VCTL and the core's VCTLZ stood inside shoal_analog for the cmfb_loop bench
