@@ -51,6 +51,14 @@ common mode and 79.9 deg or more differentially. These figures are from `signoff
 signoff/shoal-trim.toml gain --corner C --samples 0` and the same for follower_loop, C = tt, ss
 and ff, on commit 078a27b with the core extracted and no mismatch.
 
+GAIN selects x10 (0) or x20 (1) with the same Rx and Rz: z_mirror switches in a second copy of
+each X branch, under a cascode of its own, and a second common-mode remover share with its own
+control sink. GAIN may change at any time: DONE falls within a gate delay of the edge, even with
+CLK stopped, and the IP recalibrates in the new setting (DONE again on the 21st clock edge). In
+x20 the linear input range halves to +-15 mV. SAT is high after a calibration that found the
+offset beyond the trim range (the clamp test, architecture, Calibration sequence): TRIM then
+sits at 000000 or 111111 and the residual is not bounded. FIGREADME
+
 shoal_analog (spice/shoal_analog.spice), on which the DC, AC and noise benches run, has the same
 analog ports (VDD, VSS, INP, INN, XP, XN, XSP, XSN, ZP, ZN, IBIAS, EN), the logic's signals CAL,
 G20 (the x20 copies on), HALFP (the clamp test's half-step cell at XP), D5 to D0, LCLK and COMP as
@@ -140,7 +148,7 @@ and sense lines, and an application note on the trim range and step over the res
 `make test` (build/signoff/shoal-trim/spec; `SPEC=` names another run's spec folder) with
 scripts/datasheet_table.tcl. `make plots` redraws doc/*.png: the drawn cells through KLayout's
 Python module (`PYTHON_EXE`), and the curves through scripts/plot_curves.py: gain against
-frequency from bench bandwidth at tt, ss and ff, the calibration transient of `make cal SEED=7`,
+frequency in each setting (x10, x20) from bench bandwidth at tt, ss and ff, the calibration transient of `make cal SEED=7`,
 and the offsets of `make cal-stats` beside the transistors' of that run. The project imports
 matplotlib for these curves, and `make plots` installs it from PyPI into a venv under build/venv
 on first use.

@@ -101,6 +101,11 @@ common mode 0.8 and 1.0 V, code 100000, 2 pF on each Z, core extracted. `signoff
 signoff/shoal-trim.toml bandwidth --corner C --samples 0` for C = tt, ss, ff (no mismatch), the
 AC magnitude that bench/bandwidth.sp writes; the picture's footer names the commit and date.*
 
+![Gain against frequency, x20](gain_x20.png)
+
+*The same in the x20 setting (GAIN = 1, the runs of the rows at g20 = 1 in the same bandwidth
+runs).*
+
 ## What is not met
 
 These rows of the same run are missed or have no figure. A stretch row gates nothing.
