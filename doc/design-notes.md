@@ -646,6 +646,25 @@ SAT (rows model_sat_inside and model_sat_beyond).
 - The cmfb_loop bench printed no figure when the loop gain never crossed 0 dB: it now prints the
   loop gain and Z common mode first, and says why there is no margin.
 
+### fdccii_follower: CMRR over new mismatch draws
+
+- Seen: `bash .ci/run` on a clean clone of 61f2b05 (make test, 2026-12-25): cmrr 55.80 dB at ss
+  sample 7 and 58.18 dB at sample 2 (limit 60; 64.5 dB or more on every other sample and corner),
+  and cmrr_x20 55.79 dB on the same sample. Issue 11's run had 67.5 dB worst.
+- Read on that run's deck (ss sample 7, code 000000, input CM 0.8 and 0.9 V, operating points):
+  X's common mode sits 100 mV below Y's (XP 0.726 and 0.810 V, against 0.810 and 0.912 without
+  mismatch), a follower tail node falls to 0.156 V at CM 0.8 V (0.222 V without mismatch), and
+  X's differential voltage moves 0.15 mV from CM 0.8 to 0.9 V and 0.04 mV from 0.9 to 1.0 V:
+  the conversion is the follower's, at the low end of the input range.
+- Not the x20 change: the same deck with issue 11's extracted z_mirror (W 40 L 1, no second copy;
+  G20 and G20B left open) put in place of the new one gives 55.96 dB. The follower's and the
+  bias's draws come before z_mirror's in the netlist and are the same in both, while the new
+  z_mirror's extra devices shift the draws of every block after it, so make test now meets other
+  samples than before.
+- Open: which follower mismatch moves X's common mode by 100 mV (the CMFF pairs' degeneration
+  leaves the common-mode loop little gain); pending as shoal-trim:spec:cmrr and cmrr_x20, not
+  yet attempted.
+
 ### Benches: the clamp test's current
 
 - Seen: bench sat with the whole of its current into pin XP (`signoff sim signoff/shoal-trim.toml
