@@ -57,7 +57,7 @@ control sink. GAIN may change at any time: DONE falls within a gate delay of the
 CLK stopped, and the IP recalibrates in the new setting (DONE again on the 21st clock edge). In
 x20 the linear input range halves to +-15 mV. SAT is high after a calibration that found the
 offset beyond the trim range (the clamp test, architecture, Calibration sequence): TRIM then
-sits at 000000 or 111111 and the residual is not bounded. FIGREADME
+sits at 000000 or 111111 and the residual is not bounded. In x20 the gain is 25.90 to 25.95 dB, the bandwidth at least 4.126 MHz, the offset after calibration within +-0.27 mV and the power 0.696 mW at tt (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted); the Results below).
 
 shoal_analog (spice/shoal_analog.spice), on which the DC, AC and noise benches run, has the same
 analog ports (VDD, VSS, INP, INN, XP, XN, XSP, XSN, ZP, ZN, IBIAS, EN), the logic's signals CAL,

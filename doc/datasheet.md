@@ -220,11 +220,11 @@ stopped, and the IP recalibrates in the new setting when the clock runs: DONE is
 21st rising edge of CLK after the edge. Read the output only while DONE is high. In the x20
 setting the linear input range halves to +-15 mV; the trim range and step referred to the input
 do not change, since the DAC acts at X. The x20 setting draws more current (the second copies and
-their remover shares): FIGPOWER. FIGX20
+their remover shares): 0.696 mW against 0.518 mW at x10, at tt, 1.8 V, 27 C (rows power_x20 and power). In x20 the gain is 25.90 to 25.95 dB over the corners, -40 to 85 C and CM 0.8 to 1.0 V, the bandwidth at least 4.126 MHz (ff, 85 C, CM 0.8 V), the offset after calibration within -0.26 to +0.27 mV over 10 samples a corner, and a change of GAIN while DONE is high is followed by DONE 20.3 clock periods later with the offset within 0.30 mV (gain_switch, every corner); make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted).
 
 SAT is high after a calibration whose offset lay beyond the trim range (+-15 mV at the input);
 TRIM then sits at 000000 or 111111 and the output keeps an offset larger than the +-1.5 mV
-characterised. SAT = 0 with TRIM at an end means the trim is good. FIGSAT
+characterised. SAT = 0 with TRIM at an end means the trim is good. With a bench current at XP and XN that puts the null half a step inside either end of the range SAT stays 0, and half a step beyond it SAT is 1, at tt (bench sat, make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted)).
 
 Linearity is not yet what the architecture asks for. The second harmonic at 20 mV peak
 differential reaches -45 dB (ss) on some of 10 mismatch samples, against a designed -60 dB, and is
