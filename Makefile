@@ -56,7 +56,7 @@ sim: check-corner netlist logic extract
 
 cal: check-seed netlist logic extract
 # signoff sim draws at least two mismatch samples: this takes draw SEED and reports its first.
-	@echo "make cal: calibration at tt, mismatch draw $(SEED) (its first sample), the drawn cells extracted"
+	@echo "make cal: calibration at tt, x10 and x20, mismatch draw $(SEED) (its first sample), the drawn cells extracted"
 	@signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed $(SEED) -j 2 --out build/signoff/cal-$(SEED) \
 	  > build/cal-$(SEED).log || { cat build/cal-$(SEED).log; exit 1; }
 	@tclsh scripts/cal_summary.tcl build/signoff/cal-$(SEED)

@@ -99,7 +99,8 @@ def gain(mode, rundirs, png):
 
 def calibration(rundir, png):
     """the calibration transient of one make cal run (its first sample)"""
-    files = glob.glob(os.path.join(rundir, "spec", "calibration", "*_sample_*", "calibration_tran.txt"))
+    files = [p for p in glob.glob(os.path.join(rundir, "spec", "calibration", "*_sample_*", "calibration_tran.txt"))
+             if "_g20_1_" not in p]  # the x10 setting's runs, not those of the x20 rows
     if not files:
         fail(f"no calibration_tran.txt under {rundir}")
     path = min(files, key=lambda p: int(re.search(r"_sample_(\d+)/", p).group(1)))
@@ -162,6 +163,8 @@ def offsets(model_out, specdir, png):
                 tr_after[m.group(1)].append(float(m.group(2)))
     tr_before = {c: [] for c in CORNERS}
     for log in glob.glob(os.path.join(specdir, "calibration", "*_sample_*", "run.log")):
+        if "_g20_1_" in log:
+            continue  # x10 only, as offset_after_cal
         c = os.path.basename(os.path.dirname(log)).split("_")[0]
         m = re.search(r"^offset_before_mv\s*=\s*([-+0-9.eE]+)", open(log).read(), re.M)
         if c in tr_before and m:

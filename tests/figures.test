@@ -58,18 +58,33 @@ test cal_summary-1 {a run folder with no log: non-zero exit and a clear word} -b
     list $rc [string match "*found no calibration run.log*" $out]
 } -cleanup { removeDirectory emptyrun } -result {1 1}
 
-test cal_summary-2 {reads the first sample's figures} -setup {
+test cal_summary-2 {reads the first sample's figures of each setting} -setup {
     set d [makeDirectory run2]
-    file mkdir $d/spec/calibration/tt_sample_70002 $d/spec/calibration/tt_sample_70001
+    foreach s {tt_sample_70002 tt_sample_70001 tt_g20_1_sample_70001} { file mkdir $d/spec/calibration/$s }
     set f [open $d/spec/calibration/tt_sample_70001/run.log w]
-    puts $f "offset_before_mv = 3.5\noffset_after_mv = 0.1\ntrim_code = 38\ncal_cycles = 17.3\ngain_run = 9.9"
+    puts $f "offset_before_mv = 3.5\noffset_after_mv = 0.1\ntrim_code = 38\ncal_cycles = 18.3\ngain_run = 9.9"
     close $f
     set f [open $d/spec/calibration/tt_sample_70002/run.log w]
     puts $f "offset_before_mv = 9\n"
     close $f
+    set f [open $d/spec/calibration/tt_g20_1_sample_70001/run.log w]
+    puts $f "offset_before_mv = 3.4\noffset_after_mv = 0.2\ntrim_code = 37\ncal_cycles = 18.3\ngain_run = 19.8"
+    close $f
 } -body {
     set out [exec tclsh [file join $root scripts cal_summary.tcl] $d]
-    list [regexp {before calibration[^\n]*3.5} $out] [regexp {trim code +38} $out]
-} -cleanup { removeDirectory run2 } -result {1 1}
+    list [regexp {x10[^\n]*\n[^\n]*before calibration[^\n]*3.5} $out] [regexp {trim code +38} $out] \
+        [regexp {x20[^\n]*\n[^\n]*before calibration[^\n]*3.4} $out] [regexp {gain measured in the run +19.8} $out]
+} -cleanup { removeDirectory run2 } -result {1 1 1 1}
+
+test cal_summary-3 {an x10 run without the x20 one: non-zero exit, the setting named} -setup {
+    set d [makeDirectory run3]
+    file mkdir $d/spec/calibration/tt_sample_70001
+    set f [open $d/spec/calibration/tt_sample_70001/run.log w]
+    puts $f "offset_before_mv = 3.5\noffset_after_mv = 0.1\ntrim_code = 38\ncal_cycles = 18.3\ngain_run = 9.9"
+    close $f
+} -body {
+    set rc [catch {exec tclsh [file join $root scripts cal_summary.tcl] $d} out]
+    list $rc [string match "*found no calibration run.log of a mismatch sample at x20*" $out]
+} -cleanup { removeDirectory run3 } -result {1 1}
 
 cleanupTests

@@ -167,7 +167,7 @@ cells as schematics, and says so. Other targets, each saying where its figures c
 
 - `make layout`: the drawn core (GDS from layout/*.tcl), each cell's DRC, LVS, area, wiring
   capacitance and own row on the extracted layout.
-- `make cal SEED=7`: the calibration at tt on mismatch draw 7 (offset before and after, code,
+- `make cal SEED=7`: the calibration at tt on mismatch draw 7, at x10 and at x20 (offset before and after, code,
   cycles), on transistors.
 - `make model-check CORNER=ss`: the real-number model (model/shoal_trim_model.sv) with its
   parameters measured on the blocks at the corner, against the transistors' gain, with the
