@@ -8,7 +8,8 @@ T {bias_gen: mirrors the bench IBIAS (10 uA) into VBN, VBNC, VBPC and IREFD as t
 EN low shunts IBIAS to VSS, clamps VBN and VBNC to VSS and VBPC to VDD, and stops IREFD: no DC path from VDD.
 Supply budget 20 uA with IBIAS: the VBNC and VBPC diodes run at 2.5 and 1.25 uA in longer devices of the same W,
 lengths set by simulation to the gate voltage of W=1 L=2 and W=2 L=2 at 10 uA; IREFD and the VBNC feed
-come from a separate low-overdrive PMOS diode, since the VBPC diode needs 1.6 V of 1.62 V at ss. 18.75 uA in all.} -600 -700 0 0 0.3 0.3 {}
+come from a separate low-overdrive PMOS diode, since the VBPC diode needs 1.6 V of 1.62 V at ss. 18.75 uA in all.
+x20 (z_mirror's second cascodes): VBNC runs at 5 uA (MPC2, MND2) and VBPC at 7.5 uA (MNP5,6, MPD5,6) to settle within 2 us, +5 uA at tt.} -600 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -470 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -560 -440 0 0 {name=p3 lab=IBIAS}
@@ -189,3 +190,38 @@ C {capa.sym} 1300 740 0 0 {name=CW6 m=1 value=20f}
 C {lab_pin.sym} 1300 710 0 0 {name=l79 lab=ENB}
 C {lab_pin.sym} 1300 770 0 0 {name=l80 lab=VSS}
 T {wire load on ENB} 1240 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -540 0 0 {name=MPC2 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 -510 0 0 {name=l_pc2a lab=VBNC}
+C {lab_pin.sym} 380 -540 0 0 {name=l_pc2b lab=PM}
+C {lab_pin.sym} 420 -570 0 0 {name=l_pc2c lab=VDD}
+C {lab_pin.sym} 420 -540 0 0 {name=l_pc2d lab=VDD}
+T {MPC2: second 2.5 uA copy of MPM into VBNC (5 uA in all), for the x20 load; see MND2} 340 -495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -240 0 0 {name=MND2 L=8.3 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 -270 0 0 {name=l_nd2a lab=VBNC}
+C {lab_pin.sym} 680 -240 0 0 {name=l_nd2b lab=VBNC}
+C {lab_pin.sym} 720 -210 0 0 {name=l_nd2c lab=VSS}
+C {lab_pin.sym} 720 -240 0 0 {name=l_nd2d lab=VSS}
+T {MND2: second VBNC diode unit, same W=1 L=8.3, so 5 uA in two units keeps VBNC where it was and doubles its gm:
+the x20 z_mirror's four W=40 L=1 remover cascodes kick VBNC as Z starts up; at 2.5 uA it settled in 2.05 us (ss, 85 C)} 640 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -840 0 0 {name=MNP5 L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -870 0 0 {name=l_np5a lab=VBPC}
+C {lab_pin.sym} 1280 -840 0 0 {name=l_np5b lab=VBN}
+C {lab_pin.sym} 1320 -810 0 0 {name=l_np5c lab=VSS}
+C {lab_pin.sym} 1320 -840 0 0 {name=l_np5d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -840 0 0 {name=MPD5 L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -810 0 0 {name=l_pd5a lab=VBPC}
+C {lab_pin.sym} 1580 -840 0 0 {name=l_pd5b lab=VBPC}
+C {lab_pin.sym} 1620 -870 0 0 {name=l_pd5c lab=VDD}
+C {lab_pin.sym} 1620 -840 0 0 {name=l_pd5d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -1040 0 0 {name=MNP6 L=8.9 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 -1070 0 0 {name=l_np6a lab=VBPC}
+C {lab_pin.sym} 1280 -1040 0 0 {name=l_np6b lab=VBN}
+C {lab_pin.sym} 1320 -1010 0 0 {name=l_np6c lab=VSS}
+C {lab_pin.sym} 1320 -1040 0 0 {name=l_np6d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -1040 0 0 {name=MPD6 L=15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -1010 0 0 {name=l_pd6a lab=VBPC}
+C {lab_pin.sym} 1580 -1040 0 0 {name=l_pd6b lab=VBPC}
+C {lab_pin.sym} 1620 -1070 0 0 {name=l_pd6c lab=VDD}
+C {lab_pin.sym} 1620 -1040 0 0 {name=l_pd6d lab=VDD}
+T {MNP5,6 and MPD5,6: two more units of the VBPC sink and diode (six of each, 7.5 uA), so VBPC keeps its value and
+its gm grows by 1.5: the x20 Z cascodes (MZPC2, MZNC2) kick VBPC when the CMFB pulls Z back at start-up (tt, ff)} 1240 -1195 0 0 0.2 0.2 {}
