@@ -97,8 +97,8 @@ input pair would exceed the 0.15 pF that the latch may put on Z.
 ### bias_gen
 
 IBIAS flows into a W=4 L=2 NMOS diode, VBN. IREFD, 10 uA, is four copies of a W 4 L 4 PMOS
-mirror. VBNC comes from a W 1 L 8.3 diode at 2.5 uA, and VBPC from four W 2 L 15 diodes fed with
-5 uA, so that VBPC drives 160 um of cascode gates and settles within 2 us. The 2.5 uA sink is
+mirror. VBNC comes from two W 1 L 8.3 diodes at 2.5 uA each, and VBPC from six W 2 L 15 diodes fed
+with 7.5 uA, so that both hold within 1 % while the x20 z_mirror's cascodes kick them at start-up. The 2.5 uA sink is
 W=2 L=4.15 because that size gives 2.51 uA at every corner. With EN low a switch shunts the
 forced IBIAS to VSS and every bias gate is clamped to its off rail.
 
@@ -464,6 +464,32 @@ SAT (rows model_sat_inside and model_sat_beyond).
   2.0007 us (row bias_settle, limit 2 us); VBPC was the last.
 - Cause: VBPC drives 160 um of cascode gates from 1.25 uA.
 - Fix: MNP and MPD as four devices each, 5 uA: 1.27 us at ss, 85 C.
+
+### bias_gen: VBNC and VBPC kicked past 2 us by the x20 cascodes
+
+- Seen: row bias_settle on 61f2b05 (CI, the core extracted): 2.047 us at ss, 85 C, 2.042 at
+  ss, 27 C, 2.013 at tt, 85 C (limit 2; 1.88 before x20). Split by bias in a scratch copy of the
+  run folder (`signoff sim signoff/shoal-trim.toml bias_gen --corner ss`, 85 C, with the
+  bench's tsn, tsc and tsp printed): VBN 0.62 us, VBNC 2.05 us, VBPC 2.01 us.
+- Cause: not the slew of the bias nodes (VBNC is within 2 % of its value 0.9 us after EN) but the core's
+  start-up. ZP and ZN ride up to 1.3 V before the cmfb_amp's VCTL wakes (1.7 us after EN at ss,
+  85 C), then fall back to 0.82 V. Z couples into VBNC through the four W 40 L 1 remover
+  cascodes, in triode while Z is low (VBNC 90 mV high 1.2 us after EN, nine times its 1 %
+  band), and into VBPC through the four W 40 L 0.5 Z cascodes as Z falls (21 mV low 1.9 us
+  after EN, 1.45 bands). The x20 copies doubled that coupling. The kick is slow against the
+  node's time constant, so its size is the diode's 1/gm times the coupled current.
+- Fix: twice the VBNC current (MPC2, MND2: 5 uA in two units of the old size, so VBNC keeps its
+  value) and 1.5 times the VBPC current (MNP5, MNP6, MPD5, MPD6: six units, 7.5 uA).
+  `signoff sim signoff/shoal-trim.toml bias_gen --corner C --samples 0 -j 2` (core extracted,
+  no mismatch), worst of -40, 27 and 85 C: 1.955 us at tt (85 C; 1.952 at 27 C), 1.421 at ss
+  (85 C), 1.853 at ff (27 C). vbn_v, vbnc_v, vbpc_v and irefd_ua are unchanged to the fourth
+  digit. Supply of the block with IBIAS (itot_ua) at tt, 27 C: 34.69 uA, up from 29.76.
+- Left: the margin at tt and ff is thin (45 ns). The VBPC kick scales as one over its current
+  (ss, 85 C: 1.45 bands at four units, 0.97 at six, 0.74 at eight), and eight units (+7.5 uA
+  in all) still gave 1.93 us at tt, 27 C: current buys little, since the kick lands 1.7 to
+  1.9 us after EN, when the core's CMFB loop first pulls Z back. A faster CMFB start-up in
+  the core, outside bias_gen, would move it. The +4.9 uA at tt takes bias_gen over its 20 uA
+  line in the architecture's budget table (about 25 uA with IBIAS, IREFD apart).
 
 ### cmfb_amp: inputs in triode and a skewed VCTL current
 
