@@ -687,9 +687,20 @@ SAT (rows model_sat_inside and model_sat_beyond).
   bias's draws come before z_mirror's in the netlist and are the same in both, while the new
   z_mirror's extra devices shift the draws of every block after it, so make test now meets other
   samples than before.
-- Open: which follower mismatch moves X's common mode by 100 mV (the CMFF pairs' degeneration
-  leaves the common-mode loop little gain); pending as shoal-trim:spec:cmrr and cmrr_x20, not
-  yet attempted.
+- Cause (attempt 1, doc/records/cmrr-1.md: each group's mismatch switched off in turn on copies
+  of the failing decks): the PMOS load mirror MD1/ML1/ML2 at PL. Its loads carry 5 to 9 % more
+  than their ratio in sample 7 (ML1 +5.36 mV, 2.95 sigma); the common-mode loop can only take
+  that current out of PL, after the CMFF pairs, so it is divided by their degenerated
+  transconductance (about 12 uA/V with RDA's 170 kOhm) and puts X's common mode 79 mV low. The X
+  tail then sits at its vdsat at CM 0.8 V, its current moves 5 % from CM 0.8 to 0.9 V, and the
+  ML1-ML2 difference (2.8 mV of X offset through the X pair's gm) converts that into 0.15 mV of
+  X difference: 55.8 dB. Without the mirror's mismatch the sample gives 84.3 dB (sample 2: 80.2).
+- Trials on the extracted decks, none kept: the mirror at L 2 gives 65.3/65.5 dB but takes the
+  follower's common-mode margin at ff, 85 C to 46/42 deg; with Miller capacitors of 15 x 15 um to
+  restore it, bandwidth_x20 falls to 3.76 MHz; RDA at 0.7 of its length gives 58.3 dB; source
+  degeneration of the mirror with PC lowered gives 65.9 dB and 48 deg. A fix must cut the
+  mirror's current error without adding capacitance at PL, or give the X tail room at CM 0.8 V,
+  ss, -40 C. Pending as shoal-trim:spec:cmrr and cmrr_x20 with this first record.
 
 ### Benches: the clamp test's current
 
@@ -760,3 +771,4 @@ SAT (rows model_sat_inside and model_sat_beyond).
 | doc/records/force50.md | X sense: the gain and the follower's margins with 50 Ohm in each force line |
 | doc/records/logic_x20.md | the logic for x20 and SAT: logic bench and its planted changes, logic_tran at three corners, the model's x20 gain and clamp test, the flow |
 | doc/records/z_mirror_x20.md | z_mirror for x20: the plain parts, the second copy's cascode and TG, the X and Z sizes, the remover share, the schematic and the extracted core |
+| doc/records/cmrr-1.md | CMRR over new mismatch draws at ss: the load mirror at PL found by switching each group's mismatch off, and the trials of attempt 1 |
