@@ -141,12 +141,12 @@ an own row or budget does.
      - medium
      - a clamp test in one more cycle (19 cycles): at 000000 strobe again, at 111111 steer the half-step cell to XP (HALFP)
      - the logic bench (tests/cases/logic_sat.txt: 3 uV inside and beyond either end, x10 and x20; SAT 0 at interior codes); bench trim_dac (dac_halfp, dac_halfp_off); the model (model_sat_inside, model_sat_beyond); bench sat, the whole IP at tt with a differential current half a step inside and beyond either end (sat_inside, sat_beyond)
-     - handled: sar_trim's cycle 17 is the clamp test and cycle 18 sets SAT (7e1a92e); trim_dac's HALFP steers the half-step cell to XP (e8a10ad); SAT is a pin of shoal_trim. sat_inside 0 and sat_beyond 1 at tt for both signs, dac_halfp 1.002 to 1.003 steps, model_sat_inside and model_sat_beyond 2 of 2, logic bench 0 failures (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+     - handled: sar_trim's cycle 17 is the clamp test and cycle 18 sets SAT (7e1a92e); trim_dac's HALFP steers the half-step cell to XP (e8a10ad); SAT is a pin of shoal_trim. sat_inside 0 and sat_beyond 1 at tt for both signs, dac_halfp 1.002 to 1.003 steps, model_sat_inside and model_sat_beyond 2 of 2, logic bench 0 failures (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
    * - M4 a GAIN change with the clock stopped left DONE high
      - medium
      - the DONE pin as the DONE register gated by GAIN = G20, with no high pulse at the restart; the path declared unclocked
      - GAIN toggled with CLK stopped in the logic bench (tests/cases/logic_gain.txt, logic_gain_pulses.txt) and on transistors (logic_tran: logic_gain_stopped); bench gain_switch (gain_switch_done_low)
-     - handled: G20 takes the synchronised GAIN only on an edge that finds the DONE register low, and the DONE pin is done_q AND NOT (GAIN XOR G20); flow/sar_trim.sdc has set_false_path -from gain -to done. DONE 1.4 to 1.8 uV 50 ns after GAIN rises with the clock stopped (logic_tran, tt, ss, ff), DONE at most 0.1 uV from 20 ns after each GAIN edge to its return (gain_switch), logic bench 0 failures (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+     - handled: G20 takes the synchronised GAIN only on an edge that finds the DONE register low, and the DONE pin is done_q AND NOT (GAIN XOR G20); flow/sar_trim.sdc has set_false_path -from gain -to done. DONE 1.4 to 1.8 uV 50 ns after GAIN rises with the clock stopped (logic_tran, tt, ss, ff), DONE at most 0.1 uV from 20 ns after each GAIN edge to its return (gain_switch), logic bench 0 failures (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
    * - M5 the new whole-IP runs overran CI
      - medium
      - tracking for 2N + 1 slots only; no-step and drift records on the model; distortion on shoal_analog at a code found in the same deck; whole-IP distortion a make target; CI within 30 minutes and 180 CPU-minutes
@@ -156,7 +156,7 @@ an own row or budget does.
      - medium
      - GX's load cut or its drive raised; the CMFB's range covering x20
      - bandwidth_x20, gain_x20, cmfb_zcm_x20 (and cmfb_dc_gain_x20, cmfb_pm_x20) and power_x20
-     - handled: X stages and copies at W 34 L 0.9 (from W 40 L 1), the second copy and the second remover share each under a cascode of its own, an lvt/std TG to the second copy's gate, the x20 remover share as the x10 one with its own control sink at VCTL (see Review of the z_mirror change for x20; design notes, "z_mirror: GX's load in x20" and the notes beside it). bandwidth_x20 4.126 MHz worst (ff, 85 C, CM 0.8 V), gain_x20 25.90 to 25.95 dB, cmfb_zcm_x20 8.2 mV worst, cmfb_dc_gain_x20 41.1 dB worst, power_x20 0.696 mW at tt (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted)); x10's bandwidth 4.566 MHz worst
+     - handled: X stages and copies at W 34 L 0.9 (from W 40 L 1), the second copy and the second remover share each under a cascode of its own, an lvt/std TG to the second copy's gate, the x20 remover share as the x10 one with its own control sink at VCTL (see Review of the z_mirror change for x20; design notes, "z_mirror: GX's load in x20" and the notes beside it). bandwidth_x20 4.126 MHz worst (ff, 85 C, CM 0.8 V), gain_x20 25.90 to 25.95 dB, cmfb_zcm_x20 8.2 mV worst, cmfb_dc_gain_x20 41.1 dB worst, power_x20 0.705 mW at tt (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted)); x10's bandwidth 4.566 MHz worst
    * - Loop probe inside shoal_analog
      - medium
      - no source inside the IP: a 0 V source between the cmfb_amp's VCTL and the core's VCTLZ stood inside shoal_analog for the cmfb_loop bench
@@ -213,27 +213,27 @@ findings and their tests:
      - medium
      - a switch with a few kOhm at GX's level at every corner
      - bandwidth_x20 at every corner, -40, 27 and 85 C, CM 0.8 and 1.0 V, core extracted
-     - met: bandwidth_x20 4.126 MHz worst (ff, 85 C, CM 0.8 V) with the lvt NMOS W 4 and std PMOS W 4 L 0.25 switch; an lvt PMOS, as the reader proposed, leaked into GX in x10 (follower_rx 31 Ohm at ff, 85 C) and a std pair gave 4.18 MHz at ss, -40 C on the schematic (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted); design notes, z_mirror: the x20 copy's switch at ss cold and at ff hot)
+     - met: bandwidth_x20 4.126 MHz worst (ff, 85 C, CM 0.8 V) with the lvt NMOS W 4 and std PMOS W 4 L 0.25 switch; an lvt PMOS, as the reader proposed, leaked into GX in x10 (follower_rx 31 Ohm at ff, 85 C) and a std pair gave 4.18 MHz at ss, -40 C on the schematic (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted); design notes, z_mirror: the x20 copy's switch at ss cold and at ff hot)
    * - Z2 two more drains on each Z output in both settings (the second cascodes)
      - medium
      - the least cascode width that headroom allows; Cz re-budgeted
      - bandwidth and bandwidth_x20 on the extracted core
-     - met: bandwidth 4.566 MHz and bandwidth_x20 4.126 MHz worst on the extracted core (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted)); the x20 margin is 3 %
+     - met: bandwidth 4.566 MHz and bandwidth_x20 4.126 MHz worst on the extracted core (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted)); the x20 margin is 3 %
    * - Z3 the idle cascodes' sources must float in x10; a pull-up or pull-down would drive tens of uA into Z
      - high if built so
      - leave SZP2/NZP2 floating (or switch the cascode gates)
      - cmfb_zcm, gain and z_copy at x10, every corner
-     - handled by the design: SZP2 and NZP2 carry only the idle copy's drain and the idle remover shares' drains, with no pull device. cmfb_zcm 8.2 mV worst, gain 19.91 dB least, z_copy -0.18 % worst at x10 (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+     - handled by the design: SZP2 and NZP2 carry only the idle copy's drain and the idle remover shares' drains, with no pull device. cmfb_zcm 8.2 mV worst, gain 19.91 dB least, z_copy -0.18 % worst at x10 (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
    * - Z4 the CMFB's loop gain falls 6 dB in x20 (Z's common-mode resistance halves)
      - low
      - the loop gain and Z's common mode shown in x20
      - cmfb_dc_gain_x20 (new, at least 40 dB), cmfb_zcm_x20, cmfb_pm_x20
-     - met: cmfb_dc_gain_x20 41.1 dB worst (ss, -40 C) with a second control sink at VCTL switched in with G20; cmfb_pm_x20 74.6 deg, cmfb_zcm_x20 8.2 mV (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+     - met: cmfb_dc_gain_x20 41.1 dB worst (ss, -40 C) with a second control sink at VCTL switched in with G20; cmfb_pm_x20 75.0 deg, cmfb_zcm_x20 8.2 mV (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
    * - Z5 with GAIN high and EN low, the hold device is off unless EN resets G20
      - low
      - G20 reset by EN; the powerdown current with GAIN high
      - the logic bench's reset case (every flip-flop, G20 included, resets to 0 with EN low); powerdown_idd_x20 (new)
-     - met: powerdown_idd_x20 0.992 uA at ff against 1 uA, a thin margin (0.969 uA at x10), from the x20 switches' leakage at 85 C (make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+     - met: powerdown_idd_x20 0.992 uA at ff against 1 uA, a thin margin (0.969 uA at x10), from the x20 switches' leakage at 85 C (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
    * - Z6 the plan's text no longer matches the design (same cascode, W 40 L 1, 0.4 pF, the remover share's size)
      - low
      - the design's documents say what is built

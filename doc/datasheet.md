@@ -66,31 +66,42 @@ layouts. signoff's Status says "on the schematic" whenever any cell of a bench i
 `make datasheet` writes this table from the last `make test`.
 
 <!-- characteristics:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 09fe8cc, corners tt, ss and ff on signoff's fixed seeds.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 94ecff7, corners tt, ss and ff on signoff's fixed seeds.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Differential gain (Rz/Rx = 10), 100 Hz to 100 kHz, 20 mV peak | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 19.92 | 19.94 | 19.96 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
-| Differential gain over mismatch | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 19.84 | 19.92 | 20.06 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
-| Gain change with 50 Ohm in each force line, sense at Rx | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 0.0001174 | 0.0001318 | 0.0002705 | dB | at least -0.02, at most 0.02 | extracted core, other cells schematic | met on the schematic |
-| -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.568 | 5.3 | 6.299 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
-| DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 67.51 | 75.67 | 79.58 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
-| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -10.03 | 0.4639 | 8.575 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
-| Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.3846 | 0.01973 | 0.3173 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
-| EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 17.31 | 17.31 | 17.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
-| Supply power, calibrated, CLK running | tt | 0.5175 | 0.5175 | 0.5175 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
-| VDD current with EN low | tt, ss, ff | 0.4031 | 0.4868 | 0.8536 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
-| EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.291 | 2.539 | 2.829 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
-| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.1 | 83.58 | 86.07 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 64.33 | 75.16 | 82.97 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 81.65 | 85.55 | 87.44 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower common-mode loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 64.26 | 75.09 | 82.91 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
-| Follower differential loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 80.82 | 85.11 | 87.2 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Differential gain (Rz/Rx = 10), 100 Hz to 100 kHz, 20 mV peak | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 19.91 | 19.94 | 19.96 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
+| Differential gain over mismatch | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 19.83 | 19.94 | 20.11 | dB | at least 19.5, at most 20.5 | extracted core, other cells schematic | met on the schematic |
+| Gain change with 50 Ohm in each force line, sense at Rx | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 0.0001271 | 0.0001435 | 0.000302 | dB | at least -0.02, at most 0.02 | extracted core, other cells schematic | met on the schematic |
+| -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.566 | 5.359 | 6.41 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
+| DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 64.48 | 74.63 | 79.81 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
+| Input-referred offset before calibration (code 100000, at the first strobe) | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 10 | -4.977 | -0.301 | 7.646 | mV | none | extracted core, other cells schematic; logic as gate netlist under d_cosim | measured |
+| Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.1749 | 0.1051 | 0.3778 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 18.31 | 18.31 | 18.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| Supply power, calibrated, CLK running | tt | 0.5266 | 0.5266 | 0.5266 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
+| VDD current with EN low | tt, ss, ff | 0.4787 | 0.5835 | 0.9689 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
+| EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.306 | 2.551 | 2.849 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
+| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.39 | 83.86 | 86.32 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 65.23 | 75.8 | 83.2 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 81.91 | 85.57 | 87.42 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower common-mode loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 65.16 | 75.73 | 83.13 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| Follower differential loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 81.03 | 85.1 | 87.16 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Trim range, input-referred (+-) | tt, ss, ff; -40, 27, 85 C | 15.43 | 17.71 | 19.89 | mV | at least 15 | schematic | met on the schematic |
 | Trim step, input-referred | tt, ss, ff; -40, 27, 85 C | 0.4899 | 0.5622 | 0.6315 | mV | at most 0.66 | schematic | met on the schematic |
-| Input noise density at 10 kHz (.noise estimate) | tt, ss, ff | 65.81 | 67.35 | 71.7 | nV/rtHz | at most 40 | extracted core, other cells schematic | missed on the schematic (stretch) |
-| Second harmonic, 20 mV peak differential at 10 kHz, at the nulling code | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -85.98 | -57.45 | -45.41 | dB | at most -60 | extracted core, other cells schematic | missed on the schematic |
-| Third harmonic, 20 mV peak differential at 10 kHz, at the nulling code | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -92.61 | -83.94 | -75.72 | dB | at most -60 | extracted core, other cells schematic | met on the schematic |
+| Input noise density at 10 kHz (.noise estimate) | tt, ss, ff | 65.96 | 67.58 | 71.97 | nV/rtHz | at most 40 | extracted core, other cells schematic | missed on the schematic (stretch) |
+| Second harmonic, 20 mV peak differential at 10 kHz, at the nulling code | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -76.37 | -58.73 | -43.61 | dB | at most -60 | extracted core, other cells schematic | missed on the schematic |
+| Third harmonic, 20 mV peak differential at 10 kHz, at the nulling code | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -89.01 | -81.41 | -74.08 | dB | at most -60 | extracted core, other cells schematic | met on the schematic |
+| x20 (GAIN = 1): differential gain, 100 Hz to 100 kHz, 10 mV peak | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 25.9 | 25.94 | 25.95 | dB | at least 25.52, at most 26.52 | extracted core, other cells schematic | met on the schematic |
+| x20: -3 dB bandwidth, 2 pF on each Z | tt, ss, ff; -40, 27, 85 C; CM 0.8, 1.0 V | 4.126 | 4.84 | 5.751 | MHz | at least 4 | extracted core, other cells schematic | met on the schematic |
+| x20: DC CMRR, input common mode 0.8 to 1.0 V | tt, ss, ff; 20 mismatch samples a corner, seeds 1 to 20 | 64.51 | 74.65 | 80.1 | dB | at least 60 | extracted core, other cells schematic | met on the schematic |
+| x20: input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.2544 | 0.02251 | 0.2812 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| x20: EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 18.31 | 18.31 | 18.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| x20: supply power, calibrated, CLK running | tt | 0.7052 | 0.7052 | 0.7052 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
+| x20: CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 75.01 | 77.9 | 82.88 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| x20: follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 61.26 | 72.77 | 81.25 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| x20: follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 83.68 | 87.18 | 88.16 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| GAIN edge (x10 to x20 and back, DONE high) to DONE rising | tt, ss, ff | 20.31 | 20.31 | 20.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
+| Input-referred offset after a GAIN change's calibration | tt, ss, ff | -0.2742 | -0.2742 | 0.2943 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 
 <!-- characteristics:end -->
 
@@ -111,14 +122,14 @@ runs).*
 These rows of the same run are missed or have no figure. A stretch row gates nothing.
 
 <!-- unmet:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 09fe8cc.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 94ecff7.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.703 | nV/rtHz | ss | missed on the schematic (stretch) |
-| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 67.513 | dB | ss sample 5 | missed on the schematic (stretch) |
-| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.7052 | % | ss, 3sigma of 20 samples | missed on the schematic |
-| Second harmonic of ZP - ZN at 20 mV peak differential, 10 kHz, CAL = 0 at the nulling code, each of 10 samples (the architecture, Budgets, linear input range) | at most -60 | -45.406 | dB | ss sample 7 | missed on the schematic |
+| Input-referred noise density at 10 kHz, from .noise | at most 40 | 71.97 | nV/rtHz | ss | missed on the schematic (stretch) |
+| DC CMRR of 80 dB over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 80 | 64.478 | dB | ss sample 19 | missed on the schematic (stretch) |
+| X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.844 | % | tt, 3sigma of 20 samples | missed on the schematic |
+| Second harmonic of ZP - ZN at 20 mV peak differential, 10 kHz, CAL = 0 at the nulling code, each of 10 samples (the architecture, Budgets, linear input range) | at most -60 | -43.611 | dB | ss sample 1 | missed on the schematic |
 
 <!-- unmet:end -->
 
@@ -127,13 +138,14 @@ its reason, and also the cases run outside CI and the parts not built yet. It re
 
 | Pending key | What | Figure | Against | Reason |
 |---|---|---|---|---|
-| shoal-trim:spec:distortion_hd2 | Second harmonic at 20 mV peak differential, 10 kHz, over 10 samples (make test of 09fe8cc, core extracted) | -48.2 dB (tt), -45.4 dB (ss), -49.9 dB (ff) worst | -60 dB | A load current mismatch that the curved weak-inversion pairs cancel off their centre. Degenerated pairs fail follower_rx and the bandwidth, larger loads the common-mode margin and ff headroom, standard-threshold loads the CMFF headroom at ss; the best of the three attempts, -63.3 dB at ss on the schematic, had the bandwidth at 2.5 MHz. The row carries its three records (doc/records/distortion-1.md to -3.md); HD3 is met. |
-| shoal-trim:spec:z_copy_3sigma | X-to-Z copy error, 3 sigma over 20 samples (bench z_mirror on the IP's own blocks, make test of 09fe8cc) | 1.71 % worst (ss) | 1 % | The copy's area loads GX, and four times the area that would meet it takes the bandwidth to 2.83 MHz. The row carries its three records (doc/records/), and the gain over 20 samples (gain_mismatch) holds at every corner. |
+| shoal-trim:spec:distortion_hd2 | Second harmonic at 20 mV peak differential, 10 kHz, over 10 samples (make test of 94ecff7, core extracted) | -43.6 dB worst (ss, sample 1), 18 of 30 samples outside | -60 dB | A load current mismatch that the curved weak-inversion pairs cancel off their centre. Degenerated pairs fail follower_rx and the bandwidth, larger loads the common-mode margin and ff headroom, standard-threshold loads the CMFF headroom at ss; the best of the three attempts, -63.3 dB at ss on the schematic, had the bandwidth at 2.5 MHz. The row carries its three records (doc/records/distortion-1.md to -3.md); HD3 is met (-74.1 dB worst). |
+| shoal-trim:spec:z_copy_3sigma | X-to-Z copy error, 3 sigma over 20 samples (bench z_mirror on the IP's own blocks, make test of 94ecff7) | 1.84 % worst (tt) | 1 % | The copy's area loads GX, and four times the area that would meet it takes the bandwidth to 2.83 MHz; the X stages and copies are at W 34 L 0.9 for x20 (1.71 % at W 40 L 1). The row carries its three records (doc/records/), and the gain over 20 samples (gain_mismatch) holds at every corner. |
 | crossing-dac-range | Trim range at ss with the resistors low, 1.62 V, -40 C, outside the specification's corners | 14.25 mV (14.99 mV at ff, 1.62 V, 85 C, in its -40 C sweep) | 15 mV | The unit current is a copy of the fixed IBIAS while the step is that current times Rx, so the step spreads as the poly does (325 +-45 Ohm/sq, 1.32, times its temperature coefficient over -40 to 85 C, about 1.06), wider than the 1.39 that a 15 mV range and a 0.66 mV step allow together. Only a unit current of the IP's own that tracks the poly would close it, a reference block that the architecture does not have. Not attempted. |
 | crossing-dac-step | Trim step at ff with the resistors high, 1.98 V, 85 C | 0.674 mV | 0.66 mV | The same spread. |
-| stretch-noise | Input noise density at 10 kHz (stretch) | 65.8 to 71.7 nV/rtHz (worst ss) | 40 nV/rtHz | The follower pairs run 4.5 uA each in small devices, and the noise budget asks for large W*L pairs and more current. |
-| stretch-cmrr_80 | CMRR, worst of 20 samples (stretch) | 67.5 dB (ss, sample 5) | 80 dB | Each conversion path would need 5 uV. Not designed for yet. |
-| sat | The SAT pin | none | | sar_trim's internal sat drives nothing. It becomes the SAT pin together with the clamp test that makes it exact (the architecture, Calibration sequence). Not built yet. |
+| stretch-noise | Input noise density at 10 kHz (stretch) | 66.0 to 72.0 nV/rtHz (worst ss) | 40 nV/rtHz | The follower pairs run 4.5 uA each in small devices, and the noise budget asks for large W*L pairs and more current. |
+| stretch-cmrr_80 | CMRR, worst of 20 samples (stretch) | 64.5 dB (ss, sample 19) | 80 dB | Each conversion path would need 5 uV. Not designed for yet. On the draws of 61f2b05 two samples at ss missed the binding 60 dB (55.8 dB): the follower's load mirror (doc/design-notes.md, fdccii_follower: CMRR over new mismatch draws). |
+| track | Background recalibration | none | | TRACK[1:0] and its slots (the architecture, Modes, Background recalibration). Not built yet. |
+| leaves | The undrawn leaves | none | | trim_dac, strongarm_latch, cmfb_amp, bias_gen and gain_res are simulated as schematics and not drawn yet (the architecture, Macro). |
 
 The crossings are the subject of the application note at the end.
 
@@ -220,20 +232,22 @@ stopped, and the IP recalibrates in the new setting when the clock runs: DONE is
 21st rising edge of CLK after the edge. Read the output only while DONE is high. In the x20
 setting the linear input range halves to +-15 mV; the trim range and step referred to the input
 do not change, since the DAC acts at X. The x20 setting draws more current (the second copies and
-their remover shares): 0.696 mW against 0.518 mW at x10, at tt, 1.8 V, 27 C (rows power_x20 and power). In x20 the gain is 25.90 to 25.95 dB over the corners, -40 to 85 C and CM 0.8 to 1.0 V, the bandwidth at least 4.126 MHz (ff, 85 C, CM 0.8 V), the offset after calibration within -0.26 to +0.27 mV over 10 samples a corner, and a change of GAIN while DONE is high is followed by DONE 20.3 clock periods later with the offset within 0.30 mV (gain_switch, every corner); make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted).
+their remover shares): 0.705 mW against 0.527 mW at x10, at tt, 1.8 V, 27 C (rows power_x20 and power). In x20 the gain is 25.90 to 25.95 dB over the corners, -40 to 85 C and CM 0.8 to 1.0 V, the bandwidth at least 4.126 MHz (ff, 85 C, CM 0.8 V), the offset after calibration within -0.25 to +0.28 mV over 10 samples a corner, and a change of GAIN while DONE is high is followed by DONE 20.3 clock periods later with the offset within 0.30 mV (gain_switch, every corner); make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted).
 
 SAT is high after a calibration whose offset lay beyond the trim range (+-15 mV at the input);
 TRIM then sits at 000000 or 111111 and the output keeps an offset larger than the +-1.5 mV
-characterised. SAT = 0 with TRIM at an end means the trim is good. With a bench current at XP and XN that puts the null half a step inside either end of the range SAT stays 0, and half a step beyond it SAT is 1, at tt (bench sat, make test of 61f2b05 (bash .ci/run on a clean clone, 2026-12-25, core extracted)).
+characterised. SAT = 0 with TRIM at an end means the trim is good. With a bench current at XP and XN that puts the null half a step inside either end of the range SAT stays 0, and half a step beyond it SAT is 1, at tt (bench sat, make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted)).
 
 Linearity is not yet what the architecture asks for. The second harmonic at 20 mV peak
-differential reaches -45 dB (ss) on some of 10 mismatch samples, against a designed -60 dB, and is
--101 to -108 dB without mismatch (bench distortion on the schematic, `signoff sim
-signoff/shoal-trim.toml distortion --corner C --samples 0 --schematic`; the samples from make test of
-09fe8cc, as in signoff/pending, distortion_hd2). It is a static,
+differential reaches -43.6 dB (ss) on some of 10 mismatch samples, against a designed -60 dB, and
+was -101 to -108 dB without mismatch before the x20 parts (bench distortion on the schematic,
+`signoff sim signoff/shoal-trim.toml distortion --corner C --samples 0 --schematic`, on 09fe8cc;
+the samples from make test of 94ecff7, as in signoff/pending, distortion_hd2). It is a static,
 even-order error that the calibration does not remove, and it grows with the signal: in
-proportion to its amplitude it is 20 dB lower at 2 mV peak. The third harmonic stays below -75 dB.
-For a bridge whose signal uses the whole input range, budget about 0.6 % of second harmonic.
+proportion to its amplitude it is 20 dB lower at 2 mV peak. The third harmonic stays below -74 dB.
+For a bridge whose signal uses the whole input range, budget about 0.7 % of second harmonic.
+It was not measured in x20; the error arises in the follower, which sees the same input voltage
+in both settings, so at the x20 range's 10 mV peak it should be about 6 dB lower in proportion.
 
 XP and XN are the force terminals and XSP and XSN the sense terminals of Rx. Join XSP to XP and
 XSN to XN at Rx's own terminals in gain_res, not at the IP's pins. The follower then holds the

@@ -55,3 +55,22 @@ rows and model_check's temperatures.
 The same on a clean clone of 09fe8cc, whose merged extraction sums each finger's junction areas
 (design notes, Extraction: junction areas of a merged device): 14 min 35 s of wall time and 99.5
 CPU-minutes (user 5825 s, system 142 s); signoff's spec check took 776 s.
+
+## 2026-12-25: the x20 setting and SAT
+
+`HOME= CI=true bash .ci/run` on clean clones, 8 cores, the times that .ci/run printed:
+
+| commit | wall | CPU (user and system, every child) | signoff's spec check | verdict |
+|---|---|---|---|---|
+| 4e5230a (issue 11's work) | 15 min 16 s | 104.4 min | 813 s | SIGNOFF OPEN |
+| 61f2b05 (x20, SAT, the new z_mirror) | 25 min 17 s | 165.9 min | 1388 s | FAIL: cmrr and cmrr_x20 at ss sample 7, bias_settle |
+| 94ecff7 (bias_gen for the x20 loads) | 26 min 42 s | 168.1 min | 1450 s | FAIL only on two pending rows that no longer failed (cmrr, cmrr_x20 on the new draws) |
+
+New runs against 4e5230a: the x20 rows on the same benches (gain and bandwidth 18 runs each,
+cmrr 60, calibration 30 whole-IP runs of about 80 s, cmfb_loop and follower_loop 9 each,
+z_mirror 9, power and powerdown 1 and 3), bench gain_switch (3 runs, 42.6 us of whole IP each)
+and bench sat (4 runs at tt). The calibration transient went from 15 to 12.5 us, and the
+whole-IP decks under d_cosim gained time-step breakpoints after each clock edge (design notes,
+The logic under d_cosim: a rejected step after the logic's edge), which cost about nothing.
+The budget's 180 CPU-minutes leave about 12 for the next issues' whole-IP runs, which the plan
+already asks to keep short (design review M5).
