@@ -151,7 +151,7 @@ an own row or budget does.
      - medium
      - tracking for 2N + 1 slots only; no-step and drift records on the model; distortion on shoal_analog at a code found in the same deck; whole-IP distortion a make target; CI within 30 minutes and 180 CPU-minutes
      - the CI run's printed wall and CPU time
-     - partly built: bench distortion runs on shoal_analog at the code that its own search finds (30 runs in CI), and the whole-IP distortion is ``make distortion-ip``, outside CI; tracking is not built. ``bash .ci/run`` on a clean clone of 09fe8cc printed 14 min 35 s of wall time and 99.5 CPU-minutes (doc/records/ci_cpu_time.md)
+     - partly built: bench distortion runs on shoal_analog at the code that its own search finds (30 runs in CI), and the whole-IP distortion is ``make distortion-ip``, outside CI; tracking is not built. ``bash .ci/run`` on a clean clone of 09fe8cc printed 14 min 35 s of wall time and 99.5 CPU-minutes; with the x20 rows, gain_switch and sat, on d6a7ce1, 25 min 43 s and 167.8 CPU-minutes (doc/records/ci_cpu_time.md)
    * - M6 the x20 bandwidth taken to equal x10's
      - medium
      - GX's load cut or its drive raised; the CMFB's range covering x20

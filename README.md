@@ -69,7 +69,7 @@ but cmfb_loop, which breaks the loop there.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 94ecff7: fdccii_follower and z_mirror simulated as their extracted layouts in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of d6a7ce1: fdccii_follower and z_mirror simulated as their extracted layouts in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | Z common mode against VDD/2 with the loop closed (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 8.1633 | mV | ss temp=-40 | 1.5572 | 8.1633 | met on the schematic |
 | CMFB loop gain at 1 kHz (the architecture, Budgets, CMFB loop: at least 40 dB) | at least 40 | 41.085 | dB | ss temp=-40 | 41.085 | 46.328 | met on the schematic |
 | Z common mode at which the cmfb_amp gives its nominal VCTL current, against VDD/2 (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 7.8464 | mV | ss temp=85 | -5.6454 | 7.8464 | met on the schematic |
-| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.9546 | us | tt temp=85 | 1.2368 | 1.9546 | met on the schematic |
+| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.9549 | us | tt temp=85 | 1.2368 | 1.9549 | met on the schematic |
 | Least XP from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | -0.0068819 | V | tt temp=85 | -0.0068819 | 0.70053 | met on the schematic |
 | Greatest XP less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.38099 | V | ff temp=85 | -0.74378 | -0.38099 | met on the schematic |
 | Least XN from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | -0.0068024 | V | tt temp=85 | -0.0068024 | 0.70051 | met on the schematic |
@@ -134,11 +134,11 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | Greatest ZP less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.21968 | V | ss temp=-40 | -0.57898 | -0.21968 | met on the schematic |
 | Least ZN from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | 0.0086746 | V | ff temp=-40 | 0.0086746 | 0.98882 | met on the schematic |
 | Greatest ZN less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.21964 | V | ss temp=-40 | -0.57891 | -0.21964 | met on the schematic |
-| VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.96886 | uA | ff | 0.47865 | 0.96886 | met on the schematic |
+| VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.96886 | uA | ff | 0.47851 | 0.96886 | met on the schematic |
 | VDD current with EN low again after an EN pulse with the clock stopped | at most 1 | 0.28702 | uA | ff | 0.012441 | 0.28702 | met on the schematic |
 | IBIAS pin with EN low and the bench's 10 uA still forced (design review R5) | at most 0.2 | 0.010867 | V | ff | 0.0085375 | 0.010867 | met on the schematic |
 | DONE stays low while VDD ramps with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 4.5163e-06 | V | ff | 1.4554e-06 | 4.5163e-06 | met on the schematic |
-| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 7.8623e-07 | V | ss | 5.7139e-07 | 7.8623e-07 | met on the schematic |
+| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 7.8623e-07 | V | ss | 5.6814e-07 | 7.8623e-07 | met on the schematic |
 | The synthesised logic at transistor level gives the expected code and cycle count for one known vector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | DONE 50 ns after GAIN rises with the clock stopped after DONE, the synthesised logic at transistor level (the architecture, Modes: Second gain setting; design review M4) | at most 0.2 | 1.8472e-06 | V | ss | 1.3745e-06 | 1.8472e-06 | met on the schematic |
 | Cells of the routed logic's GDS (Magic's extraction) that Netgen finds unlike its routed gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -151,7 +151,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | CMFB loop phase margin at x20 with 2 pF on each Z output | at least 55 | 75.014 | deg | ff g20=1 temp=85 | 75.014 | 82.884 | met on the schematic |
 | Z common mode against VDD/2 at x20 with the loop closed: VCTL trims only the remainder (design review M6) | at least -20, at most 20 | 8.1635 | mV | ss g20=1 temp=-40 | 0.38359 | 8.1635 | met on the schematic |
 | CMFB loop gain at 1 kHz at x20, where Z's common-mode resistance halves (design review Z4) | at least 40 | 41.091 | dB | ss g20=1 temp=-40 | 41.091 | 46.34 | met on the schematic |
-| VDD current with EN low and GAIN high, after a VDD ramp and after an EN pulse with the clock stopped (design review Z5) | at most 1 | 0.99158 | uA | ff g20=1 | 0.49328 | 0.99158 | met on the schematic |
+| VDD current with EN low and GAIN high, after a VDD ramp and after an EN pulse with the clock stopped (design review Z5) | at most 1 | 0.99158 | uA | ff g20=1 | 0.49309 | 0.99158 | met on the schematic |
 | Phase margin of the follower's common-mode loop at x20, wiring 0 to 1 pF a side (the second copy's gate on GX) | at least 55 | 61.258 | deg | ff g20=1 temp=85 | 61.258 | 81.249 | met on the schematic |
 | Phase margin of the follower's differential loop at x20, wiring 0 to 1 pF a side (the second copy's gate on GX) | at least 55 | 83.682 | deg | ss g20=1 temp=-40 | 83.682 | 88.164 | met on the schematic |
 | X-to-Z copy error at x20, against two (the architecture, Second gain setting) | at least -1, at most 1 | -0.17646 | % | ss g20=1 temp=-40 | -0.17646 | 0.026953 | met on the schematic |

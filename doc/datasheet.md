@@ -66,7 +66,7 @@ layouts. signoff's Status says "on the schematic" whenever any cell of a bench i
 `make datasheet` writes this table from the last `make test`.
 
 <!-- characteristics:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 94ecff7, corners tt, ss and ff on signoff's fixed seeds.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of d6a7ce1, corners tt, ss and ff on signoff's fixed seeds.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | Input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.1749 | 0.1051 | 0.3778 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 18.31 | 18.31 | 18.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | Supply power, calibrated, CLK running | tt | 0.5266 | 0.5266 | 0.5266 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
-| VDD current with EN low | tt, ss, ff | 0.4787 | 0.5835 | 0.9689 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
+| VDD current with EN low | tt, ss, ff | 0.4785 | 0.5835 | 0.9689 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
 | EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.306 | 2.551 | 2.849 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
 | CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.39 | 83.86 | 86.32 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 65.23 | 75.8 | 83.2 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
@@ -122,7 +122,7 @@ runs).*
 These rows of the same run are missed or have no figure. A stretch row gates nothing.
 
 <!-- unmet:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 94ecff7.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of d6a7ce1.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|

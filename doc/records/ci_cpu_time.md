@@ -65,6 +65,7 @@ CPU-minutes (user 5825 s, system 142 s); signoff's spec check took 776 s.
 | 4e5230a (issue 11's work) | 15 min 16 s | 104.4 min | 813 s | SIGNOFF OPEN |
 | 61f2b05 (x20, SAT, the new z_mirror) | 25 min 17 s | 165.9 min | 1388 s | FAIL: cmrr and cmrr_x20 at ss sample 7, bias_settle |
 | 94ecff7 (bias_gen for the x20 loads) | 26 min 42 s | 168.1 min | 1450 s | FAIL only on two pending rows that no longer failed (cmrr, cmrr_x20 on the new draws) |
+| d6a7ce1 (those two rows removed; docs and plots) | 25 min 43 s | 167.8 min | 1415 s | SIGNOFF OPEN: 87 of 89 spec items, faults 4 of 4; fdccii_follower and z_mirror SIGNOFF PASS |
 
 New runs against 4e5230a: the x20 rows on the same benches (gain and bandwidth 18 runs each,
 cmrr 60, calibration 30 whole-IP runs of about 80 s, cmfb_loop and follower_loop 9 each,
