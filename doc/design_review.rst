@@ -121,7 +121,7 @@ an own row or budget does.
      - medium
      - X stages in z_mirror, drawn as cross-quads; since the x20 copies, each X stage and both its copies in one common-centroid row
      - z_mirror layout; signoff/z_mirror.toml
-     - handled: DRC zero, LVS matched, copy error of the cell alone 0.05 % worst on its extracted netlist (0.056 % with the x20 row, ``signoff run signoff/z_mirror.toml`` on zm-x20)
+     - handled: DRC zero, LVS matched, copy error of the cell alone 0.05 % worst on its extracted netlist (0.056 % at ss with the x20 parts, ``signoff run signoff/z_mirror.toml`` in make test of d6a7ce1)
    * - F9 review table states for R10 and R11
      - medium
      - their own runs' results
