@@ -1,4 +1,7 @@
-* cmfb_loop: loop gain of the common-mode feedback
+* cmfb_loop: loop gain of the common-mode feedback, by Middlebrook's double injection at the
+* break between VCTL (cmfb_amp's output) and VCTLZ (the remover gates): the voltage ratio alone
+* reads the loop gain only where the load side's impedance far exceeds the driver's, which the
+* gates' capacitance on VCTLZ does not give near the crossover
 .include $ROOT/spice/fdccii_core.spice
 .include $ROOT/spice/shoal_analog.spice
 .param vcm=0.9 g20=0
@@ -21,8 +24,9 @@ RSN inns inn 1k
 VG20 g20 0 {g20*vdd}
 VHALFP halfp 0 0
 xa vdd 0 inp inn xp xn xp xn zp zn ibias en cal g20 halfp d5 d4 d3 d2 d1 d0 lclk comp vctl vctlz shoal_analog
-* the loop's break, a wire at DC
+* the loop's break, a wire at DC; IINJ injects the second run's current into VCTLZ
 VBREAK vctlz vctl 0
+IINJ 0 vctlz 0
 xr xp xn zp zn 0 gain_res
 CZP zp 0 2p
 CZN zn 0 2p
@@ -31,10 +35,20 @@ set num_threads=1
 op
 let zcm_err_mv = 1000*((v(zp) + v(zn))/2 - v(vdd)/2)
 echo "zcm_err_mv = $&zcm_err_mv"
-* loop broken for AC only at VBREAK, so the DC point is the product's
+* loop broken for AC only at VBREAK and IINJ, so the DC point is the product's
+* run 1, voltage injection: Tv = -v(vctl)/v(vctlz)
 alter @vbreak[acmag] = 1
+alter @iinj[acmag] = 0
 ac dec 50 1k 1g
-let tl = -v(vctl)/v(vctlz)
+let tv = -v(vctl)/v(vctlz)
+* run 2, current injection with VBREAK at zero: i(vbreak) flows from VCTLZ into cmfb_amp's
+* output, the rest of the 1 A into the remover gates; Ti is their ratio, signed as a loop gain
+alter @vbreak[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 50 1k 1g
+let ti = i(vbreak)/(1 - i(vbreak))
+* T = (Tv Ti - 1)/(Tv + Ti + 2), independent of the impedances at the break
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tl)
 let tph = 180*cph(tl)/pi
 meas ac dc_gain_db find tdb at=1e3

@@ -39,9 +39,9 @@ an own row or budget does.
      - handled: half_shift_lsb 0.503 to 0.504 step at every corner and temperature; offset after calibration within -0.24 to +0.38 mV
    * - R4 no reset but EN
      - high
-     - logic from random states; VDD ramp with EN low
+     - logic from random states; VDD ramp from 0 in 10 us with EN low
      - logic bench; powerdown (powerdown_done, powerdown_idd)
-     - handled: logic_bench 0 failures from random states; DONE at most 0.8 mV from VDD = 1.0 V on, every corner
+     - handled: logic_bench 0 failures from random states; DONE at most 0.8 mV from VDD = 1.0 V on with VDD ramped in 10 us, every corner
    * - R5 IBIAS in power-down
      - high
      - IBIAS shunted; pin voltage and VDD current with EN low

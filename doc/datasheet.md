@@ -47,7 +47,7 @@ by `make plots` in KLayout's colours. The other cells are schematics.*
 | CLK frequency (50 % duty) | | 2 | | MHz |
 | Input common mode | 0.8 | 0.9 | 1.0 | V |
 | Differential input (linear range designed for; the gain is characterised at 20 mV peak) | -30 | | 30 | mV |
-| Load on each of ZP and ZN | | 2 | | pF |
+| Load on each of ZP and ZN | 2 | 2 | | pF |
 | Rx, gain_res between XP and XN | | 2.0 | | kOhm |
 | Rz, gain_res between ZP and ZN | | 20.0 | | kOhm |
 
@@ -225,7 +225,8 @@ the X-to-Z current gain with the same Rx and Rz, for 20 times (26.02 dB); no oth
 characterised. Rz also sets the bandwidth, through the pole of Rz/2
 against the load on each Z output, and Rx sets the trim step, since the DAC's currents flow
 through it. Nothing resistive may load the Z outputs, since a load in parallel with Rz lowers
-the gain.
+the gain. The CMFB loop is shown stable with 2 pF on each Z output, and less load lowers its
+phase margin.
 
 GAIN may change at any time. DONE falls within a gate delay of the GAIN edge, even with CLK
 stopped, and the IP recalibrates in the new setting when the clock runs: DONE is back on the
