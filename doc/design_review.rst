@@ -71,7 +71,12 @@ an own row or budget does.
      - high
      - unity gain 1.5 to 5 MHz, margin at least 55 deg (target 65)
      - cmfb_loop (cmfb_pm, cmfb_dc_gain, cmfb_zcm)
-     - handled: 82.1 deg worst (ff, 85 C); loop gain 41.9 dB least; Z common mode within 7.9 mV of VDD/2
+     - handled: 79.6 deg worst (ff, 85 C), by double injection; loop gain 41.1 dB least; Z common mode within 8.2 mV of VDD/2 (make test of 3c4f8a7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+   * - R10a CMFB margin from the voltage ratio, high where VCTLZ's gates load the break
+     - low
+     - double injection at VCTL/VCTLZ
+     - cmfb_loop (cmfb_pm, cmfb_pm_x20)
+     - handled: 65.4 deg at x20 (ff, 85 C; make test of 3c4f8a7) where the ratio read 75.0 (make test of d6a7ce1)
    * - R11 resistive CM sense on Z
      - high
      - the CMFB senses Z on gates only
@@ -228,7 +233,7 @@ findings and their tests:
      - low
      - the loop gain and Z's common mode shown in x20
      - cmfb_dc_gain_x20 (new, at least 40 dB), cmfb_zcm_x20, cmfb_pm_x20
-     - met: cmfb_dc_gain_x20 41.1 dB worst (ss, -40 C) with a second control sink at VCTL switched in with G20; cmfb_pm_x20 75.0 deg, cmfb_zcm_x20 8.2 mV (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
+     - met: cmfb_dc_gain_x20 41.1 dB worst (ss, -40 C) with a second control sink at VCTL switched in with G20; cmfb_zcm_x20 8.2 mV (make test of 94ecff7 (bash .ci/run on a clean clone, 2026-12-25, core extracted)); cmfb_pm_x20 65.4 deg by double injection (make test of 3c4f8a7 (bash .ci/run on a clean clone, 2026-12-25, core extracted))
    * - Z5 with GAIN high and EN low, the hold device is off unless EN resets G20
      - low
      - G20 reset by EN; the powerdown current with GAIN high

@@ -69,7 +69,7 @@ but cmfb_loop, which breaks the loop there.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of d6a7ce1: fdccii_follower and z_mirror simulated as their extracted layouts in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 3c4f8a7: fdccii_follower and z_mirror simulated as their extracted layouts in every bench, the other cells as schematics (the Status column says on the schematic whenever any cell is one); corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C low); mismatch rows on signoff's fixed seeds (samples 1 to N); Where names the corner, temperature, input common mode and sample of each row's worst figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | DC CMRR over input common mode 0.8 to 1.0 V, worst of 20 mismatch seeds | at least 60 | 64.478 | dB | ss sample 19 | 64.478 | 79.809 | met on the schematic |
 | Input-referred offset after start-up calibration, whole circuit, each of 10 seeds | at least -1.5, at most 1.5 | 0.37782 | mV | ff sample 4 | -0.17492 | 0.37782 | met on the schematic |
 | Clock cycles of 2 MHz from enable to calibration complete, whole circuit | at most 40 | 18.307 | cycles | ss sample 7 | 18.306 | 18.307 | met on the schematic |
-| CMFB loop phase margin with 2 pF on each Z output | at least 55 | 82.388 | deg | ff temp=85 | 82.388 | 86.315 | met on the schematic |
+| CMFB loop phase margin with 2 pF on each Z output | at least 55 | 79.64 | deg | ff temp=85 | 79.64 | 84.133 | met on the schematic |
 | Supply power at typical, 1.8 V and 27 C, calibrated and running | at most 0.72 | 0.52655 | mW | tt | 0.52655 | 0.52655 | met on the schematic |
 | Whole circuit at typical: input-referred offset after start-up calibration, each of 10 seeds | at least -1.5, at most 1.5 | 0.26817 | mV | tt sample 9 | -0.080159 | 0.26817 | met on the schematic |
 | Phase margin of the follower's common-mode loop at XP/XN, wiring 0 to 1 pF a side | at least 55 | 65.234 | deg | ff temp=85 | 65.234 | 83.197 | met on the schematic |
@@ -103,7 +103,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | X-to-Z copy error (the architecture, Budgets, gain; design review R9) | at least -1, at most 1 | -0.17646 | % | ss temp=-40 | -0.17646 | 0.027672 | met on the schematic |
 | X-to-Z copy error, 3 sigma about the mean of 20 mismatch samples | at most 1 | 1.844 | % | tt, 3sigma of 20 samples | -2.0058 | 1.844 | missed on the schematic |
 | Second harmonic of ZP - ZN at 20 mV peak differential, 10 kHz, CAL = 0 at the nulling code, each of 10 samples (the architecture, Budgets, linear input range) | at most -60 | -43.611 | dB | ss sample 1 | -76.371 | -43.611 | missed on the schematic |
-| Third harmonic of ZP - ZN, as distortion_hd2 | at most -60 | -74.085 | dB | ff sample 6 | -89.012 | -74.085 | met on the schematic |
+| Third harmonic of ZP - ZN, as distortion_hd2 | at most -60 | -74.085 | dB | ff sample 6 | -89.014 | -74.085 | met on the schematic |
 | Z output resistance (the architecture, Budgets, gain; design review R9, R11) | at least 2 | 2.5605 | MOhm | ss temp=-40 | 2.5605 | 4.3159 | met on the schematic |
 | Trim range, input-referred, +- (the architecture, Budgets, offset and trim) | at least 15 | 15.431 | mV | ff temp=-40 | 15.431 | 19.894 | met on the schematic |
 | Trim step, input-referred (the architecture, Budgets, offset and trim) | at most 0.66 | 0.63155 | mV | ss temp=85 | 0.48986 | 0.63155 | met on the schematic |
@@ -125,7 +125,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | Z common mode against VDD/2 with the loop closed (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 8.1633 | mV | ss temp=-40 | 1.5572 | 8.1633 | met on the schematic |
 | CMFB loop gain at 1 kHz (the architecture, Budgets, CMFB loop: at least 40 dB) | at least 40 | 41.085 | dB | ss temp=-40 | 41.085 | 46.328 | met on the schematic |
 | Z common mode at which the cmfb_amp gives its nominal VCTL current, against VDD/2 (the architecture, Budgets, CMFB loop) | at least -20, at most 20 | 7.8464 | mV | ss temp=85 | -5.6454 | 7.8464 | met on the schematic |
-| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.9549 | us | tt temp=85 | 1.2368 | 1.9549 | met on the schematic |
+| Every bias within 1 % of its final value after EN rises, loaded by the blocks it feeds | at most 2 | 1.9548 | us | tt temp=85 | 1.2368 | 1.9548 | met on the schematic |
 | Least XP from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | -0.0068819 | V | tt temp=85 | -0.0068819 | 0.70053 | met on the schematic |
 | Greatest XP less VDD from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at most 0.1 | -0.38099 | V | ff temp=85 | -0.74378 | -0.38099 | met on the schematic |
 | Least XN from EN rising until settled, both starts of bench startup (the architecture, Calibration sequence: no junction forward-biased) | at least -0.1 | -0.0068024 | V | tt temp=85 | -0.0068024 | 0.70051 | met on the schematic |
@@ -137,8 +137,8 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | VDD current with EN low, after a VDD ramp and after an EN pulse with the clock stopped (design review R4, R5) | at most 1 | 0.96886 | uA | ff | 0.47851 | 0.96886 | met on the schematic |
 | VDD current with EN low again after an EN pulse with the clock stopped | at most 1 | 0.28702 | uA | ff | 0.012441 | 0.28702 | met on the schematic |
 | IBIAS pin with EN low and the bench's 10 uA still forced (design review R5) | at most 0.2 | 0.010867 | V | ff | 0.0085375 | 0.010867 | met on the schematic |
-| DONE stays low while VDD ramps with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 4.5163e-06 | V | ff | 1.4554e-06 | 4.5163e-06 | met on the schematic |
-| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 7.8623e-07 | V | ss | 5.6814e-07 | 7.8623e-07 | met on the schematic |
+| DONE stays low while VDD ramps from 0 in 10 us with EN low, from VDD = 1.0 V on (design review R4) | at most 0.2 | 4.5163e-06 | V | ff | 1.4554e-06 | 4.5163e-06 | met on the schematic |
+| DONE stays low through an EN pulse with the clock stopped (the architecture, Calibration sequence) | at most 0.2 | 7.8289e-07 | V | ss | 5.6814e-07 | 7.8289e-07 | met on the schematic |
 | The synthesised logic at transistor level gives the expected code and cycle count for one known vector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | DONE 50 ns after GAIN rises with the clock stopped after DONE, the synthesised logic at transistor level (the architecture, Modes: Second gain setting; design review M4) | at most 0.2 | 1.8472e-06 | V | ss | 1.3745e-06 | 1.8472e-06 | met on the schematic |
 | Cells of the routed logic's GDS (Magic's extraction) that Netgen finds unlike its routed gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -148,10 +148,10 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | DC CMRR at x20 over input common mode 0.8 to 1.0 V, worst of 20 mismatch samples | at least 60 | 64.506 | dB | ss g20=1 sample 19 | 64.506 | 80.104 | met on the schematic |
 | Input-referred offset after start-up calibration at x20 (GAIN = 1 from EN), whole circuit, each of 10 samples | at least -1.5, at most 1.5 | 0.28121 | mV | tt g20=1 sample 7 | -0.25442 | 0.28121 | met on the schematic |
 | Clock cycles from EN to DONE at x20, whole circuit, each of 10 samples | at most 40 | 18.307 | cycles | ss g20=1 sample 7 | 18.306 | 18.307 | met on the schematic |
-| CMFB loop phase margin at x20 with 2 pF on each Z output | at least 55 | 75.014 | deg | ff g20=1 temp=85 | 75.014 | 82.884 | met on the schematic |
+| CMFB loop phase margin at x20 with 2 pF on each Z output | at least 55 | 65.444 | deg | ff g20=1 temp=85 | 65.444 | 74.845 | met on the schematic |
 | Z common mode against VDD/2 at x20 with the loop closed: VCTL trims only the remainder (design review M6) | at least -20, at most 20 | 8.1635 | mV | ss g20=1 temp=-40 | 0.38359 | 8.1635 | met on the schematic |
 | CMFB loop gain at 1 kHz at x20, where Z's common-mode resistance halves (design review Z4) | at least 40 | 41.091 | dB | ss g20=1 temp=-40 | 41.091 | 46.34 | met on the schematic |
-| VDD current with EN low and GAIN high, after a VDD ramp and after an EN pulse with the clock stopped (design review Z5) | at most 1 | 0.99158 | uA | ff g20=1 | 0.49309 | 0.99158 | met on the schematic |
+| VDD current with EN low and GAIN high, after a VDD ramp and after an EN pulse with the clock stopped (design review Z5) | at most 1 | 0.99158 | uA | ff g20=1 | 0.49351 | 0.99158 | met on the schematic |
 | Phase margin of the follower's common-mode loop at x20, wiring 0 to 1 pF a side (the second copy's gate on GX) | at least 55 | 61.258 | deg | ff g20=1 temp=85 | 61.258 | 81.249 | met on the schematic |
 | Phase margin of the follower's differential loop at x20, wiring 0 to 1 pF a side (the second copy's gate on GX) | at least 55 | 83.682 | deg | ss g20=1 temp=-40 | 83.682 | 88.164 | met on the schematic |
 | X-to-Z copy error at x20, against two (the architecture, Second gain setting) | at least -1, at most 1 | -0.17646 | % | ss g20=1 temp=-40 | -0.17646 | 0.026953 | met on the schematic |

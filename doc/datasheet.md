@@ -66,7 +66,7 @@ layouts. signoff's Status says "on the schematic" whenever any cell of a bench i
 `make datasheet` writes this table from the last `make test`.
 
 <!-- characteristics:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of d6a7ce1, corners tt, ss and ff on signoff's fixed seeds.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 3c4f8a7, corners tt, ss and ff on signoff's fixed seeds.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | Supply power, calibrated, CLK running | tt | 0.5266 | 0.5266 | 0.5266 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
 | VDD current with EN low | tt, ss, ff | 0.4785 | 0.5835 | 0.9689 | uA | at most 1 | extracted core, other cells schematic | met on the schematic |
 | EN rising to XP, XN, ZP, ZN within 2 mV | tt, ss, ff; -40, 27, 85 C | 2.306 | 2.551 | 2.849 | us | at most 4 | extracted core, other cells schematic | met on the schematic |
-| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 82.39 | 83.86 | 86.32 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 79.64 | 81.34 | 84.13 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 65.23 | 75.8 | 83.2 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 81.91 | 85.57 | 87.42 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | Follower common-mode loop phase margin, 50 Ohm in each force line | tt, ss, ff; -40, 27, 85 C | 65.16 | 75.73 | 83.13 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
@@ -97,7 +97,7 @@ From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .c
 | x20: input-referred offset after calibration | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | -0.2544 | 0.02251 | 0.2812 | mV | at least -1.5, at most 1.5 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | x20: EN rising to DONE rising, 2 MHz CLK | tt, ss, ff; 10 mismatch samples a corner, seeds 1 to 10 | 18.31 | 18.31 | 18.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
 | x20: supply power, calibrated, CLK running | tt | 0.7052 | 0.7052 | 0.7052 | mW | at most 0.72 | extracted core, other cells schematic | met on the schematic |
-| x20: CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 75.01 | 77.9 | 82.88 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
+| x20: CMFB loop phase margin | tt, ss, ff; -40, 27, 85 C | 65.44 | 69.07 | 74.84 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | x20: follower common-mode loop phase margin | tt, ss, ff; -40, 27, 85 C | 61.26 | 72.77 | 81.25 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | x20: follower differential loop phase margin | tt, ss, ff; -40, 27, 85 C | 83.68 | 87.18 | 88.16 | deg | at least 55 | extracted core, other cells schematic | met on the schematic |
 | GAIN edge (x10 to x20 and back, DONE high) to DONE rising | tt, ss, ff | 20.31 | 20.31 | 20.31 | cycles | at most 40 | extracted core, other cells schematic; logic as gate netlist under d_cosim | met on the schematic |
@@ -122,7 +122,7 @@ runs).*
 These rows of the same run are missed or have no figure. A stretch row gates nothing.
 
 <!-- unmet:begin -->
-From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of d6a7ce1.
+From `signoff run signoff/shoal-trim.toml` (make test) of 2026-12-25 in `bash .ci/run` on a clean clone of 3c4f8a7.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|

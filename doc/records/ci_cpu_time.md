@@ -75,3 +75,34 @@ whole-IP decks under d_cosim gained time-step breakpoints after each clock edge 
 The logic under d_cosim: a rejected step after the logic's edge), which cost about nothing.
 The budget's 180 CPU-minutes leave about 12 for the next issues' whole-IP runs, which the plan
 already asks to keep short (design review M5).
+
+## 2026-12-25: cmfb_loop by double injection (3c4f8a7)
+
+`HOME= CI=true bash .ci/run` on a clean clone of 3c4f8a7, 8 cores, nothing else running: SIGNOFF
+OPEN (87 of 89 spec items, faults 4 of 4), fdccii_follower and z_mirror SIGNOFF PASS; .ci/run
+printed wall 38 min 22 s, CPU 258.9 min; signoff's spec check took 2137 s. Both are over the
+budget (30 minutes, about 180 CPU-minutes), and 258.9 CPU-minutes would pass 120 minutes on 2
+cores.
+
+The change adds one AC sweep to each cmfb_loop run: the bench's 18 runs (tt, ss, ff; -40, 27,
+85 C; x10 and x20) took 72.2 s of user time with the new deck against 63.8 s with d6a7ce1's
+(`/usr/bin/time signoff sim signoff/shoal-trim.toml cmfb_loop --corner C --samples 0 -j 1`, one
+corner at a time, on this machine). No other deck or cell changed since d6a7ce1 (167.8 CPU-minutes
+on the previous session's machine), so the rest of the rise is this machine's; d6a7ce1's CI was
+not run here. One logic_tran run at tt alone took 347 s of user time here.
+
+Run time a bench in this CI (run.log's time less run.sp's, summed over the runs, 8 at once):
+
+| bench | runs | s | bench | runs | s |
+|---|---|---|---|---|---|
+| calibration | 60 | 4265 | logic_tran | 3 | 1274 |
+| cmrr | 120 | 1624 | gain | 114 | 1252 |
+| powerdown | 6 | 1173 | distortion | 30 | 1059 |
+| power | 2 | 988 | gain_switch | 3 | 861 |
+| latch | 69 | 466 | sat | 4 | 311 |
+| follower | 9 | 302 | bias_gen | 9 | 264 |
+| follower_loop | 18 | 257 | trim_dac | 72 | 250 |
+| z_mirror | 78 | 199 | startup | 9 | 106 |
+| bandwidth | 36 | 79 | cmfb_loop | 18 | 57 |
+| cmfb_amp | 9 | 22 | gain_res | 60 | 16 |
+| noise | 3 | 6 | | | |
