@@ -186,7 +186,7 @@ an own row or budget does.
      - high
      - a load current mismatch at GX is cancelled by the weak-inversion pairs off their centre: about 0.5 % of second harmonic on real samples, against the architecture's linear input range (-60 dB); the trim nulls the offset and leaves it
      - bench distortion (shoal_analog, 20 mV peak differential at 10 kHz, CAL = 0 at the nulling code found in the deck, 10 samples at each corner; rows distortion_hd2 and distortion_hd3); scripts/hd2_sensitivity.py for the mechanism; make distortion-ip for the whole IP after its own calibration
-     - open, out of reach here: HD2 -48.2, -45.4 and -49.9 dB worst at tt, ss and ff (make test of 09fe8cc, core extracted), HD3 met (-75.7 dB worst). Three attempts (degenerated pairs, larger loads, standard-threshold loads) each break follower_rx, the bandwidth, the common-mode margin or the CMFF's headroom (doc/records/distortion-1.md to -3.md); listed in signoff/pending with its figures
+     - open, pending: HD2 -48.2, -45.4 and -49.9 dB worst at tt, ss and ff (make test of 09fe8cc, core extracted), HD3 met (-75.7 dB worst). Three attempts (degenerated pairs, larger loads, standard-threshold loads) each break follower_rx, the bandwidth, the common-mode margin or the CMFF's headroom (doc/records/distortion-1.md to -3.md); listed in signoff/pending with its figures
    * - Start-up: XP and XN below VSS when EN rises
      - medium
      - no junction forward-biased while the IP starts: XP, XN, ZP and ZN within -0.1 V and VDD + 0.1 V from EN rising until settled, every corner
